@@ -1,0 +1,46 @@
+* TICAB open-loop gain over common mode
+.include netlist/ticab_core.spice
+.include netlist/ticab_analog.spice
+.param vcm=2.5
+.csparam vsupply={vdd}
+
+* supplies and normal-mode controls at code 32, each through a gate-like 2 kOhm
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vlow low 0 0
+rt0 trim0 low 2k
+rt1 trim1 low 2k
+rt2 trim2 low 2k
+rt3 trim3 low 2k
+rt4 trim4 low 2k
+rt5 trim5 dvdd 2k
+rcal cal low 2k
+rcoff comp_off low 2k
+
+* buffer in unity gain with its load
+vin src 0 dc {vcm} ac 1
+rsrc src inp 1k
+x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+rl out mid 20k
+vmid mid 0 {vdd/2}
+cl out 0 300p
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach k 0 1 2 3 4 5 6 7 8
+  let cm = 0.5 + $k*(vsupply - 1)/8
+  alterparam vcm = $&cm
+  reset
+  op
+  let iq_out = @m.x1.xoutput.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]*1e6
+  let idd = -i(vdd)*1e6
+  echo "iq_out_ua_$k = $&iq_out"
+  echo "idd_ua_$k = $&idd"
+  ac lin 1 0.01 0.01
+  let vdiff = v(inp) - v(out)
+  set name = gain_$k
+  wrdata $name v(out) vdiff
+end
+.endc
+.end

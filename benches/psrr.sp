@@ -1,0 +1,32 @@
+* TICAB supply rejection in unity gain
+.include netlist/ticab_core.spice
+.include netlist/ticab_analog.spice
+
+* ripple on vdd; controls at code 32 in normal mode
+vdd vdd 0 dc {vdd} ac 1
+vdvdd dvdd 0 {dvdd}
+vlow low 0 0
+rt0 trim0 low 2k
+rt1 trim1 low 2k
+rt2 trim2 low 2k
+rt3 trim3 low 2k
+rt4 trim4 low 2k
+rt5 trim5 dvdd 2k
+rcal cal low 2k
+rcoff comp_off low 2k
+
+* input held at mid-supply by a quiet reference
+vin src 0 dc {vdd/2}
+rsrc src inp 1k
+x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+rl out mid 20k
+vmid mid 0 {vdd/2}
+cl out 0 300p
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 10 1meg
+wrdata psrr v(out)
+.endc
+.end

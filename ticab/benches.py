@@ -1,0 +1,108 @@
+"""Figures of the TICAB benches from the vectors that each deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ticab import measure
+
+GAIN_POINTS = 9
+LOOP_POINTS = 3
+STEP_EDGES_S = (5e-6, 25e-6)
+STEP_BAND_V = 2e-3
+
+
+def _run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _vector(vectors, name, path):
+    if name not in vectors:
+        raise ValueError(f"{path}: no vector {name}; has {', '.join(sorted(vectors))}")
+    return vectors[name]
+
+
+def gain(folder, points=GAIN_POINTS):
+    """Open-loop gain at each common-mode point; the figure is the lowest."""
+    figures = {}
+    for k in range(points):
+        path = folder / f"gain_{k}"
+        vectors = measure.read_wrdata(path)
+        vout = _vector(vectors, "v(out)", path)
+        vdiff = _vector(vectors, "vdiff", path)
+        figures[f"gain_db_{k}"] = measure.gain_db(vout[0], vdiff[0])
+    figures["gain_db"] = measure.worst([figures[f"gain_db_{k}"] for k in range(points)], "min")
+    return figures
+
+
+def loop(folder, points=LOOP_POINTS):
+    """Phase margin of T = -v(out)/v(inn) at each common-mode point; the figure is the lowest."""
+    figures = {}
+    for k in range(points):
+        path = folder / f"loop_{k}"
+        vectors = measure.read_wrdata(path)
+        freq = np.real(_vector(vectors, "frequency", path))
+        loop_gain = -_vector(vectors, "v(out)", path) / _vector(vectors, "v(inn)", path)
+        figures[f"pm_deg_{k}"] = measure.phase_margin_deg(freq, loop_gain)
+        figures[f"ugf_mhz_{k}"] = measure.unity_crossing(freq, loop_gain) / 1e6
+    figures["pm_deg"] = measure.worst([figures[f"pm_deg_{k}"] for k in range(points)], "min")
+    return figures
+
+
+def step(folder, edges=STEP_EDGES_S, band=STEP_BAND_V):
+    """Settling of the rising and the falling step; the figure is the slower."""
+    path = folder / "step"
+    vectors = measure.read_wrdata(path)
+    t = _vector(vectors, "time", path)
+    out = _vector(vectors, "v(out)", path)
+    figures = {}
+    for name, start, stop in (("rise", edges[0], edges[1]), ("fall", edges[1], t[-1])):
+        if not t[0] <= start < stop <= t[-1]:
+            raise ValueError(f"{path}: the {name} window {start} to {stop} s is not inside the record")
+
+        # Start each window at the last sample at or before its edge
+        first = int(np.searchsorted(t, start, side="right")) - 1
+        last = int(np.searchsorted(t, stop, side="right"))
+        settle = measure.settle_time(t[first:last], out[first:last], t[first], band)
+        figures[f"settle_{name}_us"] = (settle - (start - t[first])) * 1e6
+    figures["settle_us"] = measure.worst([figures["settle_rise_us"], figures["settle_fall_us"]], "max")
+    return figures
+
+
+def rejection_db(freq, vout, at):
+    """Supply rejection at one frequency from the output per volt of supply ripple."""
+    freq = np.real(np.asarray(freq))
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at} Hz lies outside the sweep {freq[0]} to {freq[-1]} Hz")
+    magnitude = np.interp(np.log(at), np.log(freq), np.log(np.abs(vout)))
+    return float(-20.0 * magnitude / np.log(10.0))
+
+
+def psrr(folder):
+    path = folder / "psrr"
+    vectors = measure.read_wrdata(path)
+    freq = _vector(vectors, "frequency", path)
+    vout = _vector(vectors, "v(out)", path)
+    return {"psrr_1k_db": rejection_db(freq, vout, 1e3), "psrr_10k_db": rejection_db(freq, vout, 1e4)}
+
+
+BENCHES = {"gain": gain, "loop": loop, "step": step, "psrr": psrr}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m ticab.benches {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    figures = BENCHES[argv[1]](_run_folder())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
