@@ -8,9 +8,11 @@ CONFIG := signoff/ticab.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists clean
+.PHONY: all netlists logic clean
 
-all: netlists
+all: netlists logic
+
+logic: build/logic/ticab_cal.vvp
 
 netlists: $(NETLISTS)
 
@@ -20,6 +22,11 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# Compile the calibration logic for d_cosim
+build/logic/ticab_cal.vvp: rtl/ticab_cal.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $<
 
 clean:
 	rm -rf build

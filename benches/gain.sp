@@ -1,4 +1,4 @@
-* TICAB open-loop gain over common mode
+* TICAB open-loop DC gain over common mode
 .include netlist/ticab_core.spice
 .include netlist/ticab_analog.spice
 .param vcm=2.5
@@ -17,10 +17,11 @@ rt5 trim5 dvdd 2k
 rcal cal low 2k
 rcoff comp_off low 2k
 
-* buffer in unity gain with its load
-vin src 0 dc {vcm} ac 1
+* buffer in unity gain with its load; vslope moves the loop by +-5 mV for the DC slope
+vin src 0 dc {vcm}
 rsrc src inp 1k
-x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+x1 inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+vslope inn out dc 0
 rl out mid 20k
 vmid mid 0 {vdd/2}
 cl out 0 300p
@@ -28,6 +29,8 @@ cl out 0 300p
 .control
 set wr_singlescale
 set wr_vecnames
+* The slope is taken from two operating points: the linearised AC matrix of the kit's
+* g5v0d10v5 models disagrees with the DC slope by tens of dB where a pair sees 4 V.
 foreach k 0 1 2 3 4 5 6 7 8
   let cm = 0.5 + $k*(vsupply - 1)/8
   alterparam vcm = $&cm
@@ -37,8 +40,8 @@ foreach k 0 1 2 3 4 5 6 7 8
   let idd = -i(vdd)*1e6
   echo "iq_out_ua_$k = $&iq_out"
   echo "idd_ua_$k = $&idd"
-  ac lin 1 0.01 0.01
-  let vdiff = v(inp) - v(out)
+  dc vslope -5m 5m 10m
+  let vdiff = v(inp) - v(inn)
   set name = gain_$k
   wrdata $name v(out) vdiff
 end

@@ -24,7 +24,7 @@ EOF
     echo "C {ipin.sym} -400 $y 0 0 {name=p$p lab=$pin}"; y=$((y+40)); p=$((p+1))
   done
   for pin in ib_dac vdd vss; do echo "C {iopin.sym} -400 $y 0 0 {name=p$p lab=$pin}"; y=$((y+40)); p=$((p+1)); done
-  fet 0 300 MDR 8 60 60 ib_dac ib_dac vss 1 "60 unit fingers take the 1 uA reference, so a unit is about 17 nA"
+  fet 0 300 MDR 16 120 60 ib_dac ib_dac vss 1 "60 unit fingers take the 1 uA reference, so a unit is about 17 nA"
 }
 
 # one nfet with its four labels and a reason
@@ -43,19 +43,12 @@ bits() {
   local n=5 k w x
   for k in 0 1 2 3 4 5; do
     w=$((1 << k)); x=$((300 * (k + 1)))
-    if [ $k -eq 2 ]; then
-      # The kit's nf=4 bin with 1 um fingers and L of 4 um or more stops ngspice (Vsat not positive),
-      # so bit 2 is two repeated two-finger devices.
-      fet $x 300 MB2A 8 2 2 d2 ib_dac vss 200 "two of the four unit fingers of bit 2"
-      fet $((x + 150)) 300 MB2B 8 2 2 d2 ib_dac vss 204 "the other two fingers of bit 2"
-    else
-      fet $x 300 MB$k 8 $w $w d$k ib_dac vss $n "$w unit fingers of 1 um, bit $k"
-    fi
+    fet $x 300 MB$k 16 $((2 * w)) $w d$k ib_dac vss $n "$w unit fingers of 2 by 16 um, bit $k; 32 um2 a unit for matching"
     fet $x 100 MSL$k 0.5 1 1 pbot_l t$k d$k $((n + 4)) "steers bit $k to pbot_l"
     fet $x -100 MSR$k 0.5 1 1 pbot_r t${k}_b d$k $((n + 8)) "steers bit $k to pbot_r"
     n=$((n + 12))
   done
-  fet 2100 300 MBH 8 1 1 dh ib_dac vss $n "one unit, half a code step of differential current"
+  fet 2100 300 MBH 16 2 1 dh ib_dac vss $n "one unit, half a code step of differential current"
   fet 2100 100 MSH 0.5 1 1 pbot_r cal dh $((n + 4)) "half step on only while cal is high, so the search centres the residual"
   fet 2100 -100 MDH 0.5 1 1 vdd cal_b dh $((n + 8)) "dumps the half step to vdd in normal mode, keeping MBH in saturation"
 }

@@ -28,14 +28,19 @@ def _vector(vectors, name, path):
 
 
 def gain(folder, points=GAIN_POINTS):
-    """Open-loop gain at each common-mode point; the figure is the lowest."""
+    """Open-loop DC gain from the slope at each common-mode point; the figure is the lowest."""
     figures = {}
     for k in range(points):
         path = folder / f"gain_{k}"
         vectors = measure.read_wrdata(path)
         vout = _vector(vectors, "v(out)", path)
         vdiff = _vector(vectors, "vdiff", path)
-        figures[f"gain_db_{k}"] = measure.gain_db(vout[0], vdiff[0])
+        if len(vout) != 2:
+            raise ValueError(f"{path}: {len(vout)} operating points, not 2")
+        rise, drive = vout[1] - vout[0], vdiff[1] - vdiff[0]
+        if rise * drive <= 0:
+            raise ValueError(f"{path}: the output moves against the input ({rise:.3g} V for {drive:.3g} V)")
+        figures[f"gain_db_{k}"] = measure.gain_db(rise, drive)
     figures["gain_db"] = measure.worst([figures[f"gain_db_{k}"] for k in range(points)], "min")
     return figures
 
@@ -91,7 +96,68 @@ def psrr(folder):
     return {"psrr_1k_db": rejection_db(freq, vout, 1e3), "psrr_10k_db": rejection_db(freq, vout, 1e4)}
 
 
-BENCHES = {"gain": gain, "loop": loop, "step": step, "psrr": psrr}
+SUPPLY_READY_V = 4.5
+SUPPLY_MARGIN_V = 0.01
+VALID_AFTER_DONE_S = (20e-6, 30e-6)
+
+
+def first_rise(t, y, level):
+    """First time y rises through level, by linear interpolation."""
+    above = y >= level
+    if above[0]:
+        return float(t[0])
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(rises) == 0:
+        raise ValueError(f"never rises through {level:.4g}")
+    i = rises[0]
+    return float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))
+
+
+def system(folder, window=VALID_AFTER_DONE_S):
+    """Calibration time, residual offset, supply current and code of the whole-circuit run."""
+    path = folder / "system"
+    vectors = measure.read_wrdata(path)
+    t = _vector(vectors, "time", path)
+    vdd = _vector(vectors, "v(vdd)", path)
+    dvdd = _vector(vectors, "v(dvdd)", path)
+    half = 0.5 * dvdd[-1]
+
+    # Count from vdd reaching 4.5 V, or the end of its ramp where it settles at 4.5 V
+    ready_level = min(SUPPLY_READY_V, vdd[-1] - SUPPLY_MARGIN_V)
+    ready = first_rise(t, vdd, ready_level)
+    release = first_rise(t, _vector(vectors, "v(rst_n)", path), half)
+    done = first_rise(t, _vector(vectors, "v(cal_done)", path), half)
+    if done <= release:
+        raise ValueError(f"{path}: cal_done at {done:.4g} s is not after the reset release at {release:.4g} s")
+
+    # Output valid once calibration is done
+    start, stop = done + window[0], done + window[1]
+    if stop > t[-1]:
+        raise ValueError(f"{path}: the record ends at {t[-1]:.4g} s, before {stop:.4g} s")
+    valid = (t >= start) & (t <= stop)
+    error = _vector(vectors, "v(out)", path)[valid] - _vector(vectors, "v(inp)", path)[valid]
+    supply = -_vector(vectors, "i(vvdd)", path)[valid]
+    code = sum(1 << k for k in range(6) if _vector(vectors, f"v(trim{k})", path)[valid][-1] > half)
+
+    figures = {
+        "release_us": release * 1e6,
+        "done_us": done * 1e6,
+        "cal_time_us": (done - ready) * 1e6,
+        "offset_mv": abs(float(np.mean(error))) * 1e3,
+        "iq_ua": float(np.mean(supply)) * 1e6,
+        "code": code,
+    }
+
+    # Free plates of the Miller capacitors during calibration
+    calibrating = (t >= release) & (t <= done)
+    for plate in ("plate_p", "plate_n"):
+        voltage = _vector(vectors, f"v(x1.xoutput.{plate})", path)[calibrating]
+        figures[f"{plate}_max_v"] = float(voltage.max())
+        figures[f"{plate}_min_v"] = float(voltage.min())
+    return figures
+
+
+BENCHES = {"gain": gain, "loop": loop, "step": step, "psrr": psrr, "system": system}
 
 
 def main(argv):

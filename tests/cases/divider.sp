@@ -1,0 +1,6 @@
+Resistor divider
+.param rtop=1k
+v1 in 0 dc 1 ac 1
+r1 in out {rtop}
+r2 out 0 1k
+.end

@@ -1,0 +1,102 @@
+"""Tests of the ngspice wrapper."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ticab import measure
+from ticab.ngspice import NgSpice, NgSpiceError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def test_divider_with_alterparam(ngspice):
+    ngspice.source(CASES / "divider.sp")
+    assert any("circuit: resistor divider" in line.lower() for line in ngspice.lines)
+    ngspice.command("op")
+    assert ngspice.value("out") == pytest.approx(0.5, rel=1e-9)
+    assert ngspice.value("v(out)") == pytest.approx(0.5, rel=1e-9)
+    assert ngspice.value("i(v1)") == pytest.approx(-0.5e-3, rel=1e-9)
+
+    # Change the top resistor and reload
+    ngspice.command("alterparam rtop=3k")
+    ngspice.command("reset")
+    ngspice.command("op")
+    assert ngspice.value("out") == pytest.approx(0.25, rel=1e-9)
+    printed = ngspice.command("print v(out)")
+    assert printed == ["v(out) = 2.500000e-01"]
+
+
+def test_vectors_and_wrdata(ngspice, tmp_path):
+    ngspice.source(CASES / "divider.sp")
+    ngspice.command("ac lin 3 1 3")
+    gain = ngspice.vector("out")
+    assert np.iscomplexobj(gain) and len(gain) == 3
+    assert np.allclose(gain, 0.5)
+
+    # Written by ngspice, read back
+    path = tmp_path / "ac.txt"
+    for line in ("set wr_singlescale", "set wr_vecnames", f"wrdata {path} v(out) v(in)"):
+        ngspice.command(line)
+    data = measure.read_wrdata(path)
+    assert np.iscomplexobj(data["v(out)"])
+    assert np.allclose(data["v(out)"], 0.5)
+    assert np.allclose(data["frequency"], [1.0, 2.0, 3.0])
+
+    ngspice.command("dc v1 0 2 1")
+    assert np.allclose(ngspice.vector("out"), [0.0, 0.5, 1.0])
+    with pytest.raises(NgSpiceError, match="3 points"):
+        ngspice.value("out")
+
+@pytest.mark.parametrize(
+    "line, message",
+    [
+        ("print v(nowhere)", "not available"),
+        ("no_such_command_here", "no such command"),
+        ("alterparam nothing=3", "not found"),
+        ("let broken = 1 +", "invalid"),
+        ("tran 1u 1m 0 2u 3u", "aborted"),
+    ],
+)
+def test_errors_raise(ngspice, line, message):
+    ngspice.source(CASES / "divider.sp")
+    with pytest.raises(NgSpiceError, match=message):
+        ngspice.command(line)
+
+
+def test_missing_vector_and_deck(ngspice, tmp_path):
+    ngspice.source(CASES / "divider.sp")
+    ngspice.command("op")
+    with pytest.raises(NgSpiceError, match="no such vector"):
+        ngspice.vector("nowhere")
+    with pytest.raises(FileNotFoundError):
+        ngspice.source(tmp_path / "none.sp")
+    spaced = tmp_path / "with space.sp"
+    spaced.write_text((CASES / "divider.sp").read_text())
+    with pytest.raises(ValueError, match="white space"):
+        ngspice.source(spaced)
+
+
+def test_one_per_process(ngspice):
+    with pytest.raises(NgSpiceError, match="one NgSpice"):
+        NgSpice()
+
+
+def test_stopped_ngspice_refuses_commands():
+    # quit stops the library for good, so it runs in a process of its own
+    script = (
+        "from ticab.ngspice import NgSpice, NgSpiceError\n"
+        "spice = NgSpice()\n"
+        "for line in ('quit', 'op'):\n"
+        "    try:\n"
+        "        spice.command(line)\n"
+        "    except NgSpiceError as error:\n"
+        "        print('raised', line)\n"
+    )
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["raised quit", "raised op"]

@@ -1,0 +1,1 @@
+"""TICAB measurement library."""

@@ -1,0 +1,177 @@
+"""Measurements on ngspice results."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+# The last 5% of a record must lie in band for a settling time to count
+SETTLED_FRACTION = 0.05
+
+# A return ratio at the lowest frequency must be at least this large and this close to real
+LOW_FREQUENCY_GAIN = 10.0
+LOW_FREQUENCY_PHASE_DEG = 45.0
+
+
+def read_wrdata(path):
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read: {error}") from error
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise ValueError(f"{path}: empty file")
+    header, data = rows[0], rows[1:]
+    if NUMBER.fullmatch(header[0]):
+        raise ValueError(f"{path}: no header of vector names (set wr_vecnames)")
+    if not data:
+        raise ValueError(f"{path}: no data rows")
+
+    # Group the columns: a complex vector is written as two columns of the same name
+    vectors = []
+    column = 0
+    while column < len(header):
+        name = header[column]
+        width = 2 if column + 1 < len(header) and header[column + 1] == name else 1
+        if column + 2 < len(header) and width == 2 and header[column + 2] == name:
+            raise ValueError(f"{path}: {name} appears in more than two adjacent columns")
+        vectors.append((name, column, width))
+        column += width
+    names = [name for name, _, _ in vectors]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"{path}: {', '.join(repeated)} repeated (set wr_singlescale)")
+
+    # Parse every number
+    values = np.empty((len(data), len(header)))
+    for index, row in enumerate(data, start=2):
+        if len(row) != len(header):
+            raise ValueError(f"{path}: line {index} has {len(row)} columns, the header {len(header)}")
+        for position, word in enumerate(row):
+            if not NUMBER.fullmatch(word):
+                raise ValueError(f"{path}: line {index}: cannot parse {word!r}")
+            values[index - 2, position] = float(word)
+
+    result = {}
+    for name, column, width in vectors:
+        if width == 2:
+            result[name] = values[:, column] + 1j * values[:, column + 1]
+        else:
+            result[name] = values[:, column].copy()
+    return result
+
+
+def _checked_record(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or y.ndim != 1 or len(t) != len(y):
+        raise ValueError(f"time and signal differ in shape: {t.shape} and {y.shape}")
+    if len(t) < 2:
+        raise ValueError("a record needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("record holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return t, y
+
+
+def settle_time(t, y, t0, band, final=None):
+    """Time from t0 until y last leaves final +- band."""
+    t, y = _checked_record(t, y)
+    if not t[0] <= t0 <= t[-1]:
+        raise ValueError(f"t0 = {t0} lies outside the record {t[0]} to {t[-1]}")
+    if not band > 0:
+        raise ValueError(f"band must be positive, not {band}")
+    final = y[-1] if final is None else float(final)
+    if not math.isfinite(final):
+        raise ValueError(f"final value {final} is not finite")
+
+    outside = np.abs(y - final) > band
+    tail = t >= t[-1] - SETTLED_FRACTION * (t[-1] - t[0])
+    if np.any(outside & tail):
+        raise ValueError(f"not settled within {band} of {final} before the end of the record")
+
+    # Find the last sample out of band after t0
+    late = np.nonzero(outside & (t >= t0))[0]
+    if len(late) == 0:
+        return 0.0
+    last = late[-1]
+    edge = final + band if y[last] > final else final - band
+    fraction = (edge - y[last]) / (y[last + 1] - y[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - t0)
+
+
+def _checked_response(freq, loop_gain):
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freq.ndim != 1 or loop_gain.ndim != 1 or len(freq) != len(loop_gain):
+        raise ValueError(f"frequency and loop gain differ in shape: {freq.shape} and {loop_gain.shape}")
+    if len(freq) < 2:
+        raise ValueError("a response needs at least two points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))):
+        raise ValueError("response holds a value that is not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must be positive and strictly increasing")
+    if np.any(loop_gain == 0):
+        raise ValueError("loop gain is zero at some frequency")
+    return freq, loop_gain
+
+
+def _crossing(freq, loop_gain):
+    """Index before the first fall of |T| through 1, and the crossing's place between the two points in log f."""
+    magnitude = np.abs(loop_gain)
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(falls) == 0:
+        raise ValueError("|T| never falls through 1")
+    index = falls[0]
+    low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    return index, low / (low - high)
+
+
+def unity_crossing(freq, loop_gain):
+    """First frequency where |T| falls through 1."""
+    freq, loop_gain = _checked_response(freq, loop_gain)
+    index, fraction = _crossing(freq, loop_gain)
+    log_freq = np.log(freq[index]) + fraction * (np.log(freq[index + 1]) - np.log(freq[index]))
+    return float(np.exp(log_freq))
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Phase margin of the return ratio T, with the closed loop T/(1+T)."""
+    freq, loop_gain = _checked_response(freq, loop_gain)
+    start = loop_gain[0]
+    if abs(start) < LOW_FREQUENCY_GAIN or abs(np.degrees(np.angle(start))) > LOW_FREQUENCY_PHASE_DEG:
+        raise ValueError(f"T at the lowest frequency is {start:.3g}, not a large positive gain")
+    index, fraction = _crossing(freq, loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    at_crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(180.0 + at_crossing)
+
+
+def gain_db(vout, vdiff):
+    """Gain in dB from two scalar phasors or values."""
+    for name, value in (("vout", vout), ("vdiff", vdiff)):
+        if np.ndim(value) != 0:
+            raise ValueError(f"{name} must be a scalar")
+        if not np.isfinite(value):
+            raise ValueError(f"{name} = {value} is not finite")
+        if value == 0:
+            raise ValueError(f"{name} is zero")
+    return float(20.0 * np.log10(abs(complex(vout) / complex(vdiff))))
+
+
+def worst(values, kind):
+    """Lowest or highest of the values."""
+    if kind not in ("min", "max"):
+        raise ValueError(f"kind must be 'min' or 'max', not {kind!r}")
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise ValueError("no values")
+    if np.any(np.isnan(values)):
+        raise ValueError("a value is NaN")
+    return float(values.min() if kind == "min" else values.max())
