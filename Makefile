@@ -8,7 +8,7 @@ CONFIG := signoff/ticab.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic clean
+.PHONY: all netlists logic test typ cal check clean
 
 all: netlists logic
 
@@ -22,6 +22,28 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+CORNER ?= tt
+SEED ?= 1
+
+# Measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole circuit at typical: power-up, calibration, then the step response
+typ: all
+	signoff sim $(CONFIG) system --corner tt
+	signoff sim $(CONFIG) step --corner tt
+
+# One mismatch seed: power-up, calibration, code and residual offset
+cal: all
+	$(PYTHON) -m ticab.cal $(CORNER) $(SEED)
+
+# Everything CI judges
+check: all test
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 # Compile the calibration logic for d_cosim
 build/logic/ticab_cal.vvp: rtl/ticab_cal.sv

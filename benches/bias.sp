@@ -9,7 +9,7 @@ rsource supply vdd 10
 * Time at which vdd reaches 4.5 V, in us, held as a node voltage
 vt45 t45 0 {ramp_us * min(4.5 / vdd, 1)}
 
-x1 vdd 0 ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac ib_repp ib_repn ticab_bias
+x1 vdd 0 ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac ticab_bias
 
 * Sink loads, PMOS diodes from vdd
 vm_ptail load_ptail ib_ptail 0
@@ -17,7 +17,6 @@ xd_ptail load_ptail load_ptail vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
 xd_top ib_top ib_top vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
 xd_pcas ib_pcas ib_pcas vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
 xd_abp ib_abp ib_abp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
-xd_repp ib_repp ib_repp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
 
 * Source loads, NMOS diodes to ground
 vm_ntail ib_ntail load_ntail 0
@@ -26,7 +25,6 @@ xd_ncas ib_ncas ib_ncas 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 xd_abn ib_abn ib_abn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 xd_fn ib_fn ib_fn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 xd_dac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-xd_repn ib_repn ib_repn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 
 * Use Gear integration, because the trapezoidal rule leaves a slowly decaying error of several
 * percent in the mirror currents here

@@ -15,8 +15,6 @@ C {opin.sym} -400 280 0 0 {name=p8 lab=ib_abp}
 C {opin.sym} -400 320 0 0 {name=p9 lab=ib_abn}
 C {opin.sym} -400 360 0 0 {name=p10 lab=ib_fn}
 C {opin.sym} -400 400 0 0 {name=p11 lab=ib_dac}
-C {opin.sym} -400 440 0 0 {name=p12 lab=ib_repp}
-C {opin.sym} -400 480 0 0 {name=p13 lab=ib_repn}
 T {Beta multiplier} -40 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M3 L=8 W=4 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -256,15 +254,6 @@ C {lab_pin.sym} 1900 1900 0 0 {name=l101 lab=vbn_sink}
 C {lab_pin.sym} 1940 1930 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 1940 1900 0 1 {name=l103 lab=vss}
 T {2 units for 2 uA} 1980 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 1900 0 0 {name=MN5 L=8 W=1.2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 1870 0 1 {name=l104 lab=ib_repp}
-C {lab_pin.sym} 2540 1900 0 0 {name=l105 lab=vbn_sink}
-C {lab_pin.sym} 2580 1930 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 2580 1900 0 1 {name=l107 lab=vss}
-T {1 unit for 1 uA} 2620 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1900 0 0 {name=MP1 L=8 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -310,15 +299,6 @@ C {lab_pin.sym} 1900 2160 0 0 {name=l125 lab=vbp}
 C {lab_pin.sym} 1940 2190 0 1 {name=l126 lab=ib_dac}
 C {lab_pin.sym} 1940 2160 0 1 {name=l127 lab=vdd}
 T {1 unit for 1 uA} 1980 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2560 2160 0 0 {name=MP6 L=8 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2580 2130 0 1 {name=l128 lab=vdd}
-C {lab_pin.sym} 2540 2160 0 0 {name=l129 lab=vbp}
-C {lab_pin.sym} 2580 2190 0 1 {name=l130 lab=ib_repn}
-C {lab_pin.sym} 2580 2160 0 1 {name=l131 lab=vdd}
-T {1 unit for 1 uA} 2620 2100 0 0 0.2 0.2 {}
 T {Estimated wire loads} -40 2490 0 0 0.3 0.3 {}
 C {capa.sym} 0 2600 0 0 {name=Cw_vbp
 m=1

@@ -10,10 +10,8 @@ C {ipin.sym} -400 -360 0 0 {name=p2 lab=gate_n}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=out}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=comp_off}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=comp_off_b}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=ib_repp}
-C {iopin.sym} -400 -160 0 0 {name=p7 lab=ib_repn}
-C {iopin.sym} -400 -120 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MPO L=1 W=240 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
@@ -45,24 +43,12 @@ C {lab_pin.sym} 780 -450 0 0 {name=l16 lab=comp_off_b}
 C {lab_pin.sym} 820 -420 0 1 {name=l17 lab=plate_p}
 C {lab_pin.sym} 820 -450 0 1 {name=l18 lab=vss}
 T {completes the gate when gate_p falls far} 840 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -300 0 0 {name=MHPP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -300 0 0 {name=MHPP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l19 lab=plate_p}
 C {lab_pin.sym} 580 -300 0 0 {name=l20 lab=comp_off_b}
-C {lab_pin.sym} 620 -270 0 1 {name=l21 lab=ib_repp}
+C {lab_pin.sym} 620 -270 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 620 -300 0 1 {name=l22 lab=vdd}
-T {holds the free plate at the replica while comp_off is high} 640 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -300 0 0 {name=MHPN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 -330 0 1 {name=l23 lab=plate_p}
-C {lab_pin.sym} 780 -300 0 0 {name=l24 lab=comp_off}
-C {lab_pin.sym} 820 -270 0 1 {name=l25 lab=ib_repp}
-C {lab_pin.sym} 820 -300 0 1 {name=l26 lab=vss}
-T {other half of the hold gate} 840 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MRP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 980 -300 0 0 {name=l28 lab=ib_repp}
-C {lab_pin.sym} 1020 -270 0 1 {name=l29 lab=ib_repp}
-C {lab_pin.sym} 1020 -300 0 1 {name=l30 lab=vdd}
-T {MPO/120 at 1 uA, quiescent gate_p replica} 1040 -320 0 0 0.2 0.2 {}
+T {holds the free plate at vdd while comp_off is high; it conducts both ways, so the plate stays inside the rails} 640 -320 0 0 0.2 0.2 {}
 
 T {Miller capacitor, NMOS side} 300 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CCN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
@@ -81,24 +67,12 @@ C {lab_pin.sym} 780 -50 0 0 {name=l38 lab=comp_off}
 C {lab_pin.sym} 820 -20 0 1 {name=l39 lab=plate_n}
 C {lab_pin.sym} 820 -50 0 1 {name=l40 lab=vdd}
 T {completes the gate when gate_n rises far} 840 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 100 0 0 {name=MHNN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 100 0 0 {name=MHNN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l41 lab=plate_n}
 C {lab_pin.sym} 580 100 0 0 {name=l42 lab=comp_off}
-C {lab_pin.sym} 620 130 0 1 {name=l43 lab=ib_repn}
+C {lab_pin.sym} 620 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l44 lab=vss}
-T {holds the free plate at the replica while comp_off is high} 640 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 100 0 0 {name=MHNP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 70 0 1 {name=l45 lab=plate_n}
-C {lab_pin.sym} 780 100 0 0 {name=l46 lab=comp_off_b}
-C {lab_pin.sym} 820 130 0 1 {name=l47 lab=ib_repn}
-C {lab_pin.sym} 820 100 0 1 {name=l48 lab=vdd}
-T {other half of the hold gate} 840 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=MRN L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 1 {name=l49 lab=ib_repn}
-C {lab_pin.sym} 980 100 0 0 {name=l50 lab=ib_repn}
-C {lab_pin.sym} 1020 130 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1020 100 0 1 {name=l52 lab=vss}
-T {MNO/120 at 1 uA, quiescent gate_n replica} 1040 80 0 0 0.2 0.2 {}
+T {holds the free plate at vss while comp_off is high; it conducts both ways, so the plate stays inside the rails} 640 80 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 1200 -420 0 0 0.2 0.2 {}
 C {capa.sym} 1200 -350 0 0 {name=Cw_plate_p value=5f}

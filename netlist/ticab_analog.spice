@@ -4,7 +4,7 @@
 .subckt ticab_analog inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd vss
 
 * bias
-xbias vdd vss ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac ib_repp ib_repn
+xbias vdd vss ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac
 + ticab_bias
 
 * level shifters, one per control line
@@ -23,7 +23,7 @@ xcore inp_i inn_i gate_p gate_n pbot_l pbot_r ib_ntail ib_ptail ib_top ib_pcas i
 + ib_fn vdd vss ticab_core
 xtrimdac pbot_l pbot_r t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b cal_h cal_hb ib_dac vdd vss
 + ticab_trimdac
-xoutput gate_p gate_n out comp_off_h comp_off_hb ib_repp ib_repn vdd vss ticab_output
+xoutput gate_p gate_n out comp_off_h comp_off_hb vdd vss ticab_output
 xsense out cmp cal_h cal_hb dvdd vdd vss ticab_sense
 
 * wire loads between blocks
@@ -57,6 +57,4 @@ cw_ib_abp ib_abp vss 15f
 cw_ib_abn ib_abn vss 15f
 cw_ib_fn ib_fn vss 15f
 cw_ib_dac ib_dac vss 15f
-cw_ib_repp ib_repp vss 15f
-cw_ib_repn ib_repn vss 15f
 .ends ticab_analog

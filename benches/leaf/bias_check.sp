@@ -1,7 +1,7 @@
 ticab_bias output currents and compliance
 
 vsupply vdd 0 {vdd}
-x1 vdd 0 ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac ib_repp ib_repn ticab_bias
+x1 vdd 0 ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac ticab_bias
 
 * Sweep every output across its compliance range
 vsweep sweep 0 0.5
@@ -13,7 +13,6 @@ v_ptail sink ib_ptail 0
 v_top sink ib_top 0
 v_pcas sink ib_pcas 0
 v_abp sink ib_abp 0
-v_repp sink ib_repp 0
 
 * Source output ammeters
 v_ntail ib_ntail source 0
@@ -21,7 +20,6 @@ v_ncas ib_ncas source 0
 v_abn ib_abn source 0
 v_fn ib_fn source 0
 v_dac ib_dac source 0
-v_repn ib_repn source 0
 
 .control
 set num_threads=1
@@ -40,29 +38,25 @@ let i_ptail = i(v_ptail)
 let i_top = i(v_top)
 let i_pcas = i(v_pcas)
 let i_abp = i(v_abp)
-let i_repp = i(v_repp)
 let i_ntail = i(v_ntail)
 let i_ncas = i(v_ncas)
 let i_abn = i(v_abn)
 let i_fn = i(v_fn)
 let i_dac = i(v_dac)
-let i_repn = i(v_repn)
 let i_ptail_ua = i_ptail[mid] * 1e6
 let i_top_ua = i_top[mid] * 1e6
 let i_pcas_ua = i_pcas[mid] * 1e6
 let i_abp_ua = i_abp[mid] * 1e6
-let i_repp_ua = i_repp[mid] * 1e6
 let i_ntail_ua = i_ntail[mid] * 1e6
 let i_ncas_ua = i_ncas[mid] * 1e6
 let i_abn_ua = i_abn[mid] * 1e6
 let i_fn_ua = i_fn[mid] * 1e6
 let i_dac_ua = i_dac[mid] * 1e6
-let i_repn_ua = i_repn[mid] * 1e6
 
 * Reject a reference that did not start
-let smallest = min(i_repp_ua, min(i_dac_ua, i_repn_ua))
+let smallest = i_dac_ua
 if smallest < 0.1
-  echo "ERROR: a 1 uA output carries $&smallest uA, the reference did not start"
+  echo "ERROR: the 1 uA output carries $&smallest uA, the reference did not start"
   quit 1
 end
 
@@ -71,23 +65,21 @@ let worst = vecmax(abs(i_ptail / i_ptail[mid] - 1))
 let worst = max(worst, vecmax(abs(i_top / i_top[mid] - 1)))
 let worst = max(worst, vecmax(abs(i_pcas / i_pcas[mid] - 1)))
 let worst = max(worst, vecmax(abs(i_abp / i_abp[mid] - 1)))
-let worst = max(worst, vecmax(abs(i_repp / i_repp[mid] - 1)))
 let worst = max(worst, vecmax(abs(i_ntail / i_ntail[mid] - 1)))
 let worst = max(worst, vecmax(abs(i_ncas / i_ncas[mid] - 1)))
 let worst = max(worst, vecmax(abs(i_abn / i_abn[mid] - 1)))
 let worst = max(worst, vecmax(abs(i_fn / i_fn[mid] - 1)))
 let worst = max(worst, vecmax(abs(i_dac / i_dac[mid] - 1)))
-let worst = max(worst, vecmax(abs(i_repn / i_repn[mid] - 1)))
 let compliance_pct = worst * 100
 
 * Supply current at mid-compliance
 * The sink currents come from vdd through the next stage's diodes, so they count too.
 let idd = -i(vsupply)
-let isink = i_ptail + i_top + i_pcas + i_abp + i_repp
+let isink = i_ptail + i_top + i_pcas + i_abp
 let idd_ua = (idd[mid] + isink[mid]) * 1e6
 
-print i_ptail_ua i_top_ua i_pcas_ua i_abp_ua i_repp_ua
-print i_ntail_ua i_ncas_ua i_abn_ua i_fn_ua i_dac_ua i_repn_ua
+print i_ptail_ua i_top_ua i_pcas_ua i_abp_ua
+print i_ntail_ua i_ncas_ua i_abn_ua i_fn_ua i_dac_ua
 print compliance_pct idd_ua
 .endc
 .end
