@@ -8,7 +8,7 @@ CONFIG := signoff/ticab.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic test typ cal check clean
+.PHONY: all netlists logic test typ cal check crossings clean
 
 all: netlists logic
 
@@ -44,6 +44,10 @@ check: all test
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Crossings of the ranges outside CI, recorded in doc/crossings.md
+crossings: all
+	signoff run benches/crossings/ticab_crossings.toml
 
 # Compile the calibration logic for d_cosim
 build/logic/ticab_cal.vvp: rtl/ticab_cal.sv

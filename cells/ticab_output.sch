@@ -27,10 +27,10 @@ C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=vss}
 T {120 uA quiescent, about 1.3 mS, sinks the 20 kOhm load at 0.5 V} 40 -120 0 0 0.2 0.2 {}
 
 T {Miller capacitor, PMOS side} 300 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 0 0 {name=CCP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 0 0 {name=CCP model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -430 0 0 {name=l9 lab=plate_p}
 C {lab_pin.sym} 400 -370 0 0 {name=l10 lab=out}
-T {5 pF with CCN sets 0.6 MHz unity gain from 50 uS} 420 -420 0 0 0.2 0.2 {}
+T {6 pF with CCN keeps the unity gain near 0.9 MHz at ff_hot, for 45 deg or more} 420 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -450 0 0 {name=MSPP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -480 0 1 {name=l11 lab=gate_p}
 C {lab_pin.sym} 580 -450 0 0 {name=l12 lab=comp_off}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 620 -300 0 1 {name=l22 lab=vdd}
 T {holds the free plate at vdd while comp_off is high; it conducts both ways, so the plate stays inside the rails} 640 -320 0 0 0.2 0.2 {}
 
 T {Miller capacitor, NMOS side} 300 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CCN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CCN model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l31 lab=plate_n}
 C {lab_pin.sym} 400 30 0 0 {name=l32 lab=out}
 T {matched to CCP} 420 -20 0 0 0.2 0.2 {}

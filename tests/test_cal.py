@@ -1,0 +1,38 @@
+"""Corner and seed handling of the one-seed calibration run."""
+
+import pytest
+
+from ticab import cal
+
+
+@pytest.mark.parametrize("given, name", [("tt", "tt"), ("ss", "ss_cold"), ("ff", "ff_hot"), ("ss_cold", "ss_cold"),
+                                         ("ff_hot", "ff_hot")])
+def test_corner_names(given, name):
+    assert cal.parse(given, "7") == (name, 7)
+
+
+@pytest.mark.parametrize("corner", ["nokit", "SS", "", "ss_hot"])
+def test_unknown_corner_is_refused(corner):
+    with pytest.raises(ValueError, match="unknown corner"):
+        cal.parse(corner, "7")
+
+
+@pytest.mark.parametrize("seed", ["0", "-3", "seven", "1.5", ""])
+def test_unknown_seed_is_refused(seed):
+    with pytest.raises(ValueError, match="unknown seed"):
+        cal.parse("tt", seed)
+
+
+def test_header_sets_corner_and_seed():
+    text = cal.header("ss_cold", 7)
+    assert "parameters_fet_ss.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert ".option seed=7" in text
+    assert ".param MC_MM_SWITCH=1" in text
+    assert ".temp -40" in text and ".param vdd=4.5" in text and ".param dvdd=1.62" in text
+
+
+def test_refused_input_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(cal, "ROOT", tmp_path)
+    assert cal.main(["cal", "nokit", "7"]) == 2
+    assert not (tmp_path / "build").exists()

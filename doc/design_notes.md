@@ -18,7 +18,10 @@ The trim DAC's bit 2 (four 1 um fingers at L = 8 um) stopped the simulation with
 With 1 by 8 um units, one tt mismatch sample kept 1.25 mV after trim. The DC-step search was right. The step from code 31 to 32 was 1.51 mV, 3.5 nominal steps, because the 32-finger MSB and the 31 lower units did not match. In weak inversion the unit current mismatch is gm/Id times the threshold mismatch, so area is the remedy. Units of 2 by 16 um (four times the area, the same W/L and about 17 nA) brought the worst of 30 tt samples to 0.35 mV.
 
 ## Miller free plates pass the rails during calibration
-The system bench shows the PMOS-side free plate reaching 5.78 V at 5 V and the NMOS-side plate -0.57 V during calibration. The plates are held by a diode-connected replica fed with 1 uA, about 50 kOhm. While comp_off is high the output swings to a rail in a few hundred nanoseconds and drives about 50 uA through each 5 pF capacitor, which such a replica cannot absorb. The plate is then clamped by the hold switch's junction. This is still open. A stiffer hold is needed, such as a source-follower replica with a few microamperes of bias that are switched on only during calibration.
+With the plan's hold, the system bench showed the PMOS-side free plate reaching 5.78 V at 5 V and the NMOS-side plate -0.57 V during calibration, so the hold switches' junctions conducted. Each plate was held at a replica of its gate's quiescent voltage, a diode fed with 1 uA from the bias. While comp_off is high the open-loop output slews at about 2.8 V/us and drives 14 uA through each 5 pF capacitor. The PMOS replica can source current but sink only its 1 uA bias, so the plate followed the output up until the junction clamped it. The NMOS side failed the same way downwards. Each free plate is now held at the rail that turns its output device off (plate_p at vdd, plate_n at vss), through a switch that conducts in both directions and draws no static current. The plates now stay within 17 mV of the rails at every corner. At reconnect each gate starts about 1.1 V from its quiescent value with its output device off, and the five track cycles bring it back. The replica outputs of ticab_bias were removed.
+
+## Phase margin at ff_hot
+With 5 pF Miller capacitors the phase margin at mid-supply and ff_hot was 46.1 degrees, at 1.12 MHz unity gain. The bias currents, and with them the input gm, are about 40 % higher there than at tt. Capacitors of 6 pF moved the unity-gain frequency to 0.99 MHz and the margin to 50.9 degrees, and the slowest settling (ss_cold) went from 3.8 to 4.3 us.
 
 ## Input switches and the level of inp during calibration
 The plan shorted inp_i to inn_i during calibration, at whatever level inp had. At a common mode near a rail only one input pair conducts, so the code would cancel that pair's offset alone. ticab_insw now has one series switch on each input, which opens during calibration, and one switch from each internal input to an internal vdd/2 divider. The divider draws current only while cal is high. Both paths carry the same switches, so capacitance and leakage match.
@@ -31,3 +34,6 @@ The vdd/2 divider of ticab_insw read 1.5 mV off mid-supply because its two enabl
 
 ## Logic in co-simulation
 A clock between the bridge thresholds reached Icarus as x, and Icarus counted 0 to x to 1 as two rising edges. The wait and track phases came out short. clk and rst_n now pass a latch with thresholds at 0.35 and 0.65 of dvdd. Icarus also misses a reset that is already low at time zero, so the logic include holds rst_n high for the first 10 ns.
+
+## Budgets that moved
+The bias block draws 28.7 uA at tt (leaf check benches/leaf/bias_check.sp, schematic) against the plan's 20 uA, because its output currents alone add up to 17 uA. Its outputs rise with temperature: a 2 uA output is 1.37 uA at ss_cold and 2.75 uA at ff_hot. The beta-multiplier's current follows its res_high_po resistor and the NMOS mobility, which both favour ff_hot. The kit's res_high_po sheet is 325 Ohm/sq at tt (370 high, 277 low), not the 1 kOhm/sq assumed at first. The whole buffer draws 175 uA at tt after calibration, within the 300 uA limit.
