@@ -57,7 +57,7 @@ def deck(name, seed):
                     "benches/include/ticab_supervisor.spice", "benches/include/ticab_logic.spice"):
         text = (ROOT / include).read_text().replace("$ROOT", str(ROOT))
         body = body.replace(f".include {include}\n", text + "\n")
-    return "\n".join(parts) + "\nset num_threads=1\n" + body.replace(".control", ".control\nset num_threads=1", 1)
+    return "\n".join(parts) + "\n" + body.replace(".control", ".control\nset num_threads=1", 1)
 
 
 def main(argv):

@@ -1,0 +1,116 @@
+# TICAB
+
+TICAB is a 5 V rail-to-rail class-AB buffer with start-up offset calibration, built on SKY130 g5v0d10v5 devices. It drives the VCOM and reference outputs of a display power-management chip. At power-up its SystemVerilog controller opens the loop, puts both amplifier inputs at mid-supply, removes the Miller capacitors and uses the amplifier open-loop as a comparator. A six-bit successive-approximation search then sets a current trim at the summing nodes, so that the offset left after trim is 1 mV or less.
+
+The amplifier has complementary input pairs, a folded-cascode summing stage and a Miller-compensated class-AB output. The floating current source and the class-AB control of the summing stage are both cascoded, so every device in them works at a moderate drain voltage. The summing nodes therefore keep their output resistance over the whole common-mode range. The technique follows "A High Voltage CMOS Rail-to-Rail Input/Output Operational Amplifier with Gain Enhancement" (sections II.2 and II.3).
+
+## Block diagram
+
+```
+            dvdd (1.8 V domain)                        vdd (5 V domain)
+ clk ──►┌───────────┐ trim[5:0], cal, comp_off ┌──────────┐  ┌───────────────┐
+ rst_n ►│ ticab_cal ├─────────────────────────►│ ticab_ls │─►│ ticab_trimdac │──┐ trim current
+        │ (SAR)     │                          │ (x8)     │  └───────────────┘  │
+cal_done◄┤          │◄── cmp ──┐               └────┬─────┘  ┌────────────┐     ▼
+        └───────────┘          │           cal, cal_b│        │ ticab_bias ├─► biases to every block
+                         ┌─────┴───────┐            │        └────────────┘
+ inp ───────────────────►│ ticab_insw  ├─ inp_i ─►┌─────────────┐  ┌───────────────┐  ┌──────────────┐
+ inn ───────────────────►│ (series and ├─ inn_i ─►│ ticab_input ├─►│ ticab_summing ├─►│ ticab_output ├─► out
+                         │ vdd/2 TGs)  │          │ (N+P pairs) │  │ (cascoded FCS │  │ (class AB,   │
+                         └─────────────┘          └─────────────┘  │  and AB ctrl) │  │ switched Cc) │
+                         ┌─────────────┐◄─────────── out ──────────└───────────────┘  └──────────────┘
+               cmp ◄─────│ ticab_sense │  (powered while cal is high)
+                         └─────────────┘
+```
+
+ticab_input and ticab_summing form ticab_core, the part of the amplifier that is to be drawn. ticab_analog holds every analog leaf with the estimated wire loads between blocks. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
+
+## Results
+
+All figures are from `signoff run signoff/ticab.toml` on the schematic netlists of commit fd36ec7 (the same command that CI runs). No block is drawn yet, so no figure comes from an extracted layout. Each figure is the worst at its corner, over every common-mode point, edge and mismatch sample of its row.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Open-loop DC gain, loaded, lowest over 0.5 V to VDD-0.5 V | 80 dB or more | 98.1 dB | 94.7 dB | 92.1 dB |
+| Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.434 mV | 0.415 mV | 0.472 mV |
+| Offset after calibration over common mode (stretch) | 2.0 mV or less | 4.41 mV | 4.95 mV | 4.25 mV |
+| Unity-gain phase margin into 20 kOhm and 300 pF | 45 deg or more | 56.1 deg | 59.7 deg | 50.9 deg |
+| Settling of a 1 V step to 2 mV | 8 us or less | 2.70 us | 4.30 us | 2.01 us |
+| PSRR at 1 kHz | 45 dB or more | 65.5 dB | 63.2 dB | 67.8 dB |
+| PSRR at 10 kHz (stretch) | 30 dB or more | 45.5 dB | 43.2 dB | 47.8 dB |
+| Calibration done after VDD reaches 4.5 V | 250 us or less | 142.5 us | 142.5 us | 143.3 us |
+| Whole circuit, offset after power-up and calibration | 1.0 mV or less | 0.229 mV | 0.232 mV | 0.231 mV |
+| Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.261 mV | | |
+| Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.199 mV | 0.274 mV |
+| Whole circuit with dvdd 40 us after vdd | 1.0 mV or less | 0.229 mV | | |
+| Quiescent current after calibration | 300 uA or less | 175 uA | | |
+| Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.03 us | 1.14 us | 0.99 us |
+
+The stretch row of offset over common mode misses, as the plan predicted. A code found at mid-supply leaves the offset of whichever input pair turns off near a rail. The rows of the Verilog-A model, the logic testbench and the logic's routed flow are not built yet. They are listed with every other open item in signoff/pending, which CI prints. The crossings of the ranges outside the three corners are recorded in doc/crossings.md.
+
+## Getting started
+
+You need the tools of this machine kind on PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, GNU make and Python 3.11 with numpy, scipy and pytest. The sky130A kit must lie under PDK_ROOT.
+
+```
+make typ       # whole circuit at tt: power-up, calibration, then the step response
+make check     # builds everything, runs the tests and signoff run, then prints signoff/pending
+```
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list, so the design is not signed off yet.
+
+The measurement code is tested with `python3 -m pytest -q tests`.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make cal CORNER=ss SEED=7` | Powers up one mismatch seed at one corner, calibrates and prints the code, the residual offset and the calibration time. CORNER takes tt, ss and ff, or tt, ss_cold and ff_hot. |
+| `make crossings` | Runs the crossings of the ranges that CI does not (doc/crossings.md) |
+| `make netlists`, `make logic` | Netlists the leaf schematics and compiles the logic into build/ |
+
+## Ports of ticab_analog
+
+| Port | Direction | Level | Meaning |
+|---|---|---|---|
+| inp | input | 0 to vdd | Buffer input |
+| inn | input | 0 to vdd | Inverting input, tied to out for the buffer |
+| out | output | 0 to vdd | Output into 20 kOhm to vdd/2 and 300 pF |
+| cmp | output | dvdd | High when out is above the sense threshold, low while cal is low |
+| trim[5:0] | input | dvdd | Trim code, 32 at reset |
+| cal | input | dvdd | Opens both series input switches, puts the inputs at mid-supply, powers the sense |
+| comp_off | input | dvdd | Opens the Miller capacitors and holds their free plates at the rails |
+| vdd, vss | supply | 4.5 to 5.5 V | Analog supply and ground |
+| dvdd | supply | 1.62 to 1.98 V | Logic supply and low side of the level shifters |
+
+ticab_cal adds clk (1 MHz from the chip), rst_n and cal_done. rst_n must stay low until vdd has risen through 4.2 V and dvdd is above 1.5 V, and must fall again when vdd drops below 4.1 V. The testbenches model the chip's supervisor that way.
+
+## Calibration sequence
+
+| Phase | Cycles of clk | cal | comp_off | What happens |
+|---|---|---|---|---|
+| Reset | while rst_n is low | 0 | 0 | Normal buffer, trim = 32 |
+| Wait | 32 | 0 | 0 | Bias starts and the buffer settles |
+| Reconnect, each bit | 1 | 1 | 0 | Miller capacitors back in, loop still open, trial code applied |
+| Track, each bit | 5 | 0 | 0 | Loop closed, so both gate nodes return to balance |
+| Open, each bit | 1 | 1 | 0 | Inputs at mid-supply, loop open, capacitors still in |
+| Decide, each bit | 9 | 1 | 1 | No Miller capacitor; cmp is registered at the edge that ends the bit |
+| Settle | 16 | 1, then 0 | 0 | One reconnect cycle, then the final code |
+| Done | | 0 | 0 | cal_done high |
+
+cal_done rises 144 clock edges after rst_n is released. A bit is kept when cmp is high, so the result is the largest code whose effective offset is positive. The half-step unit of the DAC is on only while cal is high, so the residual in normal mode lies within half a step.
+
+## Sources
+
+| Folder | Contents |
+|---|---|
+| cells/ | Leaf xschem schematics |
+| netlist/ | SPICE above the leaves: ticab_core and ticab_analog |
+| rtl/ | ticab_cal |
+| benches/ | ngspice testbenches, the logic and supervisor includes, leaf checks and the crossing configuration |
+| ticab/ | Python measurement code, the trim search and the one-seed calibration run |
+| tests/ | pytest tests of the measurement code |
+| signoff/ | Configuration, the copy of the locked limits and the pending list |
+| doc/ | Design review table, design notes and the crossing results |
+
+cells/ticab_trimdac.sch is generated by cells/ticab_trimdac.sh, which types out its regular bit array, so change the script and not the schematic. The first drafts of ticab_bias, ticab_insw, ticab_sense and ticab_ls were typed out from device tables by scripts that are not kept. Those schematics are now edited directly. The other schematics and every netlist in netlist/ are hand-written.
