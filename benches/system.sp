@@ -8,7 +8,7 @@
 * supplies: vdd ramps from zero, dvdd follows after its own delay
 vvdd vdd_source 0 pwl(0 0 {ramp_us*1u} {vdd})
 rvdd vdd_source vdd 1
-vdvdd dvdd_source 0 pwl(0 0 {dvdd_delay_us*1u} 0 {dvdd_delay_us*1u+2u} {dvdd})
+vdvdd dvdd_source 0 pwl(0 0 {dvdd_delay_us*1u+1n} 0 {dvdd_delay_us*1u+2u} {dvdd})
 rdvdd dvdd_source dvdd 10
 
 * 1 MHz clock from the chip, 5 ns edges through 1 kOhm
