@@ -1,21 +1,14 @@
 * TICAB unity-gain loop gain into the load
 .include netlist/ticab_core.spice
 .include netlist/ticab_analog.spice
+.include benches/include/ticab_normal.spice
 .param vcm=2.5
 .csparam vsupply={vdd}
 
 * supplies and normal-mode controls at code 32
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vlow low 0 0
-rt0 trim0 low 2k
-rt1 trim1 low 2k
-rt2 trim2 low 2k
-rt3 trim3 low 2k
-rt4 trim4 low 2k
-rt5 trim5 dvdd 2k
-rcal cal low 2k
-rcoff comp_off low 2k
+xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off dvdd 0 ticab_normal
 
 * loop broken by a series source between out and inn; inn is a gate, out is low impedance
 vin src 0 dc {vcm}

@@ -1,19 +1,12 @@
 * TICAB supply rejection in unity gain
 .include netlist/ticab_core.spice
 .include netlist/ticab_analog.spice
+.include benches/include/ticab_normal.spice
 
-* ripple on vdd; controls at code 32 in normal mode
+* ripple on vdd, normal-mode controls at code 32
 vdd vdd 0 dc {vdd} ac 1
 vdvdd dvdd 0 {dvdd}
-vlow low 0 0
-rt0 trim0 low 2k
-rt1 trim1 low 2k
-rt2 trim2 low 2k
-rt3 trim3 low 2k
-rt4 trim4 low 2k
-rt5 trim5 dvdd 2k
-rcal cal low 2k
-rcoff comp_off low 2k
+xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off dvdd 0 ticab_normal
 
 * input held at mid-supply by a quiet reference
 vin src 0 dc {vdd/2}

@@ -1,19 +1,12 @@
 * TICAB 1 V step settling in unity gain
 .include netlist/ticab_core.spice
 .include netlist/ticab_analog.spice
+.include benches/include/ticab_normal.spice
 
 * supplies and normal-mode controls at code 32
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vlow low 0 0
-rt0 trim0 low 2k
-rt1 trim1 low 2k
-rt2 trim2 low 2k
-rt3 trim3 low 2k
-rt4 trim4 low 2k
-rt5 trim5 dvdd 2k
-rcal cal low 2k
-rcoff comp_off low 2k
+xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off dvdd 0 ticab_normal
 
 * 1 V steps around mid-supply, rising at 5 us and falling at 25 us, 20 ns edges through 1 kOhm
 vin src 0 pulse({vdd/2-0.5} {vdd/2+0.5} 5u 20n 20n 20u 100u)

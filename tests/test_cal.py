@@ -36,3 +36,12 @@ def test_refused_input_writes_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(cal, "ROOT", tmp_path)
     assert cal.main(["cal", "nokit", "7"]) == 2
     assert not (tmp_path / "build").exists()
+
+
+def test_trim_refuses_to_run_outside_signoff(monkeypatch):
+    from ticab import trim
+
+    for name in trim.REQUIRED:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="not set"):
+        trim.corner()

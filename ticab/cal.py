@@ -1,5 +1,6 @@
 """Power-up and calibration of one mismatch seed at one corner."""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 from ticab import benches
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 # name: process, vdd, dvdd, temperature, resistor and capacitor corner
 CORNERS = {
@@ -55,8 +56,10 @@ def deck(name, seed):
     body = (ROOT / "benches" / "system.sp").read_text().split("\n", 1)[1]
     for include in ("netlist/ticab_core.spice", "netlist/ticab_analog.spice",
                     "benches/include/ticab_supervisor.spice", "benches/include/ticab_logic.spice"):
-        text = (ROOT / include).read_text().replace("$ROOT", str(ROOT))
-        body = body.replace(f".include {include}\n", text + "\n")
+        line = f".include {include}\n"
+        if line not in body:
+            raise ValueError(f"benches/system.sp no longer includes {include}")
+        body = body.replace(line, (ROOT / include).read_text().replace("$ROOT", str(ROOT)) + "\n")
     return "\n".join(parts) + "\n" + body.replace(".control", ".control\nset num_threads=1", 1)
 
 

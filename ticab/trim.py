@@ -39,12 +39,15 @@ cl out 0 300p
 """
 
 
+REQUIRED = ("SIGNOFF_VDD", "SIGNOFF_DVDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
 def corner():
     """Supply, logic supply and run folder from the environment that signoff sets."""
-    try:
-        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]), Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        raise SystemExit(f"trim: {missing} is not set; run through signoff") from None
+    missing = [name for name in REQUIRED if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"trim: {', '.join(missing)} not set; run through signoff")
+    return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]), Path(os.environ["SIGNOFF_DIR"])
 
 
 def write_deck(folder, vdd, dvdd):
