@@ -1,5 +1,4 @@
 * TICAB analog top
-* Every analog leaf of the buffer with the estimated wire loads between blocks.
 
 .subckt ticab_analog inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd vss
 

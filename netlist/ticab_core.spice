@@ -1,5 +1,4 @@
 * TICAB core
-* The drawn part of the amplifier: input pairs and the summing stage.
 
 .subckt ticab_core inp_i inn_i gate_p gate_n pbot_l pbot_r ib_ntail ib_ptail ib_top ib_pcas ib_ncas
 + ib_abp ib_abn ib_fn vdd vss
