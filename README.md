@@ -27,7 +27,7 @@ ticab_input and ticab_summing form ticab_core, the part of the amplifier that is
 
 ## Results
 
-All figures are from `signoff run signoff/ticab.toml` on the schematic netlists of commit fd36ec7 (the same command that CI runs). No block is drawn yet, so no figure comes from an extracted layout. Each figure is the worst at its corner, over every common-mode point, edge and mismatch sample of its row.
+All figures are from the CI script (`.ci/run`, which runs `signoff run signoff/ticab.toml`) in a clean clone of commit 05695cd, on the schematic netlists. No block is drawn yet, so no figure comes from an extracted layout. Each figure is the worst at its corner, over every common-mode point, edge and mismatch sample of its row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

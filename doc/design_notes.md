@@ -36,4 +36,4 @@ The vdd/2 divider of ticab_insw read 1.5 mV off mid-supply because its two enabl
 A clock between the bridge thresholds reached Icarus as x, and Icarus counted 0 to x to 1 as two rising edges. The wait and track phases came out short. clk and rst_n now pass a latch with thresholds at 0.35 and 0.65 of dvdd. Icarus also misses a reset that is already low at time zero, so the logic include holds rst_n high for the first 10 ns.
 
 ## Budgets that moved
-The bias block draws 28.7 uA at tt (leaf check benches/leaf/bias_check.sp, schematic) against the plan's 20 uA, because its output currents alone add up to 17 uA. Its outputs rise with temperature: a 2 uA output is 1.37 uA at ss_cold and 2.75 uA at ff_hot. The beta-multiplier's current follows its res_high_po resistor and the NMOS mobility, which both favour ff_hot. The kit's res_high_po sheet is 325 Ohm/sq at tt (370 high, 277 low), not the 1 kOhm/sq assumed at first. The whole buffer draws 175 uA at tt after calibration, within the 300 uA limit.
+The bias block draws 28.7 uA at tt (leaf check benches/leaf/bias_check.sp, schematic) against the plan's 20 uA, because its output currents alone add up to 17 uA. Its outputs rise with temperature: a 2 uA output is 1.37 uA at ss_cold and 2.75 uA at ff_hot. The beta-multiplier's current follows its res_high_po resistor and the NMOS mobility, which both favour ff_hot. The kit's res_high_po sheet is 325 Ohm/sq at tt (370 high, 277 low), not the 1 kOhm/sq assumed at first. The whole buffer draws 175 uA at tt after calibration, within the 300 uA limit. The sink outputs of ticab_bias hold their current within 4.1 % over their compliance range at ff_hot, the closest of the corners to the block's 5 % target. Their current rises near 4.7 V of drain voltage.
