@@ -66,15 +66,21 @@ def read_wrdata(path):
     return result
 
 
+def _checked_pair(scale, values, dtype, names, kind):
+    """A scale and its values as one-dimensional, finite arrays of equal length."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=dtype)
+    if scale.ndim != 1 or values.ndim != 1 or len(scale) != len(values):
+        raise ValueError(f"{names} differ in shape: {scale.shape} and {values.shape}")
+    if len(scale) < 2:
+        raise ValueError(f"a {kind} needs at least two points")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
+        raise ValueError(f"{kind} holds a value that is not finite")
+    return scale, values
+
+
 def _checked_record(t, y):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or y.ndim != 1 or len(t) != len(y):
-        raise ValueError(f"time and signal differ in shape: {t.shape} and {y.shape}")
-    if len(t) < 2:
-        raise ValueError("a record needs at least two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("record holds a value that is not finite")
+    t, y = _checked_pair(t, y, float, "time and signal", "record")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time is not strictly increasing")
     return t, y
@@ -107,14 +113,7 @@ def settle_time(t, y, t0, band, final=None):
 
 
 def _checked_response(freq, loop_gain):
-    freq = np.asarray(freq, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if freq.ndim != 1 or loop_gain.ndim != 1 or len(freq) != len(loop_gain):
-        raise ValueError(f"frequency and loop gain differ in shape: {freq.shape} and {loop_gain.shape}")
-    if len(freq) < 2:
-        raise ValueError("a response needs at least two points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))):
-        raise ValueError("response holds a value that is not finite")
+    freq, loop_gain = _checked_pair(freq, loop_gain, complex, "frequency and loop gain", "response")
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise ValueError("frequency must be positive and strictly increasing")
     if np.any(loop_gain == 0):
