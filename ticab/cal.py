@@ -17,8 +17,6 @@ CORNERS = {
     "ff_hot": ("ff", 5.5, 1.98, 85, "low__cap_low"),
 }
 ALIASES = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
-CELLS = ["ticab_bias", "ticab_insw", "ticab_input", "ticab_summing", "ticab_output", "ticab_trimdac",
-         "ticab_sense", "ticab_ls"]
 
 
 def parse(corner, seed):
@@ -46,7 +44,10 @@ def header(name, seed):
 def deck(name, seed):
     """The system bench with this corner's header and the built leaves, and $ROOT filled in."""
     parts = [f"* TICAB power-up and calibration, {name}, seed {seed}", header(name, seed)]
-    for cell in CELLS:
+    cells = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
+    if not cells:
+        raise ValueError(f"no leaf schematics in {ROOT / 'cells'}")
+    for cell in cells:
         path = ROOT / "build" / "cells" / f"{cell}.spice"
         if not path.is_file():
             raise ValueError(f"{path} is missing; run make netlists")
