@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l17 lab=ntop_r}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=inp_i}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=tn}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
-T {4 um fingers, as wide as matching under back bias needs; 64 um2} 40 280 0 0 0.2 0.2 {}
+T {4 um fingers, as wide as matching under back bias needs; 32 um2} 40 280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=MN2 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l21 lab=ntop_l}
@@ -72,10 +72,3 @@ C {lab_pin.sym} 620 530 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l32 lab=vss}
 T {diode for the 2 uA bias source} 640 480 0 0 0.2 0.2 {}
 
-C {capa.sym} 800 -100 0 0 {name=Cw_tp value=6f}
-C {lab_pin.sym} 800 -130 0 0 {name=l33 lab=tp}
-C {lab_pin.sym} 800 -70 0 0 {name=l34 lab=vss}
-C {capa.sym} 900 -100 0 0 {name=Cw_tn value=4f}
-C {lab_pin.sym} 900 -130 0 0 {name=l35 lab=tn}
-C {lab_pin.sym} 900 -70 0 0 {name=l36 lab=vss}
-T {estimated wire loads} 780 -180 0 0 0.2 0.2 {}

@@ -198,31 +198,3 @@ C {lab_pin.sym} 2020 -570 0 1 {name=l111 lab=vfn}
 C {lab_pin.sym} 2020 -600 0 1 {name=l112 lab=vss}
 T {cascode gate, one diode above vfn} 2040 -620 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 1200 0 0 0 0.2 0.2 {}
-C {capa.sym} 1200 100 0 0 {name=Cw_a_l value=8f}
-C {lab_pin.sym} 1200 70 0 0 {name=l119 lab=a_l}
-C {lab_pin.sym} 1200 130 0 0 {name=l120 lab=vss}
-C {capa.sym} 1300 100 0 0 {name=Cw_b_l value=8f}
-C {lab_pin.sym} 1300 70 0 0 {name=l121 lab=b_l}
-C {lab_pin.sym} 1300 130 0 0 {name=l122 lab=vss}
-C {capa.sym} 1400 100 0 0 {name=Cw_x1 value=3f}
-C {lab_pin.sym} 1400 70 0 0 {name=l123 lab=x1}
-C {lab_pin.sym} 1400 130 0 0 {name=l124 lab=vss}
-C {capa.sym} 1500 100 0 0 {name=Cw_x2 value=3f}
-C {lab_pin.sym} 1500 70 0 0 {name=l125 lab=x2}
-C {lab_pin.sym} 1500 130 0 0 {name=l126 lab=vss}
-C {capa.sym} 1600 100 0 0 {name=Cw_y1 value=3f}
-C {lab_pin.sym} 1600 70 0 0 {name=l127 lab=y1}
-C {lab_pin.sym} 1600 130 0 0 {name=l128 lab=vss}
-C {capa.sym} 1700 100 0 0 {name=Cw_y2 value=3f}
-C {lab_pin.sym} 1700 70 0 0 {name=l129 lab=y2}
-C {lab_pin.sym} 1700 130 0 0 {name=l130 lab=vss}
-C {capa.sym} 1800 100 0 0 {name=Cw_vabp value=10f}
-C {lab_pin.sym} 1800 70 0 0 {name=l131 lab=vabp}
-C {lab_pin.sym} 1800 130 0 0 {name=l132 lab=vss}
-C {capa.sym} 1900 100 0 0 {name=Cw_vabn value=10f}
-C {lab_pin.sym} 1900 70 0 0 {name=l133 lab=vabn}
-C {lab_pin.sym} 1900 130 0 0 {name=l134 lab=vss}
-C {capa.sym} 2000 100 0 0 {name=Cw_vfn value=6f}
-C {lab_pin.sym} 2000 70 0 0 {name=l135 lab=vfn}
-C {lab_pin.sym} 2000 130 0 0 {name=l136 lab=vss}
