@@ -245,7 +245,7 @@ C {lab_pin.sym} 1260 1900 0 0 {name=l97 lab=vbn_sink}
 C {lab_pin.sym} 1300 1930 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1300 1900 0 1 {name=l99 lab=vss}
 T {2 units for 2 uA} 1340 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 1900 0 0 {name=MN4 L=8 W=1.2 nf=1 mult=2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 1900 0 0 {name=MN4 L=8 W=1.2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 1940 1870 0 1 {name=l100 lab=ib_abp}
 C {lab_pin.sym} 1900 1900 0 0 {name=l101 lab=vbn_sink}
 C {lab_pin.sym} 1940 1930 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 1940 1900 0 1 {name=l103 lab=vss}
-T {2 units for 2 uA} 1980 1840 0 0 0.2 0.2 {}
+T {8 units for 8 uA into the class-AB replica stack} 1980 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1900 0 0 {name=MP1 L=8 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -272,7 +272,7 @@ C {lab_pin.sym} -20 2160 0 0 {name=l113 lab=vbp}
 C {lab_pin.sym} 20 2190 0 1 {name=l114 lab=ib_ncas}
 C {lab_pin.sym} 20 2160 0 1 {name=l115 lab=vdd}
 T {2 units for 2 uA} 60 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 2160 0 0 {name=MP3 L=8 W=4 nf=1 mult=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 2160 0 0 {name=MP3 L=8 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -280,7 +280,7 @@ C {lab_pin.sym} 660 2130 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 620 2160 0 0 {name=l117 lab=vbp}
 C {lab_pin.sym} 660 2190 0 1 {name=l118 lab=ib_abn}
 C {lab_pin.sym} 660 2160 0 1 {name=l119 lab=vdd}
-T {2 units for 2 uA} 700 2100 0 0 0.2 0.2 {}
+T {8 units for 8 uA into the class-AB replica stack} 700 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 2160 0 0 {name=MP4 L=8 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
