@@ -14,8 +14,8 @@ module ticab_cal (
     typedef enum logic [1:0] {WAIT, SEARCH, SETTLE, DONE} phase_t;
 
     // Cycle positions within one bit
-    localparam logic [4:0] OPEN   = 5'd6;
-    localparam logic [4:0] DECIDE = 5'd7;
+    localparam logic [4:0] OPEN   = 5'd9;
+    localparam logic [4:0] DECIDE = 5'd10;
     localparam logic [4:0] LAST   = 5'd15;
 
     localparam logic [4:0] WAIT_LAST = 5'd31;

@@ -139,15 +139,24 @@ def test_psrr_outside_sweep_fails():
 
 
 # system
-def write_system(folder, done_s=150e-6, code=42, error_v=0.3e-3, supply_a=180e-6):
+DECIDE_STARTS_S = [50e-6 + 16e-6 * k for k in range(6)]
+DECIDE_OUT_V = [0.02, -0.61, 0.3, -0.05, 0.0, 0.1]
+
+
+def write_system(folder, done_s=150e-6, code=42, error_v=0.3e-3, supply_a=180e-6, starts=DECIDE_STARTS_S):
     t = np.linspace(0, 250e-6, 25001)
     vdd = np.clip(t / 10e-6, 0, 1) * 5.0
     dvdd = np.full_like(t, 1.8)
     rst_n = np.where(t >= 8.4e-6, 1.8, 0.0)
     cal_done = np.where(t >= done_s, 1.8, 0.0)
+    comp_off = np.zeros_like(t)
+    out = 2.5 + np.full_like(t, error_v)
+    for start, level in zip(starts, DECIDE_OUT_V):
+        comp_off[(t >= start) & (t < start + 6e-6)] = 1.8
+        out[(t >= start - 1e-6) & (t < start + 1e-6)] = 2.5 + level
     columns = {"time": t, "v(vdd)": vdd, "v(dvdd)": dvdd, "v(inp)": np.full_like(t, 2.5),
-               "v(out)": 2.5 + np.full_like(t, error_v), "v(rst_n)": rst_n, "v(cal)": 0 * t,
-               "v(comp_off)": 0 * t, "v(cal_done)": cal_done, "v(cmp)": 0 * t}
+               "v(out)": out, "v(rst_n)": rst_n, "v(cal)": 0 * t,
+               "v(comp_off)": comp_off, "v(cal_done)": cal_done, "v(cmp)": 0 * t}
     for k in range(6):
         columns[f"v(trim{k})"] = np.full_like(t, 1.8 if (code >> k) & 1 else 0.0)
     columns["i(vvdd)"] = np.full_like(t, -supply_a)
@@ -165,6 +174,20 @@ def test_system_known_figures(tmp_path):
     assert figures["code"] == 42
     assert figures["plate_p_max_v"] == pytest.approx(5.2)
     assert figures["plate_n_min_v"] == pytest.approx(-0.3)
+
+
+def test_system_decide_starts(tmp_path):
+    write_system(tmp_path)
+    figures = benches.system(tmp_path)
+    for k, level in enumerate(DECIDE_OUT_V, 1):
+        assert figures[f"decide_start_mv_{k}"] == pytest.approx(level * 1e3, abs=1e-6)
+    assert figures["decide_start_worst_mv"] == pytest.approx(610, abs=1e-6)
+
+
+def test_system_missing_decide_fails(tmp_path):
+    write_system(tmp_path, starts=DECIDE_STARTS_S[:5])
+    with pytest.raises(ValueError, match="5 decide phases"):
+        benches.system(tmp_path)
 
 
 def test_system_offset_is_absolute(tmp_path):

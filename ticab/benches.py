@@ -99,18 +99,24 @@ def psrr(folder):
 SUPPLY_READY_V = 4.5
 SUPPLY_MARGIN_V = 0.01
 VALID_AFTER_DONE_S = (20e-6, 30e-6)
+DECIDES = 6
+
+
+def rises(t, y, level):
+    """Every time y rises through level, by linear interpolation."""
+    above = y >= level
+    times = [float(t[0])] if above[0] else []
+    for i in np.nonzero(~above[:-1] & above[1:])[0]:
+        times.append(float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i])))
+    return times
 
 
 def first_rise(t, y, level):
-    """First time y rises through level, by linear interpolation."""
-    above = y >= level
-    if above[0]:
-        return float(t[0])
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(rises) == 0:
+    """First time y rises through level."""
+    times = rises(t, y, level)
+    if not times:
         raise ValueError(f"never rises through {level:.4g}")
-    i = rises[0]
-    return float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))
+    return times[0]
 
 
 def system(folder, window=VALID_AFTER_DONE_S):
@@ -147,6 +153,16 @@ def system(folder, window=VALID_AFTER_DONE_S):
         "iq_ua": float(np.mean(supply)) * 1e6,
         "code": code,
     }
+
+    # Output against mid-supply where each decide starts
+    comp_off = _vector(vectors, "v(comp_off)", path)
+    starts = [when for when in rises(t, comp_off, half) if release < when < done]
+    if len(starts) != DECIDES:
+        raise ValueError(f"{path}: {len(starts)} decide phases between reset release and cal_done, not {DECIDES}")
+    out = _vector(vectors, "v(out)", path)
+    for k, when in enumerate(starts, 1):
+        figures[f"decide_start_mv_{k}"] = float(np.interp(when, t, out) - np.interp(when, t, vdd) / 2) * 1e3
+    figures["decide_start_worst_mv"] = max(abs(figures[f"decide_start_mv_{k}"]) for k in range(1, DECIDES + 1))
 
     # Free plates of the Miller capacitors during calibration
     calibrating = (t >= release) & (t <= done)

@@ -92,9 +92,9 @@ ticab_cal adds clk (1 MHz from the chip), rst_n and cal_done. rst_n must stay lo
 | Reset | while rst_n is low | 0 | 0 | Normal buffer, trim = 32 |
 | Wait | 32 | 0 | 0 | Bias starts and the buffer settles |
 | Reconnect, each bit | 1 | 1 | 0 | Miller capacitors back in, loop still open, trial code applied |
-| Track, each bit | 5 | 0 | 0 | Loop closed, so both gate nodes return to balance |
+| Track, each bit | 8 | 0 | 0 | Loop closed, so out and both gate nodes return to balance, from a rail too at ss_cold |
 | Open, each bit | 1 | 1 | 0 | Inputs at mid-supply, loop open, capacitors still in |
-| Decide, each bit | 9 | 1 | 1 | No Miller capacitor; cmp is registered at the edge that ends the bit |
+| Decide, each bit | 6 | 1 | 1 | No Miller capacitor; cmp is registered at the edge that ends the bit |
 | Settle | 16 | 1, then 0 | 0 | One reconnect cycle, then the final code |
 | Done | | 0 | 0 | cal_done high |
 
