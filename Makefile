@@ -8,9 +8,9 @@ CONFIG := signoff/ticab.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic test typ cal check crossings clean
+.PHONY: all netlists logic layout pex test typ cal check crossings clean
 
-all: netlists logic
+all: netlists logic layout
 
 logic: build/logic/ticab_cal.vvp
 
@@ -22,6 +22,22 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# Drawn leaves of the core, one Magic script each
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+# DRC, LVS and capacitance of the drawn leaves through signoff, then their netlists
+pex: netlists layout
+	signoff run signoff/ticab_core.toml --only drc,lvs,pex
+	signoff extract signoff/ticab_core.toml $(DRAWN)
 
 CORNER ?= tt
 SEED ?= 1

@@ -32,6 +32,21 @@ def test_header_sets_corner_and_seed():
     assert ".temp -40" in text and ".param vdd=4.5" in text and ".param dvdd=1.62" in text
 
 
+def test_header_takes_each_corner_resistors_and_capacitors():
+    typical = cal.header("tt", 3)
+    assert "parameters_res_nom.spice" in typical and "parameters_cap_nom.spice" in typical
+    assert "res_typical__cap_typical.spice" in typical
+    fast = cal.header("ff_hot", 3)
+    assert "parameters_res_low.spice" in fast and "parameters_cap_low.spice" in fast
+    assert "res_low__cap_low__lin.spice" in fast and "parameters_res_nom" not in fast
+
+
+def test_leaves_in_level_order():
+    body = "x1 a b ticab_analog\nxlogic c\n+ d ticab_logic\n"
+    assert cal.leaves(body) == ["ticab_bias", "ticab_ls", "ticab_insw", "ticab_trimdac", "ticab_output",
+                                "ticab_sense", "ticab_input", "ticab_summing"]
+
+
 def test_refused_input_writes_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(cal, "ROOT", tmp_path)
     assert cal.main(["cal", "nokit", "7"]) == 2

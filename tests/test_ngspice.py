@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from ticab import measure
+from ticab import ngspice as ngspice_module
 from ticab.ngspice import NgSpice, NgSpiceError
 
 CASES = Path(__file__).parent / "cases"
@@ -100,3 +101,60 @@ def test_stopped_ngspice_refuses_commands():
     result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert result.stdout.split("\n")[:2] == ["raised quit", "raised op"]
+
+
+# finding the library
+def test_library_found_beside_ngspice(monkeypatch):
+    monkeypatch.delenv("NGSPICE_LIBRARY", raising=False)
+    assert Path(ngspice_module.find_library()).name.startswith("libngspice")
+
+
+def test_library_named_but_missing(monkeypatch, tmp_path):
+    monkeypatch.setenv("NGSPICE_LIBRARY", str(tmp_path / "libngspice.so"))
+    with pytest.raises(NgSpiceError, match="is not a file"):
+        ngspice_module.find_library()
+
+
+def test_library_nowhere(monkeypatch):
+    monkeypatch.delenv("NGSPICE_LIBRARY", raising=False)
+    monkeypatch.setattr(ngspice_module.shutil, "which", lambda name: None)
+    monkeypatch.setattr(ngspice_module.ctypes.util, "find_library", lambda name: None)
+    with pytest.raises(NgSpiceError, match="was not found"):
+        ngspice_module.find_library()
+
+
+def test_library_that_does_not_load(tmp_path):
+    script = (
+        "from ticab.ngspice import NgSpice, NgSpiceError\n"
+        "try:\n"
+        f"    NgSpice({str(tmp_path / 'garbled.so')!r})\n"
+        "except NgSpiceError as error:\n"
+        "    print('raised', 'cannot load' in str(error))\n"
+    )
+    (tmp_path / "garbled.so").write_text("not a library")
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.stdout.strip() == "raised True", result.stderr
+
+
+def test_kit_settings_are_read(monkeypatch, tmp_path):
+    folder = tmp_path / "sky130A" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    (folder / "spinit").write_text("* start-up\nset ngbehavior=hsa\n\nset ng_nomodcheck\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert ngspice_module.kit_settings() == ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+def test_kit_settings_missing_or_garbled(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(NgSpiceError, match="missing"):
+        ngspice_module.kit_settings()
+    folder = tmp_path / "sky130A" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    (folder / "spinit").write_text("set ngbehavior=hsa\nsource elsewhere.spice\n")
+    with pytest.raises(NgSpiceError, match="more than set"):
+        ngspice_module.kit_settings()
+
+
+def test_hspice_compatibility_is_on(ngspice):
+    ngspice.source(CASES / "divider.sp")
+    assert any("compatibility modes selected: hs a" in line.lower() for line in ngspice.lines)

@@ -1,66 +1,116 @@
 """Power-up and calibration of one mismatch seed at one corner."""
 
 import os
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from ticab import benches
+from ticab import benches, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-
-# name: process, vdd, dvdd, temperature, resistor and capacitor corner
-CORNERS = {
-    "tt": ("tt", 5.0, 1.8, 27, "typical__cap_typical"),
-    "ss_cold": ("ss", 4.5, 1.62, -40, "high__cap_high"),
-    "ff_hot": ("ff", 5.5, 1.98, 85, "low__cap_low"),
-}
+LIMITS = ROOT / "signoff" / "ticab.limits.toml"
+CONFIG = ROOT / "signoff" / "ticab.toml"
 ALIASES = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
+MODELS = ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]
+LEVELS = ["netlist/ticab_core.spice", "netlist/ticab_analog.spice"]
+BENCH_INCLUDES = ["benches/include/ticab_supervisor.spice", "benches/include/ticab_logic.spice"]
+
+
+def corners():
+    """The locked corners, by name."""
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
 def parse(corner, seed):
+    known = corners()
     name = ALIASES.get(corner, corner)
-    if name not in CORNERS:
-        raise ValueError(f"unknown corner {corner!r}; use tt, ss or ff, or one of {', '.join(CORNERS)}")
+    if name not in known:
+        raise ValueError(f"unknown corner {corner!r}; use tt, ss or ff, or one of {', '.join(known)}")
     if not seed.isdigit() or int(seed) < 1:
         raise ValueError(f"unknown seed {seed!r}; a seed is a whole number from 1")
     return name, int(seed)
 
 
 def header(name, seed):
-    process, vdd, dvdd, temp, rescap = CORNERS[name]
-    files = ["parameters_fet_" + process, "parameters_res_nom", "parameters_cap_nom", "models_global",
-             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
-    lines = [f"* {name} seed {seed}", ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    """Models, corner and mismatch seed in the form that the sign-off runs use."""
+    corner = corners()[name]
+    process, res, cap = corner["process"], corner.get("res"), corner.get("cap")
+    title = f"* run at {process}, {corner['vdd']:g} V, {corner['temp']:g} C"
+    if res or cap:
+        title += f", res {res or 'typical'}, cap {cap or 'typical'}"
+    lines = [title, ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = [f"parameters_fet_{process}", f"parameters_res_{res or 'nom'}", f"parameters_cap_{cap or 'nom'}"]
+    files += [f"models_{model}" for model in MODELS]
     lines += [f".include {KIT}/continuous/{file}.spice" for file in files]
+    rescap = f"res_{res or 'typical'}__cap_{cap or 'typical'}"
     lines += [f".include {KIT}/corners/{process}.spice", f".include {KIT}/corners/{process}/specialized_cells.spice",
-              f".include {KIT}/rescap/res_{rescap}.spice", f".include {KIT}/rescap/res_{rescap}__lin.spice"]
-    lines += [f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}", f".param dvdd={dvdd}"]
+              f".include {KIT}/rescap/{rescap}.spice", f".include {KIT}/rescap/{rescap}__lin.spice"]
+    lines += [f".option seed={seed}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
+
+
+def instances(text):
+    """Subcircuit names of the x instances in a netlist, in order."""
+    names, line = [], ""
+    for raw in text.splitlines() + [""]:
+        if raw.startswith("+"):
+            line += " " + raw[1:]
+            continue
+        if line[:1].lower() == "x":
+            names.append(line.split()[-1])
+        line = raw
+    return names
+
+
+def leaves(body):
+    """Leaf cells in the order the sign-off runs list them: each level's leaves before the next level's."""
+    levels = {}
+    for path in LEVELS:
+        text = (ROOT / path).read_text()
+        levels[re.search(r"^\.subckt\s+(\S+)", text, re.M).group(1)] = text
+    order, queue = [], [body]
+    while queue:
+        below = []
+        for text in queue:
+            for name in instances(text):
+                if name in levels:
+                    below.append(levels.pop(name))
+                elif name.startswith("ticab_") and name not in order and (ROOT / "cells" / f"{name}.sch").is_file():
+                    order.append(name)
+        queue = below
+    return order
+
+
+def drawn():
+    """Leaves that the configuration simulates from their extracted layout."""
+    with open(CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
 
 
 def deck(name, seed):
     """The system bench with this corner's header and the built leaves, and $ROOT filled in."""
-    parts = [f"* TICAB power-up and calibration, {name}, seed {seed}", header(name, seed)]
-    cells = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
-    if not cells:
-        raise ValueError(f"no leaf schematics in {ROOT / 'cells'}")
-    for cell in cells:
-        path = ROOT / "build" / "cells" / f"{cell}.spice"
-        if not path.is_file():
-            raise ValueError(f"{path} is missing; run make netlists")
-        parts.append(path.read_text())
-    if not (ROOT / "build" / "logic" / "ticab_cal.vvp").is_file():
-        raise ValueError("build/logic/ticab_cal.vvp is missing; run make logic")
     body = (ROOT / "benches" / "system.sp").read_text().split("\n", 1)[1]
-    for include in ("netlist/ticab_core.spice", "netlist/ticab_analog.spice",
-                    "benches/include/ticab_supervisor.spice", "benches/include/ticab_logic.spice"):
+    for include in LEVELS + BENCH_INCLUDES:
         line = f".include {include}\n"
         if line not in body:
             raise ValueError(f"benches/system.sp no longer includes {include}")
         body = body.replace(line, (ROOT / include).read_text().replace("$ROOT", str(ROOT)) + "\n")
+    parts = [header(name, seed)]
+    extracted = drawn()
+    for cell in leaves(body):
+        path = ROOT / "build" / ("extracted" if cell in extracted else "cells") / f"{cell}.spice"
+        if not path.is_file():
+            raise ValueError(f"{path} is missing; run make " + ("pex" if cell in extracted else "netlists"))
+        parts.append(path.read_text())
+    if not (ROOT / "build" / "logic" / "ticab_cal.vvp").is_file():
+        raise ValueError("build/logic/ticab_cal.vvp is missing; run make logic")
     return "\n".join(parts) + "\n" + body.replace(".control", ".control\nset num_threads=1", 1)
 
 
@@ -73,7 +123,9 @@ def main(argv):
         folder = ROOT / "build" / "cal" / f"{name}_seed{seed}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cal.sp").write_text(deck(name, seed))
-    except ValueError as error:
+        settings = ["set num_threads=1"] + ngspice.kit_settings()
+        (folder / ".spiceinit").write_text("\n".join(settings) + "\n")
+    except (ValueError, ngspice.NgSpiceError) as error:
         print(f"cal: {error}", file=sys.stderr)
         return 2
 

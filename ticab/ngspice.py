@@ -1,12 +1,15 @@
 """ngspice shared library through ctypes."""
 
 import ctypes
+import ctypes.util
+import os
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
 
-LIBRARY = "/usr/local/lib/libngspice.so"
+NAMES = ("libngspice.so", "libngspice.so.0")
 
 # Lines that ngspice prints when a command did not do its work
 ERROR_LINE = re.compile(
@@ -26,6 +29,38 @@ CONTROLLED_EXIT = ctypes.CFUNCTYPE(
 
 class NgSpiceError(RuntimeError):
     pass
+
+
+def kit_settings():
+    """The set commands of the kit's ngspice start-up file."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise NgSpiceError(f"the kit's ngspice start-up file {path} is missing; set PDK_ROOT")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    settings = [line for line in lines if line and not line.startswith("*")]
+    if not settings or not all(line.startswith("set ") for line in settings):
+        raise NgSpiceError(f"{path} holds more than set commands: {settings}")
+    return settings
+
+
+def find_library():
+    """libngspice: NGSPICE_LIBRARY if set, else beside the ngspice program, else on the loader's path."""
+    given = os.environ.get("NGSPICE_LIBRARY")
+    if given:
+        if not Path(given).is_file():
+            raise NgSpiceError(f"NGSPICE_LIBRARY={given} is not a file")
+        return given
+    program = shutil.which("ngspice")
+    if program:
+        for name in NAMES:
+            path = Path(program).resolve().parent.parent / "lib" / name
+            if path.is_file():
+                return str(path)
+    found = ctypes.util.find_library("ngspice")
+    if found:
+        return found
+    raise NgSpiceError("libngspice was not found beside the ngspice program or on the loader's path; "
+                       "build ngspice with --with-ngshared, or set NGSPICE_LIBRARY to the library")
 
 
 class Complex(ctypes.Structure):
@@ -48,13 +83,17 @@ class NgSpice:
 
     started = False
 
-    def __init__(self, library=LIBRARY):
+    def __init__(self, library=None):
         # libngspice keeps global state, so a second instance would share and corrupt it
         if NgSpice.started:
             raise NgSpiceError("libngspice is not re-entrant: only one NgSpice per process")
         self.lines = []
         self.stopped = None
-        self.library = ctypes.CDLL(library)
+        library = library or find_library()
+        try:
+            self.library = ctypes.CDLL(library)
+        except OSError as error:
+            raise NgSpiceError(f"cannot load libngspice from {library}: {error}") from None
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_Command.restype = ctypes.c_int
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
@@ -67,6 +106,11 @@ class NgSpice:
             raise NgSpiceError(f"ngSpice_Init returned {status}")
         NgSpice.started = True
         self.command("set num_threads=1")
+
+        # Take the kit's start-up settings, as ngspice -b does from .spiceinit: without HSPICE
+        # compatibility the kit reads W of a multi-finger device differently and a seed draws other mismatch.
+        for line in kit_settings():
+            self.command(line)
 
     def _print(self, text, identity, user):
         line = text.decode(errors="replace")
