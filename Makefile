@@ -8,7 +8,7 @@ CONFIG := signoff/ticab.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic layout pex test typ cal check crossings clean
+.PHONY: all netlists logic layout pex png test typ cal check crossings clean
 
 all: netlists logic layout
 
@@ -38,6 +38,11 @@ build/layout/%.gds: layout/%.tcl
 pex: netlists layout
 	signoff run signoff/ticab_core.toml --only drc,lvs,pex
 	signoff extract signoff/ticab_core.toml $(DRAWN)
+
+# Layout pictures for the documents, with KLayout's Python
+PYTHON_EXE ?= python3
+png: layout
+	$(PYTHON_EXE) doc/layout_png.py $(DRAWN)
 
 CORNER ?= tt
 SEED ?= 1
