@@ -8,7 +8,7 @@ CONFIG := signoff/ticab.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic layout pex png test typ cal check crossings clean
+.PHONY: all netlists logic layout pex png test typ cal psrr check crossings clean
 
 all: netlists logic layout
 
@@ -59,6 +59,10 @@ typ: all
 # One mismatch seed: power-up, calibration, code and residual offset
 cal: all
 	$(PYTHON) -m ticab.cal $(CORNER) $(SEED)
+
+# Supply rejection at one corner (CORNER as in make cal): from .ac, and from a digital-like ripple in a transient
+psrr: all
+	@corner=$$($(PYTHON) -m ticab.cal --corner $(CORNER)) && signoff sim $(CONFIG) psrr psrr_ripple --corner $$corner
 
 # Everything CI judges
 check: all test

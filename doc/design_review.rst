@@ -73,3 +73,43 @@ The plan of TICAB was reviewed twice by reading and hand calculation, before any
      - rst_n is low until vdd has risen through 4.2 V and dvdd is above 1.5 V. The logic's outputs are driven from the dvdd node, so unpowered logic drives 0 V.
      - system bench with dvdd 40 us late, row function_late_dvdd
      - fixed
+
+Review of the first cut
+-----------------------
+
+The first cut (commit 83f4da3) was reviewed by reading its netlists, benches and logic and the waveforms and logs of its CI run, and by one run of the trim search over 300 seeds at ff_hot on the schematic. Each case was then rerun with the shortest simulation that shows it and fixed at its cause. The column "Status" gives the run that shows the fix, on the schematic unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - Five track cycles did not bring out back to balance at ss_cold. After a decision that drove out to the low rail, the next decide started up to 0.61 V below vdd/2, so a bit after a low decision read low unless its effective offset exceeded about half a step.
+     - serious
+     - Each bit of ticab_cal has one reconnect cycle, eight track cycles, one open cycle and six decide cycles. cal_done still rises 144 clock edges after reset. The system bench prints out minus vdd/2 at each start of decide (decide_start_mv_1 to _6 and the worst).
+     - system bench at every corner, row function_corners_mismatch; row cal_agreement at ss_cold and ff_hot
+     - fixed: at ss_cold without mismatch every decide starts within 37 mV of vdd/2
+   * - T2
+     - The DAC's carries were wider than their 0.25-step budget. Of 300 seeds at ff_hot, every residual above 0.4 mV ended at a carry code (31, 27, 35, 23, 39), the worst 0.573 mV.
+     - moderate
+     - Bits 0 to 2 stay binary (1, 2 and 4 units). Bits 3 to 5 drive seven equal segments of 8 units, decoded in ticab_trimdac by series and parallel switches, so every carry changes at most 15 units. Every unit group is 8 um or more of total width, because the kit's bins below 7 um give less current a finger. The trim bench prints the width of the found code's cell (cell_steps) and the largest carry error in steps (carry_error_steps, at carry_code).
+     - trim bench, 30 samples at tt, ss_cold and ff_hot, rows offset_cal; the system bench rows
+     - fixed: over 30 samples a corner, carry errors of at most 0.160, 0.216 and 0.159 step and residuals of at most 0.218, 0.174 and 0.266 mV at tt, ss_cold and ff_hot
+   * - T3
+     - make cal wrote its own header with the kit's nominal resistor and capacitor files at every corner, and one seed drew different mismatch in the plain decks and in the command benches.
+     - moderate
+     - make cal takes the locked corner's header. libngspice and make cal start with the kit's start-up settings (HSPICE compatibility), as signoff's plain decks do; without them one seed drew another set of device offsets and the devices simulated differently. The README says how to rerun a CI sample.
+     - row cal_agreement (clocked and DC-step codes on one loaded circuit and one draw, 10 samples at ss_cold and ff_hot); make cal CORNER=ss SEED=1 against sample 1 of the system bench at ss_cold
+     - fixed: make cal CORNER=ss SEED=1 gave code 33 and 0.199 mV, as sample 1 of the system bench did
+   * - T4
+     - MT1 (1 by 1 um) and MS1 (4 by 1 um) set the output stage's 120 uA, and three tt seeds spread the supply current from 166 to 194 uA.
+     - moderate
+     - The class-AB replica stacks carry 8 uA each with every device four times as wide at the same current density (MT1 4 by 1 um, MS1 16 by 1 um).
+     - row iq_mismatch, iq bench over 30 samples at tt
+     - fixed: 182 to 201 uA over 30 tt samples (sigma 5.2 uA), against 163 to 197 uA before

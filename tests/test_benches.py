@@ -231,3 +231,60 @@ def test_trim_centres_residual_at_a_step_edge(edge, side):
     assert figures["offset_mv"] <= step / 2 + 1e-9
     assert figures["step_mv"] == pytest.approx(step)
     assert figures["range_mv"] == pytest.approx(63 * step / 2)
+
+
+# psrr_ripple
+def write_ripple(folder, out_amplitude=0.5e-3, shift=0.3e-3, supply_amplitude=0.05, stop=42e-6):
+    t = np.linspace(0.0, stop, 84001)
+    w = 2 * np.pi * 1e6
+    vdd = 5.0 + supply_amplitude * np.sin(w * t)
+    out = 2.5 + out_amplitude * np.sin(w * t + 1.0) + shift * (t > 10e-6)
+    write(folder / "psrr_ripple", {"time": t, "v(out)": out, "v(out_quiet)": np.full_like(t, 2.5),
+                                    "v(vdd)": vdd, "v(vdd_quiet)": np.full_like(t, 5.0)})
+
+
+def test_ripple_known_rejection_and_shift(tmp_path):
+    write_ripple(tmp_path)
+    figures = benches.psrr_ripple(tmp_path)
+    assert figures["rejection_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["mean_shift_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["mean_shift_signed_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["ripple_in_mv_pp"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["ripple_out_mv_pp"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_ripple_negative_shift_keeps_its_sign(tmp_path):
+    write_ripple(tmp_path, shift=-0.3e-3)
+    figures = benches.psrr_ripple(tmp_path)
+    assert figures["mean_shift_signed_mv"] == pytest.approx(-0.3, abs=1e-3)
+    assert figures["mean_shift_mv"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_ripple_rejection_falls_with_more_output(tmp_path):
+    write_ripple(tmp_path, out_amplitude=1e-3)
+    assert benches.psrr_ripple(tmp_path)["rejection_db"] == pytest.approx(34.0, abs=0.03)
+
+
+def test_ripple_tone_needs_whole_periods():
+    t = np.linspace(0.0, 2.5e-6, 5001)
+    with pytest.raises(ValueError, match="whole number"):
+        benches.tone(t, np.sin(2 * np.pi * 1e6 * t), 1e6)
+
+
+def test_ripple_short_record_fails(tmp_path):
+    write_ripple(tmp_path, stop=30e-6)
+    with pytest.raises(ValueError, match="window"):
+        benches.psrr_ripple(tmp_path)
+
+
+def test_ripple_missing_vector_fails(tmp_path):
+    t = np.linspace(0.0, 42e-6, 1001)
+    write(tmp_path / "psrr_ripple", {"time": t, "v(out)": t, "v(vdd)": t, "v(vdd_quiet)": t})
+    with pytest.raises(ValueError, match="out_quiet"):
+        benches.psrr_ripple(tmp_path)
+
+
+def test_ripple_without_supply_ripple_fails(tmp_path):
+    write_ripple(tmp_path, supply_amplitude=0.0)
+    with pytest.raises(ValueError, match="no supply ripple"):
+        benches.psrr_ripple(tmp_path)

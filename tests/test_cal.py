@@ -53,6 +53,18 @@ def test_refused_input_writes_nothing(tmp_path, monkeypatch):
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.parametrize("alias, name", [("ss", "ss_cold"), ("ff", "ff_hot"), ("tt", "tt"), ("ss_cold", "ss_cold")])
+def test_corner_name_for_make(alias, name, capsys):
+    assert cal.main(["cal", "--corner", alias]) == 0
+    assert capsys.readouterr().out.strip() == name
+
+
+def test_unknown_corner_name_for_make_fails(capsys):
+    assert cal.main(["cal", "--corner", "sf"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and "unknown corner" in captured.err
+
+
 def test_trim_refuses_to_run_outside_signoff(monkeypatch):
     from ticab import trim
 

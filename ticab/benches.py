@@ -96,6 +96,66 @@ def psrr(folder):
     return {"psrr_1k_db": rejection_db(freq, vout, 1e3), "psrr_10k_db": rejection_db(freq, vout, 1e4)}
 
 
+RIPPLE_HZ = 1e6
+RIPPLE_WINDOW_S = (22e-6, 42e-6)
+RIPPLE_GRID_S = 0.5e-9
+
+
+def _window(t, y, start, stop, grid):
+    """y on a uniform grid from start to stop, by linear interpolation of the record."""
+    t, y = measure._checked_record(t, y)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"the window {start} to {stop} s is not inside the record {t[0]} to {t[-1]} s")
+    count = int(round((stop - start) / grid)) + 1
+    grid_t = np.linspace(start, stop, count)
+    return grid_t, np.interp(grid_t, t, y)
+
+
+def _integral(t, y):
+    """Trapezoidal integral of y over t."""
+    return np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2.0
+
+
+def tone(t, y, freq):
+    """Amplitude at freq over whole periods: 2/T times the integral of y exp(-j w t)."""
+    span = t[-1] - t[0]
+    periods = span * freq
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise ValueError(f"the window of {span:.6g} s holds {periods:.6g} periods of {freq:g} Hz, not a whole number")
+    phasor = _integral(t, y * np.exp(-2j * np.pi * freq * t)) * 2.0 / span
+    return float(abs(phasor))
+
+
+def psrr_ripple(folder, window=RIPPLE_WINDOW_S, freq=RIPPLE_HZ, grid=RIPPLE_GRID_S):
+    """Output ripple, rejection at the ripple's fundamental and the shift of the output's mean."""
+    path = folder / "psrr_ripple"
+    vectors = measure.read_wrdata(path)
+    t = _vector(vectors, "time", path)
+    signals = {}
+    for name in ("v(out)", "v(out_quiet)", "v(vdd)", "v(vdd_quiet)"):
+        try:
+            grid_t, signals[name] = _window(t, _vector(vectors, name, path), *window, grid)
+        except ValueError as error:
+            raise ValueError(f"{path}: {name}: {error}") from error
+    supply = signals["v(vdd)"] - signals["v(vdd_quiet)"]
+    output = signals["v(out)"] - signals["v(out_quiet)"]
+    ripple_in = tone(grid_t, supply, freq)
+    if not ripple_in > 0:
+        raise ValueError(f"{path}: no supply ripple at {freq:g} Hz")
+    ripple_out = tone(grid_t, output, freq)
+    if not ripple_out > 0:
+        raise ValueError(f"{path}: the output holds no component at {freq:g} Hz, so no rejection can be read")
+    span = grid_t[-1] - grid_t[0]
+    shift = (_integral(grid_t, signals["v(out)"]) - _integral(grid_t, signals["v(out_quiet)"])) / span
+    return {
+        "ripple_in_mv_pp": float(np.ptp(supply)) * 1e3,
+        "ripple_out_mv_pp": float(np.ptp(output)) * 1e3,
+        "rejection_db": 20.0 * np.log10(ripple_in / ripple_out),
+        "mean_shift_signed_mv": float(shift) * 1e3,
+        "mean_shift_mv": abs(float(shift)) * 1e3,
+    }
+
+
 SUPPLY_READY_V = 4.5
 SUPPLY_MARGIN_V = 0.01
 VALID_AFTER_DONE_S = (20e-6, 30e-6)
@@ -173,7 +233,7 @@ def system(folder, window=VALID_AFTER_DONE_S):
     return figures
 
 
-BENCHES = {"gain": gain, "loop": loop, "step": step, "psrr": psrr, "system": system}
+BENCHES = {"gain": gain, "loop": loop, "step": step, "psrr": psrr, "psrr_ripple": psrr_ripple, "system": system}
 
 
 def main(argv):

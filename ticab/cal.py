@@ -115,8 +115,16 @@ def deck(name, seed):
 
 
 def main(argv):
+    # The locked name of a corner, for the other make targets that take CORNER
+    if len(argv) == 3 and argv[1] == "--corner":
+        try:
+            print(parse(argv[2], "1")[0])
+        except ValueError as error:
+            print(f"cal: {error}", file=sys.stderr)
+            return 2
+        return 0
     if len(argv) != 3:
-        print("usage: python3 -m ticab.cal CORNER SEED", file=sys.stderr)
+        print("usage: python3 -m ticab.cal CORNER SEED, or python3 -m ticab.cal --corner CORNER", file=sys.stderr)
         return 2
     try:
         name, seed = parse(argv[1], argv[2])

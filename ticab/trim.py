@@ -1,5 +1,6 @@
 """DC-step trim search of one mismatch sample, through libngspice."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -11,25 +12,28 @@ ROOT = Path(__file__).resolve().parent.parent
 CM_POINTS = 9
 CM_MARGIN_V = 0.5
 BITS = search.BITS
+TOP = (1 << BITS) - 1
+
+# Every carry into bit 2 or above, named by the code below it (3 for 3 to 4)
+CARRIES = tuple(code for code in range(TOP) if (code + 1) % 4 == 0)
 
 DECK = """* TICAB trim search
 .include {header}
 .include {netlist}
 .include {root}/netlist/ticab_core.spice
 .include {root}/netlist/ticab_analog.spice
-.param vcm={vcm} calv=1 coffv=1 {bits}
 
 * supplies and logic levels, each control through a gate-like 2 kOhm
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 {controls}
-vcal cal_source 0 {{calv*{dvdd}}}
+vcal cal_source 0 {dvdd}
 rcal cal_source cal 2k
-vcoff comp_off_source 0 {{coffv*{dvdd}}}
+vcoff comp_off_source 0 {dvdd}
 rcoff comp_off_source comp_off 2k
 
 * buffer in unity gain with its load
-vin src 0 {{vcm}}
+vin src 0 {mid}
 rsrc src inp 1k
 x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
 rl out mid 20k
@@ -51,29 +55,27 @@ def corner():
 
 
 def write_deck(folder, vdd, dvdd):
-    controls = "\n".join(
-        f"vt{k} trim{k}_source 0 {{t{k}*{dvdd}}}\nrt{k} trim{k}_source trim{k} 2k" for k in range(BITS))
+    controls = "\n".join(f"vt{k} trim{k}_source 0 0\nrt{k} trim{k}_source trim{k} 2k" for k in range(BITS))
     text = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       vcm=vdd / 2, bits=" ".join(f"t{k}=0" for k in range(BITS)), vdd=vdd, dvdd=dvdd,
-                       controls=controls, mid=vdd / 2)
+                       vdd=vdd, dvdd=dvdd, controls=controls, mid=vdd / 2)
     path = folder / "trim.sp"
     path.write_text(text)
     return path
 
 
 class Trim:
-    """One loaded circuit, stepped through operating points by alterparam and reset."""
+    """One loaded circuit, stepped through operating points by altering its sources."""
 
     def __init__(self, spice, vdd, dvdd):
         self.spice, self.vdd, self.dvdd = spice, vdd, dvdd
 
     def operate(self, code, cal, vcm=None):
+        # Alter the sources in place: alterparam needs a reset, which costs three times the op
         for k in range(BITS):
-            self.spice.command(f"alterparam t{k} = {(code >> k) & 1}")
-        self.spice.command(f"alterparam calv = {int(cal)}")
-        self.spice.command(f"alterparam coffv = {int(cal)}")
-        self.spice.command(f"alterparam vcm = {self.vdd / 2 if vcm is None else vcm}")
-        self.spice.command("reset")
+            self.spice.command(f"alter vt{k} dc = {self.dvdd * ((code >> k) & 1)}")
+        self.spice.command(f"alter vcal dc = {self.dvdd * int(cal)}")
+        self.spice.command(f"alter vcoff dc = {self.dvdd * int(cal)}")
+        self.spice.command(f"alter vin dc = {self.vdd / 2 if vcm is None else vcm}")
         self.spice.command("op")
 
     def decide(self, code):
@@ -87,18 +89,89 @@ class Trim:
         return (self.spice.value("v(out)") - self.spice.value("v(inp)")) * 1e3
 
 
-def run(trim, vdd):
+def transfer(offset_mv, codes):
+    """Normal-mode offset at each code, one operating point each."""
+    offsets = {}
+    for code in sorted(set(codes)):
+        if not 0 <= code <= TOP:
+            raise ValueError(f"code {code} lies outside 0 to {TOP}")
+        offsets[code] = offset_mv(code)
+    return offsets
+
+
+def _offset(offsets, code):
+    if code not in offsets:
+        raise ValueError(f"no offset at code {code}")
+    value = offsets[code]
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"offset at code {code} is {value!r}, not a finite number")
+    return float(value)
+
+
+def nominal_step(offsets):
+    """End-to-end step: offset at code 0 minus offset at the top code, over the top code."""
+    step = (_offset(offsets, 0) - _offset(offsets, TOP)) / TOP
+    if not step > 0:
+        raise ValueError(f"the offset does not fall with the code (step {step:.4g} mV)")
+    return step
+
+
+def step_width(offsets, code, step):
+    """Fall of the offset from code to code + 1, in nominal steps."""
+    if not (math.isfinite(step) and step > 0):
+        raise ValueError(f"step must be positive, not {step}")
+    return (_offset(offsets, code) - _offset(offsets, code + 1)) / step
+
+
+def cell_steps(offsets, code, step):
+    """Width of the found code's cell in nominal steps, normal mode.
+
+    Code 63 has no upper edge, so the step below it (62 to 63) stands in for its width.
+    """
+    return step_width(offsets, min(code, TOP - 1), step)
+
+
+def carry_errors(offsets, carries, step):
+    """Error in steps of the step across each carry, by the code below the carry."""
+    if not carries:
+        raise ValueError("no carries")
+    return {code: step_width(offsets, code, step) - 1.0 for code in carries}
+
+
+def worst_error(errors):
+    """Code and absolute value of the largest error."""
+    if not errors:
+        raise ValueError("no errors")
+    for code, value in errors.items():
+        if not math.isfinite(value):
+            raise ValueError(f"error at code {code} is {value}")
+    code = max(errors, key=lambda key: abs(errors[key]))
+    return code, abs(errors[code])
+
+
+def run(trim, vdd, carries=CARRIES):
     code = search.sar_search(trim.decide)
-    offset = trim.offset_mv(code)
+
+    # Offsets at the ends, at the found code and on both sides of each carry
+    needed = {0, TOP, code, min(code + 1, TOP), min(code, TOP - 1)}
+    needed |= set(carries) | {carry + 1 for carry in carries}
+    offsets = transfer(trim.offset_mv, needed)
+    step = nominal_step(offsets)
+    carry_code, carry_error = worst_error(carry_errors(offsets, carries, step))
+
+    # Same code over the common-mode range
     levels = [CM_MARGIN_V + k * (vdd - 2 * CM_MARGIN_V) / (CM_POINTS - 1) for k in range(CM_POINTS)]
     offset_cm = max(abs(trim.offset_mv(code, level)) for level in levels)
-    low, high = trim.offset_mv(0), trim.offset_mv((1 << BITS) - 1)
+
     return {
-        "offset_mv": abs(offset),
+        "offset_mv": abs(_offset(offsets, code)),
         "offset_cm_mv": offset_cm,
         "code": code,
-        "step_mv": (low - high) / ((1 << BITS) - 1),
-        "range_mv": (low - high) / 2,
+        "step_mv": step,
+        "range_mv": step * TOP / 2,
+        "cell_steps": cell_steps(offsets, code, step),
+        "carry_error_steps": carry_error,
+        "carry_code": carry_code,
     }
 
 
@@ -108,6 +181,7 @@ def main():
     spice = NgSpice()
     spice.command("set num_threads=1")
     spice.source(deck)
+    print(f"trim: {deck} loaded, searching", flush=True)
     figures = run(Trim(spice, vdd, dvdd), vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

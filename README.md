@@ -23,7 +23,11 @@ cal_done◄┤          │◄── cmp ──┐               └────
                          └─────────────┘
 ```
 
-ticab_input and ticab_summing form ticab_core, the part of the amplifier that is to be drawn. ticab_analog holds every analog leaf with the estimated wire loads between blocks. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
+ticab_input and ticab_summing form ticab_core, the part of the amplifier that is drawn. ticab_analog holds every analog leaf with the estimated wire loads between blocks, and netlist/ticab_core.spice keeps estimated loads for the wiring between the two drawn leaves. Every bench of signoff/ticab.toml simulates the two drawn leaves from their extracted layout (capacitance only) and the other leaves from their schematics.
+
+## The drawn core
+
+layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic from the kit's g5v0d10v5 devices. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies. Every port is labelled on metal in the top cell. signoff/ticab_core.toml runs KLayout's DRC deck, Magic's full rules and LVS on both leaves, extracts them and measures the core's gain into the gate nodes. Pictures: doc/ticab_input_layout.png and doc/ticab_summing_layout.png. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
 
 ## Results
 
@@ -50,7 +54,7 @@ The stretch row of offset over common mode misses, as the plan predicted. A code
 
 ## Getting started
 
-You need the tools of this machine kind on PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, GNU make and Python 3.11 with numpy, scipy and pytest. The sky130A kit must lie under PDK_ROOT.
+You need the tools of this machine kind on PATH: `signoff` (the project's sign-off command, which runs the DRC, LVS and extraction of the drawn core and every bench), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, Magic, KLayout, Netgen, GNU make and Python 3.11 with numpy, scipy and pytest. The sky130A kit must lie under PDK_ROOT.
 
 ```
 make typ       # whole circuit at tt: power-up, calibration, then the step response
@@ -65,9 +69,23 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make cal CORNER=ss SEED=7` | Powers up one mismatch seed at one corner, calibrates and prints the code, the residual offset and the calibration time. CORNER takes tt, ss and ff, or tt, ss_cold and ff_hot. |
+| `make cal CORNER=ss SEED=7` | Powers up one mismatch seed at one corner, calibrates and prints the code, the residual offset and the calibration time. CORNER takes tt, ss and ff, or tt, ss_cold and ff_hot. The core is taken from its extracted netlists, so run `make pex` first. |
+| `make psrr CORNER=ff` | Supply rejection at one corner: the .ac bench, and the transient with a digital-like ripple on VDD (ticab/ripple.py writes its seeded PWL), which prints the output ripple, the rejection at 1 MHz and the shift of the output's mean |
+| `make layout` | Draws ticab_input and ticab_summing with their Magic scripts into build/layout |
+| `make pex` | DRC (KLayout and Magic), LVS and capacitance extraction of the drawn leaves through signoff, then their extracted netlists in build/extracted |
+| `make png` | The layout pictures in doc/, with KLayout |
 | `make crossings` | Runs the crossings of the ranges that CI does not (doc/crossings.md) |
 | `make netlists`, `make logic` | Netlists the leaf schematics and compiles the logic into build/ |
+
+### Rerunning a sample of CI
+Sample N of a mismatch row uses seed N, in the plain decks and in the command benches alike, and both run under the kit's start-up settings. Two ways rerun it:
+
+```
+signoff sim signoff/ticab.toml system --corner ss_cold --samples 3   # samples 1 to 3, as in CI
+make pex && make cal CORNER=ss SEED=3                                 # sample 3 alone, in build/cal
+```
+
+`make cal` builds the system bench with the locked corner's header, the extracted core and the same seed, so its code and offset for seed N are those of sample N of the system bench at that corner. `signoff sim ... --schematic` reruns a sample on the schematic of the core instead.
 
 ## Ports of ticab_analog
 
@@ -105,12 +123,13 @@ cal_done rises 144 clock edges after rst_n is released. A bit is kept when cmp i
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf xschem schematics |
+| layout/ | One Magic Tcl script for each drawn leaf (ticab_input, ticab_summing) |
 | netlist/ | SPICE above the leaves: ticab_core and ticab_analog |
 | rtl/ | ticab_cal |
-| benches/ | ngspice testbenches, the logic and supervisor includes, leaf checks and the crossing configuration |
-| ticab/ | Python measurement code, the trim search and the one-seed calibration run |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | Configuration, the copy of the locked limits and the pending list |
-| doc/ | Design review table, design notes and the crossing results |
+| benches/ | ngspice testbenches, the logic, supervisor and ripple includes, leaf checks and the crossing configuration |
+| ticab/ | Python measurement code, the trim search, the calibration agreement bench, the ripple generator and the one-seed calibration run |
+| tests/ | pytest tests of the measurement code; tests/faults holds the planted faults that signoff applies to a copy |
+| signoff/ | Configurations of the whole buffer (ticab.toml) and of the drawn core (ticab_core.toml), the copies of the locked limits and the pending list |
+| doc/ | Design review table, design notes, crossing results and the layout pictures with their script |
 
-cells/ticab_trimdac.sch is generated by cells/ticab_trimdac.sh, which types out its regular bit array, so change the script and not the schematic. The first drafts of ticab_bias, ticab_insw, ticab_sense and ticab_ls were typed out from device tables by scripts that are not kept. Those schematics are now edited directly. The other schematics and every netlist in netlist/ are hand-written.
+cells/ticab_trimdac.sch is generated by cells/ticab_trimdac.sh, which types out its unit array and decoding switches, so change the script and not the schematic. benches/include/ticab_ripple.spice is generated by ticab/ripple.py from its fixed seed. doc/ticab_input_layout.png and doc/ticab_summing_layout.png are made by doc/layout_png.py. The first drafts of ticab_bias, ticab_insw, ticab_sense and ticab_ls were typed out from device tables by scripts that are not kept. Those schematics are now edited directly. The other schematics, the layout scripts and every netlist in netlist/ are hand-written. GDS, Magic output and extracted netlists stay in build/ and are not committed.

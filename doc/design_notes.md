@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building the first cut of TICAB, with its cause and fix. Figures are from ngspice on the schematic netlists, at the corner named.
+Each design failure met while building TICAB, with its cause and fix. Figures are from ngspice on the schematic netlists, at the corner named, unless a note says that they come from the extracted core.
 
 ## PMOS substrate current in the 1.2 to 3 um bins
 The first summing stage had 48 to 68 dB of open-loop gain at ff_hot against 94 dB or more at tt and ss_cold. The gate nodes were loaded by impact-ionisation current of the class-AB and floating-source PMOS, which had L = 2 um. In the kit's g5v0d10v5 PMOS models the bins from about L = 1.2 to 3 um carry a large substrate current above 1 V of drain-source voltage. At ff_hot and Vsd = 3 V it is 13 % of the drain current at L = 2 um, against 1e-5 at L = 1 um or L = 4 um. The same bins are bad at tt. The fix was a rule for every PMOS that sees more than 1 V: L of 1 um or less, or 4 um or more. The input PMOS pair, the class-AB control, the floating source and their bias replicas moved to L = 4 um. NMOS substrate current is smooth across bins and stays below 1e-5 of the drain current up to 2 V.
@@ -17,8 +17,14 @@ The trim DAC's bit 2 (four 1 um fingers at L = 8 um) stopped the simulation with
 ## Trim DAC nonlinearity at the major carry
 With 1 by 8 um units, one tt mismatch sample kept 1.25 mV after trim. The DC-step search was right. The step from code 31 to 32 was 1.51 mV, 3.5 nominal steps, because the 32-finger MSB and the 31 lower units did not match. In weak inversion the unit current mismatch is gm/Id times the threshold mismatch, so area is the remedy. Units of 2 by 16 um (four times the area, the same W/L and about 17 nA) brought the worst of 30 tt samples to 0.35 mV.
 
+## Carries of the trim DAC
+With binary bits of 1 to 32 units of 2 by 16 um, 300 fresh seeds at ff_hot left every residual above 0.4 mV at a carry code (31, 27, 35, 23 and 39), the worst 0.573 mV. Two causes added up. The kit chooses a model bin by the total width of a device, and the bins below about 7 um give up to 20 % less current a finger than the wide bins, so bits 0 to 2 (2, 4 and 8 um in all) were short against the upper bits and the cells at the carries into bits 3 to 5 came out wider than one step. And at a binary carry up to 63 units change side, so the carry's mismatch is sqrt(63) unit errors. The DAC now keeps bits 0 to 2 binary (1, 2 and 4 units, each group 8 um or more in all) and turns bits 3 to 5 into seven equal segments of 8 units, decoded in ticab_trimdac by series and parallel switch chains, so every carry changes at most 15 units. The trim bench (30 samples a corner, schematic) then gave cell widths of 0.89 to 1.11 steps, carry errors of at most 0.160 step at tt, 0.216 at ss_cold and 0.159 at ff_hot against the 0.25-step budget, and residuals of at most 0.218, 0.174 and 0.266 mV.
+
+## Slow start of the DAC reference
+A first segmented DAC used two 2 by 16 um devices in series for each unit, 256 um2, about 63 pF of gate on ib_dac in all. Its 1 uA reference took about 60 us to charge that node (0.47 V of 0.86 V at 30 us), so the first bits were decided while the unit currents still rose. At ss_cold sample 3 of the system bench calibrated to code 48 with 1.668 mV left, where the DC-step search found 43. Units of one device, four 2 by 16 um fingers (128 um2), halve the load. The three ss_cold samples of the system bench then calibrated to codes 33, 38 and 44 with at most 0.195 mV left, and the DC-step search on the same samples gives 32, 38 and 44.
+
 ## Miller free plates pass the rails during calibration
-With the plan's hold, the system bench showed the PMOS-side free plate reaching 5.78 V at 5 V and the NMOS-side plate -0.57 V during calibration, so the hold switches' junctions conducted. Each plate was held at a replica of its gate's quiescent voltage, a diode fed with 1 uA from the bias. While comp_off is high the open-loop output slews at about 2.8 V/us and drives 14 uA through each 5 pF capacitor. The PMOS replica can source current but sink only its 1 uA bias, so the plate followed the output up until the junction clamped it. The NMOS side failed the same way downwards. Each free plate is now held at the rail that turns its output device off (plate_p at vdd, plate_n at vss), through a switch that conducts in both directions and draws no static current. The plates now stay within 17 mV of the rails at every corner. At reconnect each gate starts about 1.1 V from its quiescent value with its output device off, and the five track cycles bring it back. The replica outputs of ticab_bias were removed.
+With the plan's hold, the system bench showed the PMOS-side free plate reaching 5.78 V at 5 V and the NMOS-side plate -0.57 V during calibration, so the hold switches' junctions conducted. Each plate was held at a replica of its gate's quiescent voltage, a diode fed with 1 uA from the bias. While comp_off is high the open-loop output slews at about 2.8 V/us and drives 14 uA through each 5 pF capacitor. The PMOS replica can source current but sink only its 1 uA bias, so the plate followed the output up until the junction clamped it. The NMOS side failed the same way downwards. Each free plate is now held at the rail that turns its output device off (plate_p at vdd, plate_n at vss), through a switch that conducts in both directions and draws no static current. The plates now stay within 17 mV of the rails at every corner. At reconnect each gate starts about 1.1 V from its quiescent value with its output device off, and the track cycles bring it back (eight since the split of each bit was changed, see below). The replica outputs of ticab_bias were removed.
 
 ## Phase margin at ff_hot
 With 5 pF Miller capacitors the phase margin at mid-supply and ff_hot was 46.1 degrees, at 1.12 MHz unity gain. The bias currents, and with them the input gm, are about 40 % higher there than at tt. Capacitors of 6 pF moved the unity-gain frequency to 0.99 MHz and the margin to 50.9 degrees, and the slowest settling (ss_cold) went from 3.8 to 4.3 us.
@@ -37,3 +43,24 @@ A clock between the bridge thresholds reached Icarus as x, and Icarus counted 0 
 
 ## Budgets that moved
 The bias block draws 28.7 uA at tt (leaf check benches/leaf/bias_check.sp, schematic) against the plan's 20 uA, because its output currents alone add up to 17 uA. Its outputs rise with temperature: a 2 uA output is 1.37 uA at ss_cold and 2.75 uA at ff_hot. The beta-multiplier's current follows its res_high_po resistor and the NMOS mobility, which both favour ff_hot. The kit's res_high_po sheet is 325 Ohm/sq at tt (370 high, 277 low), not the 1 kOhm/sq assumed at first. The whole buffer draws 175 uA at tt after calibration, within the 300 uA limit. The sink outputs of ticab_bias hold their current within 4.1 % over their compliance range at ff_hot, the closest of the corners to the block's 5 % target. Their current rises near 4.7 V of drain voltage.
+
+## Track time at ss_cold
+With five track cycles in each bit, a decision that drove out to the low rail left the next decide starting 0.61 V below vdd/2 at ss_cold, so a bit after a low decision read low unless its effective offset was above about half a step. The output leaves the rail about 1.5 us after reconnect and then slews at about 0.38 V/us, which needs about 7.4 us. Each bit now has one reconnect cycle, eight track cycles, one open cycle and six decide cycles, and cal_done still rises 144 clock edges after reset. The system bench at ss_cold (schematic, no mismatch) now shows out between -12 and -37 mV from vdd/2 at the six starts of decide, and the three mismatch samples at most 36 mV away.
+
+## One seed, two draws
+A mismatch seed drew one set of device offsets in the plain decks that signoff runs and another in the command benches and in `make cal`. The plain decks run under the `.spiceinit` that signoff writes, which takes the kit's start-up settings (`set ngbehavior=hsa`, `set ng_nomodcheck`). libngspice in the command benches and `ngspice -b` in `make cal` started without them. Without HSPICE compatibility the devices themselves simulate differently, not only the draw: the core bench at tt without mismatch gives 70.4 dB instead of 75.2 dB (the kit's start-up file sets the mode for its reading of nf against W). libngspice now runs the kit's own start-up file before it loads a deck, and `make cal` writes it as `.spiceinit` in its run folder. `make cal CORNER=ss SEED=1` then gave code 33 and 0.199 mV, the same code and offset as sample 1 of the system bench at ss_cold. Before the change every command-bench figure (trim search, offset_cal, offset_cm) came from a circuit that the plain decks did not simulate.
+
+## Matching of the class-AB replicas
+The output stage's 120 uA was set by two small replicas, MT1 (1 by 1 um) and MS1 (4 by 1 um), each carrying 2 uA. Over 30 tt mismatch samples (iq bench, schematic) the supply current spread from 163 to 197 uA (sigma 7.9 uA). The replica stacks now carry 8 uA each, with every device four times as wide at the same current density, so MT1 is 4 by 1 um and MS1 16 by 1 um. The bias block feeds the two stacks with eight units instead of two, which adds 12 uA. The spread fell to 182 to 201 uA (sigma 5.2 uA) on the same 30 samples, and gain, phase margin and settling at tt moved by less than 0.5 %. The remaining spread comes from MN20 and MT2, whose areas set the other half of the translinear loop.
+
+## Core gain for the drawn leaves
+The row of the core configuration measures the DC gain from the input pairs into the gate nodes, with bench-side bias currents and an output stage of the same size as ticab_output. On the schematic at mid-supply it is 75.2 dB at tt, 78.1 dB at ss_cold and 72.0 dB at ff_hot, and the output stage adds 34.8, 36.9 and 33.3 dB. The buffer needs 80 dB over its whole common-mode range, and the gain bench loses about 12 dB between mid-supply and the ends of the range. The core therefore needs about 80 - 33 + 12 = 59 dB at mid-supply, and the row's limit is 60 dB. The top cascode diode sized like one finger of the cascodes (10 by 1 um) takes it to 52 to 54 dB.
+
+## Layout of the input pairs
+The first input-pair layout failed the latch-up rule LU.3. The middle PMOS pair row was more than 15 um from any n-tap, because the guard ring alone is too far from the centre of a 45 um wide array. An n-tap bar across the well between the two pair rows, tied to the ring, puts every p-diffusion within 11.2 um of a tap. Symmetric dummy metal at the top and bottom then gave met1.3a errors at the ring sides, where each 0.7 um ring piece between two large plates counted as two narrow features. One wide metal1 strap along each ring side over the dummy columns removed the gaps. The thick-oxide marker is drawn as Magic mask hints, and the script passes the corner values as separate arguments, since one quoted string writes the marker to the GDS but saves an empty property in the .mag.
+
+## Layout of the summing stage
+The first drawing of the summing stage failed the latch-up rules LU.2 and LU.3, because the middle rows were more than 15 um from the guard rings. Full-width tap strips were added, two in the n-well and one in the p-well. Local interconnect over a poly-contact bar must extend 0.08 um beyond the contact (li.5), which brought it within 0.17 um of a drain-to-gate tie where one strip is shared by two gate runs. Those strips (between MT2 and MT3, and between MF2 and MF3) are joined on a metal2 bus instead.
+
+## Supply ripple and the limit on the mean shift
+The ripple bench puts a digital-like ripple on VDD: a 20 mV peak-to-peak square wave at the 1 MHz clock rate, low while the clock is high, and a spike of 100 mV (plus or minus 30 %, drawn from a fixed seed) at every clock edge, about 0.2 V peak to peak in all. The row psrr_ripple_shift holds the shift of the output's mean against a quiet twin in the same run. Its limit comes from the offset budget. The residual after trim may take up to one step, half a step of quantisation and half a step of carry error and decision noise, which is 0.59 mV at ff_hot where the step is widest (0.58 mV). The 1.0 mV offset limit then leaves 0.41 mV for a shift that the ripple adds, and the row's limit is 0.4 mV at every corner. The rejection at the 1 MHz fundamental is small, since the loop has no gain left at the clock rate: at tt (schematic) the output carried 14.0 mV peak to peak for 201.6 mV at the input, 5.6 dB of rejection, and the mean moved by -0.006 mV. No rectification of the class-AB stage shows at that amplitude.
