@@ -31,26 +31,30 @@ layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic 
 
 ## Results
 
-All figures are from the CI script (`.ci/run`, which runs `signoff run signoff/ticab.toml`) in a clean clone of commit 05695cd, on the schematic netlists. No block is drawn yet, so no figure comes from an extracted layout. Each figure is the worst at its corner, over every common-mode point, edge and mismatch sample of its row.
+All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml and signoff/ticab_core.toml) in a clean clone of commit ce9be6a, with an empty HOME. It took 726 s on 8 cores. In every bench ticab_input and ticab_summing are simulated from their extracted layout (capacitance only) and the other leaves from their schematics. signoff's own table calls such a run "on the schematic", since not every leaf is drawn. Each figure is the worst at its corner, over every common-mode point, edge and mismatch sample of its row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Open-loop DC gain, loaded, lowest over 0.5 V to VDD-0.5 V | 80 dB or more | 98.1 dB | 94.7 dB | 92.1 dB |
-| Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.434 mV | 0.415 mV | 0.472 mV |
-| Offset after calibration over common mode (stretch) | 2.0 mV or less | 4.41 mV | 4.95 mV | 4.25 mV |
-| Unity-gain phase margin into 20 kOhm and 300 pF | 45 deg or more | 56.1 deg | 59.7 deg | 50.9 deg |
-| Settling of a 1 V step to 2 mV | 8 us or less | 2.70 us | 4.30 us | 2.01 us |
-| PSRR at 1 kHz | 45 dB or more | 65.5 dB | 63.2 dB | 67.8 dB |
-| PSRR at 10 kHz (stretch) | 30 dB or more | 45.5 dB | 43.2 dB | 47.8 dB |
+| Open-loop DC gain, loaded, lowest over 0.5 V to VDD-0.5 V | 80 dB or more | 98.4 dB | 96.3 dB | 92.8 dB |
+| Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.217 mV | 0.179 mV | 0.276 mV |
+| Offset after calibration over common mode (stretch) | 2.0 mV or less | 4.11 mV | 4.53 mV | 4.03 mV |
+| Unity-gain phase margin into 20 kOhm and 300 pF | 45 deg or more | 55.0 deg | 53.6 deg | 50.8 deg |
+| Settling of a 1 V step to 2 mV | 8 us or less | 2.77 us | 4.71 us | 2.03 us |
+| PSRR at 1 kHz | 45 dB or more | 65.4 dB | 63.1 dB | 67.7 dB |
+| PSRR at 10 kHz (stretch) | 30 dB or more | 45.4 dB | 43.1 dB | 47.7 dB |
 | Calibration done after VDD reaches 4.5 V | 250 us or less | 142.5 us | 142.5 us | 143.3 us |
-| Whole circuit, offset after power-up and calibration | 1.0 mV or less | 0.229 mV | 0.232 mV | 0.231 mV |
-| Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.261 mV | | |
-| Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.199 mV | 0.274 mV |
-| Whole circuit with dvdd 40 us after vdd | 1.0 mV or less | 0.229 mV | | |
-| Quiescent current after calibration | 300 uA or less | 175 uA | | |
-| Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.03 us | 1.14 us | 0.99 us |
+| Whole circuit, offset after power-up and calibration | 1.0 mV or less | 0.228 mV | 0.193 mV | 0.270 mV |
+| Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.148 mV | | |
+| Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.256 mV | 0.097 mV |
+| Whole circuit with dvdd 40 us after vdd | 1.0 mV or less | 0.228 mV | | |
+| Clocked code against DC-step code, one draw, 10 seeds | 1 or less | | 1 | 1 |
+| Quiescent current after calibration | 300 uA or less | 188 uA | | |
+| Quiescent current over 30 mismatch seeds | 300 uA or less | 205 uA | | |
+| Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.14 us | 1.25 us | 1.11 us |
+| Shift of the output's mean under a 0.2 V ripple on VDD | 0.4 mV or less | 0.006 mV | 0.006 mV | 0.005 mV |
+| Core gain into the gate nodes, extracted core alone (signoff/ticab_core.toml) | 60 dB or more | 75.2 dB | 78.0 dB | 72.1 dB |
 
-The stretch row of offset over common mode misses, as the plan predicted. A code found at mid-supply leaves the offset of whichever input pair turns off near a rail. The rows of the Verilog-A model, the logic testbench and the logic's routed flow are not built yet. They are listed with every other open item in signoff/pending, which CI prints. The crossings of the ranges outside the three corners are recorded in doc/crossings.md.
+Beside the locked rows, the project adds its own: the whole circuit with mismatch at the extreme corners and with dvdd late, the clocked code against the DC-step code (review cases T1 and T3 in doc/design_review.rst), the quiescent current over mismatch (T4), the shift under supply ripple and the core gain. signoff/ticab_core.toml ended with SIGNOFF PASS: DRC (KLayout and Magic), LVS, extraction, the core gain and both of its planted faults (a miswired input finger, caught by LVS; the top cascode diode sized as a cascode finger, caught by the core gain). signoff/ticab.toml ended with SIGNOFF OPEN, since the rows of the Verilog-A model, the logic testbench and the logic's routed flow are not built yet. The stretch row of offset over common mode misses, as the plan predicted: a code found at mid-supply leaves the offset of whichever input pair turns off near a rail. Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners are recorded in doc/crossings.md.
 
 ## Getting started
 

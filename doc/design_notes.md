@@ -63,4 +63,10 @@ The first input-pair layout failed the latch-up rule LU.3. The middle PMOS pair 
 The first drawing of the summing stage failed the latch-up rules LU.2 and LU.3, because the middle rows were more than 15 um from the guard rings. Full-width tap strips were added, two in the n-well and one in the p-well. Local interconnect over a poly-contact bar must extend 0.08 um beyond the contact (li.5), which brought it within 0.17 um of a drain-to-gate tie where one strip is shared by two gate runs. Those strips (between MT2 and MT3, and between MF2 and MF3) are joined on a metal2 bus instead.
 
 ## Supply ripple and the limit on the mean shift
-The ripple bench puts a digital-like ripple on VDD: a 20 mV peak-to-peak square wave at the 1 MHz clock rate, low while the clock is high, and a spike of 100 mV (plus or minus 30 %, drawn from a fixed seed) at every clock edge, about 0.2 V peak to peak in all. The row psrr_ripple_shift holds the shift of the output's mean against a quiet twin in the same run. Its limit comes from the offset budget. The residual after trim may take up to one step, half a step of quantisation and half a step of carry error and decision noise, which is 0.59 mV at ff_hot where the step is widest (0.58 mV). The 1.0 mV offset limit then leaves 0.41 mV for a shift that the ripple adds, and the row's limit is 0.4 mV at every corner. The rejection at the 1 MHz fundamental is small, since the loop has no gain left at the clock rate: at tt (schematic) the output carried 14.0 mV peak to peak for 201.6 mV at the input, 5.6 dB of rejection, and the mean moved by -0.006 mV. No rectification of the class-AB stage shows at that amplitude.
+The ripple bench puts a digital-like ripple on VDD: a 20 mV peak-to-peak square wave at the 1 MHz clock rate, low while the clock is high, and a spike of 100 mV (plus or minus 30 %, drawn from a fixed seed) at every clock edge, about 0.2 V peak to peak in all. The row psrr_ripple_shift holds the shift of the output's mean against a quiet twin in the same run. Its limit comes from the offset budget. The residual after trim may take up to one step, half a step of quantisation and half a step of carry error and decision noise, which is 0.59 mV at ff_hot where the step is widest (0.58 mV). The 1.0 mV offset limit then leaves 0.41 mV for a shift that the ripple adds, and the row's limit is 0.4 mV at every corner. The rejection at the 1 MHz fundamental is small, since the loop has no gain left at the clock rate: in the CI run of commit ce9be6a (core extracted) the output carried 14.1, 11.7 and 14.0 mV peak to peak for 201.6 mV at the input at tt, ss_cold and ff_hot, 5.5 to 6.4 dB of rejection, and the mean moved by -0.006, -0.006 and -0.005 mV. No rectification of the class-AB stage shows at that amplitude.
+
+## Clocked and DC-step codes on one draw
+The row cal_agreement loads the whole circuit once a sample, calibrates it through ticab_cal and then runs the DC-step search on the same circuit. In the CI run of commit ce9be6a (core extracted) the two codes were equal in 8 of 10 samples at ff_hot and one apart in the other two. At ss_cold the clocked code was one above the DC-step code in 7 of 10 samples and equal in the other three. The row's limit of one code holds, but the clocked search at ss_cold leans one way. The residual of sample 3 at ss_cold is 0.256 mV at the clocked code 18, where the DC-step code 17 leaves 0.093 mV (trim bench, same draw). The cause is not found yet. It is not the start of decide, which lies 16 to 41 mV below vdd/2 at ss_cold and would drop bits rather than keep them. The residual stays within one step and a half, 0.56 mV at ss_cold where the step is at most 0.376 mV, inside the 1.0 mV limit.
+
+## A CI sample rerun by make cal
+With the kit's start-up settings in every run and the locked corner's header in `make cal`, one seed draws one set of offsets in every deck. With the core extracted (`make pex`), `make cal CORNER=ss SEED=3` gave code 18 and 0.2564 mV and `make cal CORNER=ff SEED=2` code 30 and 0.0967 mV. Samples 3 at ss_cold and 2 at ff_hot of the system bench in the CI run of commit ce9be6a gave the same codes and offsets. The extracted core draws other offsets than its schematic for the same seed, since extraction lists every finger as a device of its own: sample 3 at ss_cold calibrates to code 44 on the schematic.
