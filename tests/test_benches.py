@@ -207,6 +207,65 @@ def test_system_record_too_short_fails(tmp_path):
         benches.system(tmp_path)
 
 
+# supply dip
+def write_dip(folder, first=41, during=32, final=37, error_v=0.3e-3, second_done_s=347e-6, end_s=380e-6):
+    t = np.linspace(0, end_s, int(end_s / 20e-9) + 1)
+    vdd = np.interp(t, [0, 10e-6, 180e-6, 182e-6, 202e-6, 204e-6, 1], [0, 5, 5, 3.9, 3.9, 5, 5])
+    held = (t >= 181.6e-6) & (t < 202.5e-6)
+    rst_n = np.where((t >= 8.4e-6) & ~held, 1.8, 0.0)
+    cal_done = np.where(((t >= 152e-6) & (t < 181.6e-6)) | (t >= second_done_s), 1.8, 0.0)
+    code = np.where(t < 181.6e-6, first, np.where(t < 202.5e-6, during, np.where(t < second_done_s - 16e-6, 50, final)))
+    columns = {"time": t, "v(vdd)": vdd, "v(dvdd)": np.full_like(t, 1.8), "v(inp)": np.full_like(t, 2.5),
+               "v(out)": 2.5 + np.where(t >= second_done_s, error_v, 0.02), "v(rst_n)": rst_n, "v(cal_done)": cal_done}
+    for k in range(6):
+        columns[f"v(trim{k})"] = np.where((code.astype(int) >> k) & 1, 1.8, 0.0)
+    write(folder / "dip", columns)
+
+
+def test_dip_known_figures(tmp_path):
+    write_dip(tmp_path)
+    figures = benches.dip(tmp_path)
+    assert figures["code_first"] == 41
+    assert figures["reset_code"] == 32
+    assert figures["reset_code_error"] == 0
+    assert figures["code"] == 37
+    assert figures["offset_mv"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["dip_us"] == pytest.approx(20.9, abs=0.05)
+    assert figures["recal_time_us"] == pytest.approx(347 - (202 + 2 * 0.6 / 1.1), abs=0.02)
+
+
+def test_dip_code_kept_through_reset(tmp_path):
+    write_dip(tmp_path, during=41)
+    figures = benches.dip(tmp_path)
+    assert figures["reset_code"] == 41
+    assert figures["reset_code_error"] == 9
+
+
+def test_dip_offset_is_absolute(tmp_path):
+    write_dip(tmp_path, error_v=-0.4e-3)
+    assert benches.dip(tmp_path)["offset_mv"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_dip_without_second_calibration_fails(tmp_path):
+    write_dip(tmp_path, second_done_s=1.0)
+    with pytest.raises(ValueError, match="2 reset releases and 1 ends"):
+        benches.dip(tmp_path)
+
+
+def test_dip_record_too_short_fails(tmp_path):
+    write_dip(tmp_path, end_s=360e-6)
+    with pytest.raises(ValueError, match="record ends"):
+        benches.dip(tmp_path)
+
+
+def test_dip_missing_vector_fails(tmp_path):
+    write_dip(tmp_path)
+    text = (tmp_path / "dip").read_text().replace("v(cal_done)", "v(done)", 1)
+    (tmp_path / "dip").write_text(text)
+    with pytest.raises(ValueError, match="no vector v\\(cal_done\\)"):
+        benches.dip(tmp_path)
+
+
 # trim search figures
 class IdealTrim:
     """A buffer whose offset falls by one step a code, with the half step only in calibration."""

@@ -233,7 +233,61 @@ def system(folder, window=VALID_AFTER_DONE_S):
     return figures
 
 
-BENCHES = {"gain": gain, "loop": loop, "step": step, "psrr": psrr, "psrr_ripple": psrr_ripple, "system": system}
+RESET_CODE = 32
+
+
+def _code(vectors, path, at, half):
+    """Trim code on the logic's outputs at one time."""
+    t = _vector(vectors, "time", path)
+    return sum(1 << k for k in range(6) if np.interp(at, t, _vector(vectors, f"v(trim{k})", path)) > half)
+
+
+def dip(folder, window=VALID_AFTER_DONE_S):
+    """Reset to code 32 during a supply dip, and the offset after the second calibration."""
+    path = folder / "dip"
+    vectors = measure.read_wrdata(path)
+    t = _vector(vectors, "time", path)
+    vdd = _vector(vectors, "v(vdd)", path)
+    half = 0.5 * _vector(vectors, "v(dvdd)", path)[-1]
+    rst_n = _vector(vectors, "v(rst_n)", path)
+
+    # Two releases of reset and two ends of calibration
+    releases = rises(t, rst_n, half)
+    dones = rises(t, _vector(vectors, "v(cal_done)", path), half)
+    if len(releases) != 2 or len(dones) != 2:
+        raise ValueError(f"{path}: {len(releases)} reset releases and {len(dones)} ends of calibration, not 2 and 2")
+    if not releases[0] < dones[0] < releases[1] < dones[1]:
+        raise ValueError(f"{path}: releases at {releases} s and ends at {dones} s are out of order")
+
+    # Code while reset is held during the dip
+    falls = rises(t, -rst_n, -half)
+    held = [when for when in falls if dones[0] < when < releases[1]]
+    if len(held) != 1:
+        raise ValueError(f"{path}: {len(held)} falls of rst_n between the first calibration and the second release")
+    reset_code = _code(vectors, path, 0.5 * (held[0] + releases[1]), half)
+
+    # Offset after the second calibration
+    start, stop = dones[1] + window[0], dones[1] + window[1]
+    if stop > t[-1]:
+        raise ValueError(f"{path}: the record ends at {t[-1]:.4g} s, before {stop:.4g} s")
+    valid = (t >= start) & (t <= stop)
+    error = _vector(vectors, "v(out)", path)[valid] - _vector(vectors, "v(inp)", path)[valid]
+    back = rises(t[t > held[0]], vdd[t > held[0]], min(SUPPLY_READY_V, vdd[-1] - SUPPLY_MARGIN_V))
+    if not back:
+        raise ValueError(f"{path}: vdd does not come back after the dip")
+    return {
+        "code_first": _code(vectors, path, 0.5 * (dones[0] + held[0]), half),
+        "reset_code": reset_code,
+        "reset_code_error": abs(reset_code - RESET_CODE),
+        "dip_us": (releases[1] - held[0]) * 1e6,
+        "recal_time_us": (dones[1] - back[0]) * 1e6,
+        "offset_mv": abs(float(np.mean(error))) * 1e3,
+        "code": _code(vectors, path, stop, half),
+    }
+
+
+BENCHES = {"gain": gain, "loop": loop, "step": step, "psrr": psrr, "psrr_ripple": psrr_ripple, "system": system,
+           "dip": dip}
 
 
 def main(argv):

@@ -1,0 +1,40 @@
+* TICAB supply dip after calibration
+.include netlist/ticab_core.spice
+.include netlist/ticab_analog.spice
+.include benches/include/ticab_supervisor.spice
+.include benches/include/ticab_logic.spice
+.param dip_start_us=180 dip_level=3.9
+
+* vdd ramps up, then dips below the supervisor's 4.1 V for 20 us after the first calibration
+vvdd vdd_source 0 pwl(0 0 10u {vdd} {dip_start_us*1u} {vdd} {dip_start_us*1u+2u} {dip_level}
++ {dip_start_us*1u+22u} {dip_level} {dip_start_us*1u+24u} {vdd})
+rvdd vdd_source vdd 1
+vdvdd dvdd_source 0 pwl(0 0 1n 0 2u {dvdd})
+rdvdd dvdd_source dvdd 10
+
+* 1 MHz clock from the chip, 5 ns edges through 1 kOhm
+vclk clk_source 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+rclk clk_source clk 1k
+cclk clk 0 20f
+
+* supervisor and logic
+xsupervisor vdd dvdd rst_n 0 ticab_supervisor
+xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off cal_done dvdd 0 ticab_logic
+
+* buffer at a fixed input with its load, so the input does not follow the dip
+vin src 0 dc {vdd/2}
+rsrc src inp 1k
+x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+rl out mid 20k
+vmid mid 0 {vdd/2}
+cl out 0 300p
+
+.save v(vdd) v(dvdd) v(inp) v(out) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 380u 0 50n
+wrdata dip v(vdd) v(dvdd) v(inp) v(out) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.endc
+.end
