@@ -74,6 +74,22 @@ check: all test
 crossings: all
 	signoff run benches/crossings/ticab_crossings.toml
 
+# Datasheet and its curves in doc/ from a whole signoff run (RUN) and the drawn core's run beside it.
+# PARTIAL=1 writes it with a missing model or yield result stated in its text instead of stopping.
+RUN ?= build/signoff/ticab
+CORE_RUN ?= $(dir $(patsubst %/,%,$(RUN)))ticab_core
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m ticab.datasheet --run $(RUN) --core-run $(CORE_RUN) --config $(CONFIG) $(if $(PARTIAL),--partial)
+
+# Self-checking logic testbench in Icarus, and the logic through the OpenROAD flow into build/flow
+.PHONY: logic-bench flow
+logic-bench:
+	$(PYTHON) -m ticab.logic
+
+flow:
+	$(PYTHON) -m ticab.flow
+
 # Compile the calibration logic for d_cosim
 build/logic/ticab_cal.vvp: rtl/ticab_cal.sv
 	@mkdir -p build/logic

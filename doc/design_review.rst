@@ -47,8 +47,8 @@ The plan of TICAB was reviewed twice by reading and hand calculation, before any
      - The plan's text and table disagreed on when cal falls.
      - moderate
      - One cycle table gives every cycle of a bit. ticab_cal follows it, and cal_done rises 144 clock edges after rst_n is released.
-     - system bench (done_us minus release_us); the self-checking logic bench is not built yet
-     - fixed in the logic, bench open
+     - system bench (done_us minus release_us); the self-checking testbench of ticab_cal, which checks every cycle of the table and cal_done at edge 144 (row logic_bench)
+     - fixed
    * - R7
      - One mid-supply code leaves the offset of whichever pair turns off at a common-mode end, near 4 mV worst of 30 seeds.
      - moderate, stretch row only

@@ -79,6 +79,8 @@ Other targets:
 | `make pex` | DRC (KLayout and Magic), LVS and capacitance extraction of the drawn leaves through signoff, then their extracted netlists in build/extracted |
 | `make png` | The layout pictures in doc/, with KLayout |
 | `make crossings` | Runs the crossings of the ranges that CI does not (doc/crossings.md) |
+| `make logic-bench` | Runs the self-checking testbench of ticab_cal in Icarus and prints its failure count |
+| `make flow` | Takes ticab_cal through the stock OpenROAD flow on sky130hd at the slow and fast corners into build/flow, and prints the worst setup and hold slack and the routing and DRC violations |
 | `make netlists`, `make logic` | Netlists the leaf schematics and compiles the logic into build/ |
 
 ### Rerunning a sample of CI
@@ -130,6 +132,8 @@ cal_done rises 144 clock edges after rst_n is released. A bit is kept when cmp i
 | layout/ | One Magic Tcl script for each drawn leaf (ticab_input, ticab_summing) |
 | netlist/ | SPICE above the leaves: ticab_core and ticab_analog |
 | rtl/ | ticab_cal |
+| tb/ | Self-checking testbench of ticab_cal |
+| flow/ | OpenROAD flow configuration, constraints and run script of ticab_cal |
 | benches/ | ngspice testbenches, the logic, supervisor and ripple includes, leaf checks and the crossing configuration |
 | ticab/ | Python measurement code, the trim search, the calibration agreement bench, the ripple generator and the one-seed calibration run |
 | tests/ | pytest tests of the measurement code; tests/faults holds the planted faults that signoff applies to a copy |
