@@ -90,6 +90,16 @@ logic-bench:
 flow:
 	$(PYTHON) -m ticab.flow
 
+# Verilog-A model fitted at one corner (CORNER as in make cal, core from make pex); SEED=N fits that mismatch
+# draw, runs it with the logic through d_cosim and sets it beside make cal's run of the same seed
+.PHONY: model yield
+model: all
+	$(PYTHON) -m ticab.yield_run model $(CORNER) $(if $(filter command line,$(origin SEED)),$(SEED))
+
+# Calibration yield of the model over 500 seeds at tt, ss_cold and ff_hot, recorded in doc/yield.md
+yield: all
+	$(PYTHON) -m ticab.yield_run
+
 # Compile the calibration logic for d_cosim
 build/logic/ticab_cal.vvp: rtl/ticab_cal.sv
 	@mkdir -p build/logic

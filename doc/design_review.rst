@@ -113,3 +113,29 @@ The first cut (commit 83f4da3) was reviewed by reading its netlists, benches and
      - The class-AB replica stacks carry 8 uA each with every device four times as wide at the same current density (MT1 4 by 1 um, MS1 16 by 1 um).
      - row iq_mismatch, iq bench over 30 samples at tt
      - fixed: 182 to 201 uA over 30 tt samples (sigma 5.2 uA), against 163 to 197 uA before
+
+Findings of the model, the logic testbench and the yield run
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Y1
+     - In 14 of 1500 seeds of the yield run on the model, one trial code left an effective offset within 2.8 uV of zero. The open-loop output then moved too little in six decide cycles, cmp stayed between the logic levels and ticab_cal registered an unknown trim bit. cmp enters the trim register with no synchroniser and the sense has no regeneration, so on silicon such a decision resolves through noise and the flip-flop, with a risk of metastability in that register.
+     - moderate
+     - None yet. A regenerative latch after ticab_sense, or a two-stage synchroniser on cmp with one more decide cycle, would bound the time to a decision.
+     - make yield (doc/yield.md), outside CI
+     - open: 1486 of 1500 seeds at 1.0 mV or less, the failures all undecided bits
+   * - Y2
+     - The model settles faster than the transistors on the falling edge at ss_cold, where the transistors ring more (38 mV of undershoot against 16 mV) and the gain over common mode has no flat top.
+     - minor
+     - None in the model, which keeps one symmetric two-pole response. The error is within the row's limit.
+     - model bench, row model_settling at every corner
+     - accepted: 10.0 % at ss_cold against 15 %

@@ -70,3 +70,6 @@ The row cal_agreement loads the whole circuit once a sample, calibrates it throu
 
 ## A CI sample rerun by make cal
 With the kit's start-up settings in every run and the locked corner's header in `make cal`, one seed draws one set of offsets in every deck. With the core extracted (`make pex`), `make cal CORNER=ss SEED=3` gave code 18 and 0.2564 mV and `make cal CORNER=ff SEED=2` code 30 and 0.0967 mV. Samples 3 at ss_cold and 2 at ff_hot of the system bench in the CI run of commit ce9be6a gave the same codes and offsets. The extracted core draws other offsets than its schematic for the same seed, since extraction lists every finger as a device of its own: sample 3 at ss_cold calibrates to code 44 on the schematic.
+
+## Fitting the model
+The loop gain of a Miller two-stage fixes only the ratio of the second stage's gm to the gate node's capacitance. With both free, the fit ran away to a gm of about 2e5 S. The gate capacitance is therefore fixed at 2 pF and the first stage's gm is scaled to the 12 pF of Miller capacitance. A headroom factor on the whole output current would have needed 1.3 V of width to give the measured 5.5 mV of swing loss at 125 uA, and would have loaded the output near the rails. Each output device now takes the smaller of its drive and a triode line (44 and 57 Ohm at tt). libngspice can be loaded once a process, so the yield run fits each corner in its own process.
