@@ -201,6 +201,16 @@ def test_system_without_cal_done_fails(tmp_path):
         benches.system(tmp_path)
 
 
+def test_system_undecided_trim_fails(tmp_path):
+    write_system(tmp_path)
+    path = tmp_path / "system"
+    vectors = benches.measure.read_wrdata(path)
+    vectors["v(trim3)"] = np.full_like(vectors["time"], 0.9)
+    write(path, vectors)
+    with pytest.raises(ValueError, match="trim3 ends undecided"):
+        benches.system(tmp_path)
+
+
 def test_system_record_too_short_fails(tmp_path):
     write_system(tmp_path, done_s=240e-6)
     with pytest.raises(ValueError, match="record ends"):

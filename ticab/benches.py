@@ -179,14 +179,15 @@ def first_rise(t, y, level):
     return times[0]
 
 
-def system(folder, window=VALID_AFTER_DONE_S):
-    """Calibration time, residual offset, supply current and code of the whole-circuit run."""
-    path = folder / "system"
-    vectors = measure.read_wrdata(path)
+UNDECIDED = (0.35, 0.65)
+
+
+def calibration(vectors, path, window=VALID_AFTER_DONE_S):
+    """Times, residual offset, supply current and code of one power-up and calibration."""
     t = _vector(vectors, "time", path)
     vdd = _vector(vectors, "v(vdd)", path)
-    dvdd = _vector(vectors, "v(dvdd)", path)
-    half = 0.5 * dvdd[-1]
+    dvdd = _vector(vectors, "v(dvdd)", path)[-1]
+    half = 0.5 * dvdd
 
     # Count from vdd reaching 4.5 V, or the end of its ramp where it settles at 4.5 V
     ready_level = min(SUPPLY_READY_V, vdd[-1] - SUPPLY_MARGIN_V)
@@ -203,16 +204,32 @@ def system(folder, window=VALID_AFTER_DONE_S):
     valid = (t >= start) & (t <= stop)
     error = _vector(vectors, "v(out)", path)[valid] - _vector(vectors, "v(inp)", path)[valid]
     supply = -_vector(vectors, "i(vvdd)", path)[valid]
-    code = sum(1 << k for k in range(6) if _vector(vectors, f"v(trim{k})", path)[valid][-1] > half)
 
-    figures = {
+    # Refuse a trim line that the logic left between its levels
+    levels = [_vector(vectors, f"v(trim{k})", path)[valid][-1] for k in range(6)]
+    for k, level in enumerate(levels):
+        if UNDECIDED[0] * dvdd < level < UNDECIDED[1] * dvdd:
+            raise ValueError(f"{path}: trim{k} ends undecided at {level:.3g} V")
+
+    return {
         "release_us": release * 1e6,
         "done_us": done * 1e6,
         "cal_time_us": (done - ready) * 1e6,
         "offset_mv": abs(float(np.mean(error))) * 1e3,
         "iq_ua": float(np.mean(supply)) * 1e6,
-        "code": code,
+        "code": sum(1 << k for k, level in enumerate(levels) if level > half),
     }
+
+
+def system(folder, window=VALID_AFTER_DONE_S):
+    """Calibration figures of the whole-circuit run, the output at each decide and the Miller plates."""
+    path = folder / "system"
+    vectors = measure.read_wrdata(path)
+    figures = calibration(vectors, path, window)
+    t = _vector(vectors, "time", path)
+    vdd = _vector(vectors, "v(vdd)", path)
+    half = 0.5 * _vector(vectors, "v(dvdd)", path)[-1]
+    release, done = figures["release_us"] * 1e-6, figures["done_us"] * 1e-6
 
     # Output against mid-supply where each decide starts
     comp_off = _vector(vectors, "v(comp_off)", path)

@@ -40,37 +40,7 @@ def system_deck(include, vdd, dvdd):
 def system_figures(folder, window=benches.VALID_AFTER_DONE_S):
     """Calibration time, residual offset, supply current and code, as the system bench reads them."""
     path = folder / "system"
-    vectors = measure.read_wrdata(path)
-
-    def vector(name):
-        if name not in vectors:
-            raise ValueError(f"{path}: no vector {name}")
-        return vectors[name]
-
-    t, vdd = vector("time"), vector("v(vdd)")
-    half = 0.5 * vector("v(dvdd)")[-1]
-    ready = benches.first_rise(t, vdd, min(benches.SUPPLY_READY_V, vdd[-1] - benches.SUPPLY_MARGIN_V))
-    release = benches.first_rise(t, vector("v(rst_n)"), half)
-    done = benches.first_rise(t, vector("v(cal_done)"), half)
-    if done <= release:
-        raise ValueError(f"{path}: cal_done at {done:.4g} s is not after the reset release at {release:.4g} s")
-    start, stop = done + window[0], done + window[1]
-    if stop > t[-1]:
-        raise ValueError(f"{path}: the record ends at {t[-1]:.4g} s, before {stop:.4g} s")
-    valid = (t >= start) & (t <= stop)
-    error = vector("v(out)")[valid] - vector("v(inp)")[valid]
-    for k in range(search.BITS):
-        level = vector(f"v(trim{k})")[valid][-1]
-        if 0.35 * 2 * half < level < 0.65 * 2 * half:
-            raise ValueError(f"{path}: trim{k} ends undecided at {level:.3g} V")
-    return {
-        "release_us": release * 1e6,
-        "done_us": done * 1e6,
-        "cal_time_us": (done - ready) * 1e6,
-        "offset_mv": abs(float(np.mean(error))) * 1e3,
-        "iq_ua": float(np.mean(-vector("i(vvdd)")[valid])) * 1e6,
-        "code": sum(1 << k for k in range(search.BITS) if vector(f"v(trim{k})")[valid][-1] > half),
-    }
+    return benches.calibration(measure.read_wrdata(path), path, window)
 
 
 def run_system(folder, params, osdi, vdd, dvdd, title, keep=True):
