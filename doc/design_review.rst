@@ -105,7 +105,7 @@ The first cut (commit 83f4da3) was reviewed by reading its netlists, benches and
      - make cal wrote its own header with the kit's nominal resistor and capacitor files at every corner, and one seed drew different mismatch in the plain decks and in the command benches.
      - moderate
      - make cal takes the locked corner's header. libngspice and make cal start with the kit's start-up settings (HSPICE compatibility), as signoff's plain decks do; without them one seed drew another set of device offsets and the devices simulated differently. The README says how to rerun a CI sample.
-     - row cal_agreement (clocked and DC-step codes on one loaded circuit and one draw, 10 samples at ss_cold and ff_hot); make cal CORNER=ss SEED=1 against sample 1 of the system bench at ss_cold
+     - row cal_agreement (clocked code against a slow stepped search, on one loaded circuit and one draw, 10 samples at ss_cold and ff_hot); make cal CORNER=ss SEED=1 against sample 1 of the system bench at ss_cold
      - fixed: make cal CORNER=ss SEED=1 gave code 33 and 0.199 mV, as sample 1 of the system bench did
    * - T4
      - MT1 (1 by 1 um) and MS1 (4 by 1 um) set the output stage's 120 uA, and three tt seeds spread the supply current from 166 to 194 uA.

@@ -1,4 +1,4 @@
-"""Clocked calibration and DC-step search on one loaded circuit."""
+"""Clocked calibration and a slow stepped search on one loaded circuit."""
 
 import os
 import sys
@@ -14,7 +14,7 @@ BITS = search.BITS
 CONTROLS = [f"trim{k}" for k in range(BITS)] + ["cal", "comp_off"]
 SOURCES = [f"vt{k}" for k in range(BITS)] + ["vcal", "vcoff"]
 
-DECK = """* TICAB clocked and DC-step trim searches on one draw
+DECK = """* TICAB clocked and stepped trim searches on one draw
 .include {header}
 .include {netlist}
 .include {root}/netlist/ticab_core.spice
@@ -22,12 +22,10 @@ DECK = """* TICAB clocked and DC-step trim searches on one draw
 .include {root}/benches/include/ticab_supervisor.spice
 .include {logic}
 
-* supplies: ramps for the power-up, then held sources for the operating points
-vvdd_ramp vdd_ramp 0 pwl(0 0 10u {vdd})
-vvdd_hold vdd_source vdd_ramp dc 0
+* supplies ramping up for the power-up
+vvdd vdd_source 0 pwl(0 0 10u {vdd})
 rvdd vdd_source vdd 1
-vdvdd_ramp dvdd_ramp 0 pwl(0 0 1n 0 2u {dvdd})
-vdvdd_hold dvdd_source dvdd_ramp dc 0
+vdvdd dvdd_source 0 pwl(0 0 1n 0 2u {dvdd})
 rdvdd dvdd_source dvdd 10
 
 * 1 MHz clock, supervisor and logic
@@ -37,7 +35,7 @@ cclk clk 0 20f
 xsupervisor vdd dvdd rst_n 0 ticab_supervisor
 xlogic clk rst_n cmp {logic_nodes} cal_done dvdd 0 ticab_logic
 
-* controls from the logic, or from the sources of the DC-step search once vsel is at 1 V
+* controls from the logic, or from the sources of the stepped search once vsel is at 1 V
 vsel sel 0 0
 {controls}
 
@@ -87,6 +85,44 @@ def clocked_code(time, levels, cal_done, dvdd):
     return code
 
 
+CLOCKED_END_S = 250e-6
+TRACK_S = 20e-6
+DECIDE_S = 40e-6
+
+
+class SteppedSearch:
+    """The search rule in the continued transient, with long track and decide phases at each trial.
+
+    ivlng's engine runs once a process, so a second analysis would start d_cosim on a spent engine,
+    which can hang. The transient is therefore paused and resumed instead of running operating points.
+    """
+
+    def __init__(self, spice, dvdd, start):
+        self.spice, self.dvdd, self.time = spice, dvdd, start
+
+    def run_until(self, time):
+        self.spice.command("delete all")
+        self.spice.command(f"stop when time > {time:.9g}")
+        self.spice.command("resume")
+        reached = self.spice.vector("time")[-1]
+        if reached < time:
+            raise RuntimeError(f"the transient paused at {reached:.6g} s, before {time:.6g} s")
+        self.time = reached
+
+    def phase(self, code, cal, comp_off, duration):
+        for k in range(BITS):
+            self.spice.command(f"alter vt{k} dc = {self.dvdd * ((code >> k) & 1)}")
+        self.spice.command(f"alter vcal dc = {self.dvdd * int(cal)}")
+        self.spice.command(f"alter vcoff dc = {self.dvdd * int(comp_off)}")
+        self.run_until(self.time + duration)
+
+    def decide(self, code):
+        """cmp after a closed-loop track phase and a long open-loop decide, both at the trial code."""
+        self.phase(code, cal=False, comp_off=False, duration=TRACK_S)
+        self.phase(code, cal=True, comp_off=True, duration=DECIDE_S)
+        return self.spice.vector("v(cmp)")[-1] > self.dvdd / 2
+
+
 def main():
     vdd, dvdd, folder = trim.corner()
     if not (ROOT / "build" / "logic" / "ticab_cal.vvp").is_file():
@@ -95,24 +131,26 @@ def main():
     spice = NgSpice()
     spice.source(deck)
 
-    # Power up and calibrate through the logic
+    # Power up and calibrate through the logic, pausing at the end of the clocked run
     print("agreement: power-up and clocked calibration", flush=True)
-    spice.command("save " + " ".join(f"v({node})" for node in CONTROLS[:BITS] + ["cal_done"]))
-    spice.command("tran 20n 250u 0 50n")
+    spice.command("save " + " ".join(f"v({node})" for node in CONTROLS[:BITS] + ["cal_done", "cmp"]))
+    spice.command(f"stop when time > {CLOCKED_END_S:.9g}")
+    total = CLOCKED_END_S + BITS * (TRACK_S + DECIDE_S) + 10e-6
+    spice.command(f"tran 20n {total:.9g} 0 50n")
+    time = spice.vector("time")
+    if time[-1] < CLOCKED_END_S:
+        raise RuntimeError(f"the clocked run ended at {time[-1]:.6g} s, before {CLOCKED_END_S:.6g} s")
     levels = [spice.vector(f"v(trim{k})") for k in range(BITS)]
-    clocked = clocked_code(spice.vector("time"), levels, spice.vector("v(cal_done)"), dvdd)
+    clocked = clocked_code(time, levels, spice.vector("v(cal_done)"), dvdd)
 
-    # Search again by operating points on the same draw
-    print("agreement: DC-step search", flush=True)
-    spice.command("save v(cmp) v(out) v(inp)")
+    # Search again on the same draw, with the bench's sources in place of the logic's
+    print("agreement: stepped search in the continued transient", flush=True)
     spice.command("alter vsel dc = 1")
-    spice.command(f"alter vvdd_hold dc = {vdd}")
-    spice.command(f"alter vdvdd_hold dc = {dvdd}")
-    dc = search.sar_search(trim.Trim(spice, vdd, dvdd).decide)
+    stepped = search.sar_search(SteppedSearch(spice, dvdd, time[-1]).decide)
 
     print(f"code_clocked = {clocked}")
-    print(f"code_dc = {dc}")
-    print(f"code_difference = {abs(clocked - dc)}")
+    print(f"code_stepped = {stepped}")
+    print(f"code_difference = {abs(clocked - stepped)}")
     return 0
 
 

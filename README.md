@@ -47,14 +47,14 @@ All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/
 | Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.148 mV | | |
 | Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.256 mV | 0.097 mV |
 | Whole circuit with dvdd 40 us after vdd | 1.0 mV or less | 0.228 mV | | |
-| Clocked code against DC-step code, one draw, 10 seeds | 1 or less | | 1 | 1 |
+| Clocked code against a slow stepped search, one draw, 10 seeds | 1 or less | | 1 | 1 |
 | Quiescent current after calibration | 300 uA or less | 188 uA | | |
 | Quiescent current over 30 mismatch seeds | 300 uA or less | 205 uA | | |
 | Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.14 us | 1.25 us | 1.11 us |
 | Shift of the output's mean under a 0.2 V ripple on VDD | 0.4 mV or less | 0.006 mV | 0.006 mV | 0.005 mV |
 | Core gain into the gate nodes, extracted core alone (signoff/ticab_core.toml) | 60 dB or more | 75.2 dB | 78.0 dB | 72.1 dB |
 
-Beside the locked rows, the project adds its own: the whole circuit with mismatch at the extreme corners and with dvdd late, the clocked code against the DC-step code (review cases T1 and T3 in doc/design_review.rst), the quiescent current over mismatch (T4), the shift under supply ripple and the core gain. signoff/ticab_core.toml ended with SIGNOFF PASS: DRC (KLayout and Magic), LVS, extraction, the core gain and both of its planted faults (a miswired input finger, caught by LVS; the top cascode diode sized as a cascode finger, caught by the core gain). signoff/ticab.toml ended with SIGNOFF OPEN, since the rows of the Verilog-A model, the logic testbench and the logic's routed flow are not built yet. The stretch row of offset over common mode misses, as the plan predicted: a code found at mid-supply leaves the offset of whichever input pair turns off near a rail. Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners are recorded in doc/crossings.md.
+Beside the locked rows, the project adds its own: the whole circuit with mismatch at the extreme corners and with dvdd late, the clocked code against a slow stepped search (review cases T1 and T3 in doc/design_review.rst), the quiescent current over mismatch (T4), the shift under supply ripple and the core gain. signoff/ticab_core.toml ended with SIGNOFF PASS: DRC (KLayout and Magic), LVS, extraction, the core gain and both of its planted faults (a miswired input finger, caught by LVS; the top cascode diode sized as a cascode finger, caught by the core gain). signoff/ticab.toml ended with SIGNOFF OPEN, since the rows of the Verilog-A model, the logic testbench and the logic's routed flow are not built yet. The stretch row of offset over common mode misses, as the plan predicted: a code found at mid-supply leaves the offset of whichever input pair turns off near a rail. Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners are recorded in doc/crossings.md.
 
 ## Getting started
 

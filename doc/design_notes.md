@@ -66,7 +66,10 @@ The first drawing of the summing stage failed the latch-up rules LU.2 and LU.3, 
 The ripple bench puts a digital-like ripple on VDD: a 20 mV peak-to-peak square wave at the 1 MHz clock rate, low while the clock is high, and a spike of 100 mV (plus or minus 30 %, drawn from a fixed seed) at every clock edge, about 0.2 V peak to peak in all. The row psrr_ripple_shift holds the shift of the output's mean against a quiet twin in the same run. Its limit comes from the offset budget. The residual after trim may take up to one step, half a step of quantisation and half a step of carry error and decision noise, which is 0.59 mV at ff_hot where the step is widest (0.58 mV). The 1.0 mV offset limit then leaves 0.41 mV for a shift that the ripple adds, and the row's limit is 0.4 mV at every corner. The rejection at the 1 MHz fundamental is small, since the loop has no gain left at the clock rate: in the CI run of commit ce9be6a (core extracted) the output carried 14.1, 11.7 and 14.0 mV peak to peak for 201.6 mV at the input at tt, ss_cold and ff_hot, 5.5 to 6.4 dB of rejection, and the mean moved by -0.006, -0.006 and -0.005 mV. No rectification of the class-AB stage shows at that amplitude.
 
 ## Clocked and DC-step codes on one draw
-The row cal_agreement loads the whole circuit once a sample, calibrates it through ticab_cal and then runs the DC-step search on the same circuit. In the CI run of commit ce9be6a (core extracted) the two codes were equal in 8 of 10 samples at ff_hot and one apart in the other two. At ss_cold the clocked code was one above the DC-step code in 7 of 10 samples and equal in the other three. The row's limit of one code holds, but the clocked search at ss_cold leans one way. The residual of sample 3 at ss_cold is 0.256 mV at the clocked code 18, where the DC-step code 17 leaves 0.093 mV (trim bench, same draw). The cause is not found yet. It is not the start of decide, which lies 16 to 41 mV below vdd/2 at ss_cold and would drop bits rather than keep them. The residual stays within one step and a half, 0.56 mV at ss_cold where the step is at most 0.376 mV, inside the 1.0 mV limit.
+The row cal_agreement loads the whole circuit once a sample, calibrates it through ticab_cal and then searches again on the same circuit. It first ran the DC-step search there, one operating point a trial. In the CI run of commit ce9be6a (core extracted) the two codes were equal in 8 of 10 samples at ff_hot and one apart in the other two. At ss_cold the clocked code was one above the DC-step code in 7 of 10 samples and equal in the other three. The row's limit of one code holds, but the clocked search at ss_cold leans one way. The residual of sample 3 at ss_cold is 0.256 mV at the clocked code 18, where the DC-step code 17 leaves 0.093 mV (trim bench, same draw). The cause is not found yet. It is not the start of decide, which lies 16 to 41 mV below vdd/2 at ss_cold and would drop bits rather than keep them. The residual stays within one step and a half, 0.56 mV at ss_cold where the step is at most 0.376 mV, inside the 1.0 mV limit.
+
+## A hang of the agreement bench
+In a later CI run the agreement bench stopped at sample 4 of ss_cold for over 20 minutes, in the DC-step search after the clocked run. Every operating point after the transient printed "This VVP simulation has already run and can not be reused", and the fifth never returned. Icarus's engine in ivlng runs once a process, so each new analysis starts d_cosim on a spent engine, and its threads can then wait on each other for ever. The bench now pauses the transient at the end of the clocked run and resumes it for the second search, so d_cosim is never started again. Each trial is a closed-loop track of 20 us and an open-loop decide of 40 us at the trial code, then cmp is read, with the same rule as the DC-step search. On samples 1 to 4 at ss_cold the stepped search gave 37, 29, 17 and 25, one below the clocked codes 38, 30, 18 and 26 in every sample, where the DC-step search had given 38, 30, 17 and 25. The stepped search thus sits at or one below the DC-step code, so the row still holds the clocked search within one code of a search with ample time. The trim bench, which has no logic, keeps its operating points.
 
 ## A CI sample rerun by make cal
 With the kit's start-up settings in every run and the locked corner's header in `make cal`, one seed draws one set of offsets in every deck. With the core extracted (`make pex`), `make cal CORNER=ss SEED=3` gave code 18 and 0.2564 mV and `make cal CORNER=ff SEED=2` code 30 and 0.0967 mV. Samples 3 at ss_cold and 2 at ff_hot of the system bench in the CI run of commit ce9be6a gave the same codes and offsets. The extracted core draws other offsets than its schematic for the same seed, since extraction lists every finger as a device of its own: sample 3 at ss_cold calibrates to code 44 on the schematic.
