@@ -458,3 +458,19 @@ def test_build_missing_layout_picture_fails(synthetic):
 def test_main_reports_missing_run(tmp_path, capsys):
     assert datasheet.main(["--run", str(tmp_path / "nothing"), "--commit", "abc1234", "--out", str(tmp_path)]) == 1
     assert "report.json" in capsys.readouterr().err
+
+
+def test_logic_benches_name_no_analog_netlist(tmp_path):
+    for bench, label in (("logic", "RTL in Icarus"), ("flow", "routed logic")):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(f"* The cells of bench {bench}")
+        assert datasheet.row_netlists(tmp_path, bench, "tt", {"ticab_input"}) == label
+
+
+def test_analog_bench_without_leaves_fails(tmp_path):
+    folder = tmp_path / "spec" / "gain" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench gain")
+    with pytest.raises(datasheet.Missing, match="no leaf cells"):
+        datasheet.row_netlists(tmp_path, "gain", "tt", {"ticab_input"})

@@ -186,11 +186,17 @@ def describe_cells(extracted, schematic, drawn):
     return "extracted " + ", ".join(sorted(extracted))
 
 
+# Benches of the logic alone, which simulate no analog leaf
+LOGIC_BENCHES = {"logic": "RTL in Icarus", "flow": "routed logic"}
+
+
 def row_netlists(run, bench, corner, drawn):
     """How a bench's leaves were simulated at one corner, from every case folder of that corner."""
     folder = Path(run) / "spec" / bench
     if bench == "model":
         return "model"
+    if bench in LOGIC_BENCHES:
+        return LOGIC_BENCHES[bench]
     cases = [case for case in folder.glob(f"{corner}*") if case.name == corner or case.name.startswith(corner + "_")]
     if not cases:
         raise Missing(f"{folder}: no case folder for {corner}")

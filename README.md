@@ -31,7 +31,7 @@ layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic 
 
 ## Results
 
-All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml and signoff/ticab_core.toml) in a clean clone of commit ce9be6a, with an empty HOME. It took 726 s on 8 cores. In every bench ticab_input and ticab_summing are simulated from their extracted layout (capacitance only) and the other leaves from their schematics. signoff's own table calls such a run "on the schematic", since not every leaf is drawn. Each figure is the worst at its corner, over every common-mode point, edge and mismatch sample of its row.
+All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml and signoff/ticab_core.toml) in a clean clone of commit 60e5ed1, with an empty HOME. It took 1064 s on 8 cores, and both configurations ended with SIGNOFF PASS. In every bench ticab_input and ticab_summing are simulated from their extracted layout (capacitance only) and the other leaves from their schematics. signoff's own table calls such a run "on the schematic", since not every leaf is drawn. Each figure is the worst at its corner, over every common-mode point, edge and mismatch sample of its row. doc/datasheet.md holds the same run with its curves.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -45,16 +45,22 @@ All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/
 | Calibration done after VDD reaches 4.5 V | 250 us or less | 142.5 us | 142.5 us | 143.3 us |
 | Whole circuit, offset after power-up and calibration | 1.0 mV or less | 0.228 mV | 0.193 mV | 0.270 mV |
 | Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.148 mV | | |
+| Quiescent current after calibration | 300 uA or less | 188 uA | | |
+| Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.14 us | 1.25 us | 1.11 us |
+| Settling of the Verilog-A model against the extracted transistors | 15 % or less | 0.25 % | 10.0 % | 4.1 % |
+| Failed checks of the logic testbench and its reset test | none | 0 | | |
+| Worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | 0 ns or more | 797.2 ns and 0.170 ns | | |
+| Routing and DRC violations of the routed logic | none | 0 | | |
 | Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.256 mV | 0.097 mV |
 | Whole circuit with dvdd 40 us after vdd | 1.0 mV or less | 0.228 mV | | |
+| Whole circuit after a 20 us dip of VDD below 4.1 V, 2 seeds | 1.0 mV or less | 0.148 mV | | |
+| Trim code while the dip holds reset, against 32 | none | 0 | | |
 | Clocked code against a slow stepped search, one draw, 10 seeds | 1 or less | | 1 | 1 |
-| Quiescent current after calibration | 300 uA or less | 188 uA | | |
 | Quiescent current over 30 mismatch seeds | 300 uA or less | 205 uA | | |
-| Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.14 us | 1.25 us | 1.11 us |
 | Shift of the output's mean under a 0.2 V ripple on VDD | 0.4 mV or less | 0.006 mV | 0.006 mV | 0.005 mV |
 | Core gain into the gate nodes, extracted core alone (signoff/ticab_core.toml) | 60 dB or more | 75.2 dB | 78.0 dB | 72.1 dB |
 
-Beside the locked rows, the project adds its own: the whole circuit with mismatch at the extreme corners and with dvdd late, the clocked code against a slow stepped search (review cases T1 and T3 in doc/design_review.rst), the quiescent current over mismatch (T4), the shift under supply ripple and the core gain. signoff/ticab_core.toml ended with SIGNOFF PASS: DRC (KLayout and Magic), LVS, extraction, the core gain and both of its planted faults (a miswired input finger, caught by LVS; the top cascode diode sized as a cascode finger, caught by the core gain). signoff/ticab.toml ended with SIGNOFF OPEN, since the rows of the Verilog-A model, the logic testbench and the logic's routed flow are not built yet. The stretch row of offset over common mode misses, as the plan predicted: a code found at mid-supply leaves the offset of whichever input pair turns off near a rail. Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners are recorded in doc/crossings.md.
+The first thirteen rows and the three rows of the logic are the specification's. Beside them, the project adds its own: the whole circuit with mismatch at the extreme corners, with dvdd late and through a supply dip, the clocked code against a slow stepped search (review cases T1 and T3 in doc/design_review.rst), the quiescent current over mismatch (T4), the shift under supply ripple and the core gain. Four planted faults are caught: a miswired input finger (LVS) and the top cascode diode sized as a cascode finger (core gain) in the core's configuration, and a Miller capacitor of the wrong size (phase margin) and a decision registered one cycle early in ticab_cal (logic testbench) in the buffer's. The stretch row of offset over common mode misses, as the plan predicted: a code found at mid-supply leaves the offset of whichever input pair turns off near a rail. Calibration yield on the model over 500 seeds a corner is recorded in doc/yield.md, and 14 of its 1500 seeds end with an undecided trim bit (finding Y1). Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners are recorded in doc/crossings.md.
 
 ## Getting started
 
