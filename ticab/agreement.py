@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ticab import search, trim
+from ticab import benches, search, trim
 from ticab.ngspice import NgSpice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,7 +79,7 @@ def clocked_code(time, levels, cal_done, dvdd):
     code = 0
     for k, level in enumerate(levels):
         last = level[-1]
-        if 0.35 * dvdd < last < 0.65 * dvdd:
+        if benches.UNDECIDED[0] * dvdd < last < benches.UNDECIDED[1] * dvdd:
             raise ValueError(f"trim{k} ends undecided at {last:.4g} V")
         code |= int(last > dvdd / 2) << k
     return code
@@ -110,10 +110,7 @@ class SteppedSearch:
         self.time = reached
 
     def phase(self, code, cal, comp_off, duration):
-        for k in range(BITS):
-            self.spice.command(f"alter vt{k} dc = {self.dvdd * ((code >> k) & 1)}")
-        self.spice.command(f"alter vcal dc = {self.dvdd * int(cal)}")
-        self.spice.command(f"alter vcoff dc = {self.dvdd * int(comp_off)}")
+        trim.alter_controls(self.spice, self.dvdd, code, cal, comp_off)
         self.run_until(self.time + duration)
 
     def decide(self, code):

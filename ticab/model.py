@@ -54,14 +54,7 @@ DECK = """* TICAB blocks for the model fit
 .include {root}/netlist/ticab_core.spice
 .include {root}/netlist/ticab_analog.spice
 
-* supplies and logic levels, each control through a gate-like 2 kOhm
-vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-{controls}
-vcal cal_source 0 0
-rcal cal_source cal 2k
-vcoff comp_off_source 0 0
-rcoff comp_off_source comp_off 2k
+{supplies}
 
 * buffer in unity gain with the step bench's source and load
 * vtest opens the loop for the DC slope and the loop gain, iforce pulls on out for the current limits
@@ -84,8 +77,7 @@ class ModelError(RuntimeError):
 # Transistor runs
 
 def write_deck(folder, header, netlist, vdd, dvdd):
-    controls = "\n".join(f"vt{k} trim{k}_source 0 0\nrt{k} trim{k}_source trim{k} 2k" for k in range(BITS))
-    text = DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, dvdd=dvdd, controls=controls,
+    text = DECK.format(header=header, netlist=netlist, root=ROOT, supplies=trim.supplies(vdd, dvdd, 0),
                        mid=vdd / 2, low=vdd / 2 - 0.5, high=vdd / 2 + 0.5)
     path = folder / "fit.sp"
     path.write_text(text)

@@ -23,14 +23,7 @@ DECK = """* TICAB trim search
 .include {root}/netlist/ticab_core.spice
 .include {root}/netlist/ticab_analog.spice
 
-* supplies and logic levels, each control through a gate-like 2 kOhm
-vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-{controls}
-vcal cal_source 0 {dvdd}
-rcal cal_source cal 2k
-vcoff comp_off_source 0 {dvdd}
-rcoff comp_off_source comp_off 2k
+{supplies}
 
 * buffer in unity gain with its load
 vin src 0 {mid}
@@ -54,10 +47,33 @@ def corner():
     return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]), Path(os.environ["SIGNOFF_DIR"])
 
 
+SUPPLIES = """* supplies and logic levels, each control through a gate-like 2 kOhm
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+{trims}
+vcal cal_source 0 {cal}
+rcal cal_source cal 2k
+vcoff comp_off_source 0 {cal}
+rcoff comp_off_source comp_off 2k"""
+
+
+def supplies(vdd, dvdd, cal):
+    """Supplies and the bench's own control sources, with cal and comp_off starting at one level."""
+    trims = "\n".join(f"vt{k} trim{k}_source 0 0\nrt{k} trim{k}_source trim{k} 2k" for k in range(BITS))
+    return SUPPLIES.format(vdd=vdd, dvdd=dvdd, trims=trims, cal=cal)
+
+
+def alter_controls(spice, dvdd, code, cal, comp_off):
+    """Set the trim code, cal and comp_off sources of a loaded circuit."""
+    for k in range(BITS):
+        spice.command(f"alter vt{k} dc = {dvdd * ((code >> k) & 1)}")
+    spice.command(f"alter vcal dc = {dvdd * int(cal)}")
+    spice.command(f"alter vcoff dc = {dvdd * int(comp_off)}")
+
+
 def write_deck(folder, vdd, dvdd):
-    controls = "\n".join(f"vt{k} trim{k}_source 0 0\nrt{k} trim{k}_source trim{k} 2k" for k in range(BITS))
     text = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       vdd=vdd, dvdd=dvdd, controls=controls, mid=vdd / 2)
+                       supplies=supplies(vdd, dvdd, dvdd), mid=vdd / 2)
     path = folder / "trim.sp"
     path.write_text(text)
     return path
@@ -71,10 +87,7 @@ class Trim:
 
     def operate(self, code, cal, vcm=None):
         # Alter the sources in place: alterparam needs a reset, which costs three times the op
-        for k in range(BITS):
-            self.spice.command(f"alter vt{k} dc = {self.dvdd * ((code >> k) & 1)}")
-        self.spice.command(f"alter vcal dc = {self.dvdd * int(cal)}")
-        self.spice.command(f"alter vcoff dc = {self.dvdd * int(cal)}")
+        alter_controls(self.spice, self.dvdd, code, cal, cal)
         self.spice.command(f"alter vin dc = {self.vdd / 2 if vcm is None else vcm}")
         self.spice.command("op")
 
