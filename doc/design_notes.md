@@ -18,10 +18,13 @@ The trim DAC's bit 2 (four 1 um fingers at L = 8 um) stopped the simulation with
 With 1 by 8 um units, one tt mismatch sample kept 1.25 mV after trim. The DC-step search was right. The step from code 31 to 32 was 1.51 mV, 3.5 nominal steps, because the 32-finger MSB and the 31 lower units did not match. In weak inversion the unit current mismatch is gm/Id times the threshold mismatch, so area is the remedy. Units of 2 by 16 um (four times the area, the same W/L and about 17 nA) brought the worst of 30 tt samples to 0.35 mV.
 
 ## Carries of the trim DAC
-With binary bits of 1 to 32 units of 2 by 16 um, 300 fresh seeds at ff_hot left every residual above 0.4 mV at a carry code (31, 27, 35, 23 and 39), the worst 0.573 mV. Two causes added up. The kit chooses a model bin by the total width of a device, and the bins below about 7 um give up to 20 % less current a finger than the wide bins, so bits 0 to 2 (2, 4 and 8 um in all) were short against the upper bits and the cells at the carries into bits 3 to 5 came out wider than one step. And at a binary carry up to 63 units change side, so the carry's mismatch is sqrt(63) unit errors. The DAC now keeps bits 0 to 2 binary (1, 2 and 4 units, each group 8 um or more in all) and turns bits 3 to 5 into seven equal segments of 8 units, decoded in ticab_trimdac by series and parallel switch chains, so every carry changes at most 15 units. The trim bench (30 samples a corner, schematic) then gave cell widths of 0.89 to 1.11 steps, carry errors of at most 0.160 step at tt, 0.216 at ss_cold and 0.159 at ff_hot against the 0.25-step budget, and residuals of at most 0.218, 0.174 and 0.266 mV.
+With binary bits of 1 to 32 units of 2 by 16 um, 300 fresh seeds at ff_hot left every residual above 0.4 mV at a carry code (31, 27, 35, 23 and 39), the worst 0.573 mV. Two causes added up. The kit chooses a model bin by the total width of a device, and the bins below about 7 um give up to 20 % less current a finger than the wide bins, so bits 0 to 2 (2, 4 and 8 um in all) were short against the upper bits and the cells at the carries into bits 3 to 5 came out wider than one step. And at a binary carry up to 63 units change side, so the carry's mismatch is sqrt(63) unit errors. The DAC now keeps bits 0 to 2 binary (1, 2 and 4 units, each group 8 um or more in all) and turns bits 3 to 5 into seven equal segments of 8 units, decoded in ticab_trimdac by series and parallel switch chains, so every carry changes at most 15 units. The trim bench (30 samples a corner, schematic, on the DAC committed in ce9be6a) then gave cell widths of 0.89 to 1.11 steps, carry errors of at most 0.160 step at tt, 0.216 at ss_cold and 0.159 at ff_hot against the 0.25-step budget, and residuals of at most 0.218, 0.174 and 0.266 mV.
 
 ## Slow start of the DAC reference
-A first segmented DAC used two 2 by 16 um devices in series for each unit, 256 um2, about 63 pF of gate on ib_dac in all. Its 1 uA reference took about 60 us to charge that node (0.47 V of 0.86 V at 30 us), so the first bits were decided while the unit currents still rose. At ss_cold sample 3 of the system bench calibrated to code 48 with 1.668 mV left, where the DC-step search found 43. Units of one device, four 2 by 16 um fingers (128 um2), halve the load. The three ss_cold samples of the system bench then calibrated to codes 33, 38 and 44 with at most 0.195 mV left, and the DC-step search on the same samples gives 32, 38 and 44.
+A first segmented DAC used two 2 by 16 um devices in series for each unit, 256 um2, about 63 pF of gate on ib_dac in all. Its 1 uA reference took about 60 us to charge that node (0.47 V of 0.86 V at 30 us), so the first bits were decided while the unit currents still rose. At ss_cold sample 3 of the system bench calibrated to code 48 with 1.668 mV left, where the DC-step search found 43. Units of one device, four 2 by 16 um fingers (128 um2), halve the load. The three ss_cold samples of the system bench (schematic, on the DAC committed in ce9be6a) then calibrated to codes 33, 38 and 44 with at most 0.195 mV left, and the DC-step search on the same samples gives 32, 38 and 44.
+
+## Device names in the generated DAC
+The first netlist of the one-device units stopped ngspice with "device already exists" for xms1. The schematic writer named a segment's unit group Ms1 and a steering switch MS1, and ngspice reads names without case. The unit groups are now named MU followed by the group (MUr, MUb0, MUs0, MUh).
 
 ## Miller free plates pass the rails during calibration
 With the plan's hold, the system bench showed the PMOS-side free plate reaching 5.78 V at 5 V and the NMOS-side plate -0.57 V during calibration, so the hold switches' junctions conducted. Each plate was held at a replica of its gate's quiescent voltage, a diode fed with 1 uA from the bias. While comp_off is high the open-loop output slews at about 2.8 V/us and drives 14 uA through each 5 pF capacitor. The PMOS replica can source current but sink only its 1 uA bias, so the plate followed the output up until the junction clamped it. The NMOS side failed the same way downwards. Each free plate is now held at the rail that turns its output device off (plate_p at vdd, plate_n at vss), through a switch that conducts in both directions and draws no static current. The plates now stay within 17 mV of the rails at every corner. At reconnect each gate starts about 1.1 V from its quiescent value with its output device off, and the track cycles bring it back (eight since the split of each bit was changed, see below). The replica outputs of ticab_bias were removed.
@@ -69,10 +72,17 @@ The ripple bench puts a digital-like ripple on VDD: a 20 mV peak-to-peak square 
 The row cal_agreement loads the whole circuit once a sample, calibrates it through ticab_cal and then searches again on the same circuit. It first ran the DC-step search there, one operating point a trial. In the CI run of commit ce9be6a (core extracted) the two codes were equal in 8 of 10 samples at ff_hot and one apart in the other two. At ss_cold the clocked code was one above the DC-step code in 7 of 10 samples and equal in the other three. The row's limit of one code holds, but the clocked search at ss_cold leans one way. The residual of sample 3 at ss_cold is 0.256 mV at the clocked code 18, where the DC-step code 17 leaves 0.093 mV (trim bench, same draw). The cause is not found yet. It is not the start of decide, which lies 16 to 41 mV below vdd/2 at ss_cold and would drop bits rather than keep them. The residual stays within one step and a half, 0.56 mV at ss_cold where the step is at most 0.376 mV, inside the 1.0 mV limit.
 
 ## A hang of the agreement bench
-In a later CI run the agreement bench stopped at sample 4 of ss_cold for over 20 minutes, in the DC-step search after the clocked run. Every operating point after the transient printed "This VVP simulation has already run and can not be reused", and the fifth never returned. Icarus's engine in ivlng runs once a process, so each new analysis starts d_cosim on a spent engine, and its threads can then wait on each other for ever. The bench now pauses the transient at the end of the clocked run and resumes it for the second search, so d_cosim is never started again. Each trial is a closed-loop track of 20 us and an open-loop decide of 40 us at the trial code, then cmp is read, with the same rule as the DC-step search. On samples 1 to 4 at ss_cold the stepped search gave 37, 29, 17 and 25, one below the clocked codes 38, 30, 18 and 26 in every sample, where the DC-step search had given 38, 30, 17 and 25. The stepped search thus sits at or one below the DC-step code, so the row still holds the clocked search within one code of a search with ample time. The trim bench, which has no logic, keeps its operating points.
+In the CI run of commit 5c00b3a the agreement bench stopped at sample 4 of ss_cold for over 20 minutes, in the DC-step search after the clocked run. Every operating point after the transient printed "This VVP simulation has already run and can not be reused", and the fifth never returned. Icarus's engine in ivlng runs once a process, so each new analysis starts d_cosim on a spent engine, and its threads can then wait on each other for ever. The bench now pauses the transient at the end of the clocked run and resumes it for the second search, so d_cosim is never started again. Each trial is a closed-loop track of 20 us and an open-loop decide of 40 us at the trial code, then cmp is read, with the same rule as the DC-step search. On samples 1 to 4 at ss_cold (signoff sim, core extracted, the bench as committed in 60e5ed1) the stepped search gave 37, 29, 17 and 25, one below the clocked codes 38, 30, 18 and 26 in every sample, where the DC-step search had given 38, 30, 17 and 25. The stepped search thus sits at or one below the DC-step code, so the row still holds the clocked search within one code of a search with ample time. The trim bench, which has no logic, keeps its operating points.
 
 ## A CI sample rerun by make cal
 With the kit's start-up settings in every run and the locked corner's header in `make cal`, one seed draws one set of offsets in every deck. With the core extracted (`make pex`), `make cal CORNER=ss SEED=3` gave code 18 and 0.2564 mV and `make cal CORNER=ff SEED=2` code 30 and 0.0967 mV. Samples 3 at ss_cold and 2 at ff_hot of the system bench in the CI run of commit ce9be6a gave the same codes and offsets. The extracted core draws other offsets than its schematic for the same seed, since extraction lists every finger as a device of its own: sample 3 at ss_cold calibrates to code 44 on the schematic.
 
 ## Fitting the model
 The loop gain of a Miller two-stage fixes only the ratio of the second stage's gm to the gate node's capacitance. With both free, the fit ran away to a gm of about 2e5 S. The gate capacitance is therefore fixed at 2 pF and the first stage's gm is scaled to the 12 pF of Miller capacitance. A headroom factor on the whole output current would have needed 1.3 V of width to give the measured 5.5 mV of swing loss at 125 uA, and would have loaded the output near the rails. Each output device now takes the smaller of its drive and a triode line (44 and 57 Ohm at tt). libngspice can be loaded once a process, so the yield run fits each corner in its own process.
+
+## Undecided decisions in the model's yield run
+In 14 of the 1500 seeds of `make yield` (doc/yield.md, model fitted to the core extracted, working tree at commit 8ec0dad), one trial code left an effective offset within 2.8 uV of zero. The open-loop output moved too little in six decide cycles, cmp stayed between the logic levels, and ticab_cal registered an unknown trim bit. cmp enters the trim register with no synchroniser and ticab_sense has no regeneration, so the cause lies in the design and not only in the noiseless model. No fix is made yet. Finding Y1 of the design review names the candidates, a regenerative latch after ticab_sense or a two-stage synchroniser with one more decide cycle. The readers of the system bench and the model's run now fail on a trim line left between its levels instead of reading it as a code.
+
+## A supply dip that could not fail
+The first supply-dip row ran without mismatch at tt, where calibration finds code 32, the reset code, so a logic that kept its code through the dip would have passed. The row now runs two mismatch samples (codes 36 and 30 before the dip, core extracted, in the CI run of 60e5ed1), and a second row holds the code during the dip's reset at 32.
+
