@@ -100,10 +100,12 @@ model: all
 yield: all
 	$(PYTHON) -m ticab.yield_run
 
-# Compile the calibration logic for d_cosim
+# Compile the calibration logic for d_cosim, with the kit's functional model of its clock gate
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 build/logic/ticab_cal.vvp: rtl/ticab_cal.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -s ticab_cal -o $@ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $<
 
 clean:
 	rm -rf build

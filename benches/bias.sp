@@ -9,7 +9,8 @@ rsource supply vdd 10
 * Time at which vdd reaches 4.5 V, in us, held as a node voltage
 vt45 t45 0 {ramp_us * min(4.5 / vdd, 1)}
 
-x1 vdd 0 ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac ticab_bias
+* power-down off: pd at vss, pd_b at vdd
+x1 vdd 0 ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac 0 vdd ticab_bias
 
 * Sink loads, PMOS diodes from vdd
 vm_ptail load_ptail ib_ptail 0
@@ -24,7 +25,8 @@ xd_ntail load_ntail load_ntail 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 xd_ncas ib_ncas ib_ncas 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 xd_abn ib_abn ib_abn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 xd_fn ib_fn ib_fn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-xd_dac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+vm_dac ib_dac load_dac 0
+xd_dac load_dac load_dac 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 
 * Use Gear integration, because the trapezoidal rule leaves a slowly decaying error of several
 * percent in the mirror currents here
@@ -33,16 +35,17 @@ xd_dac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 
 .control
 set num_threads=1
-save v(vdd) v(t45) i(vm_ntail) i(vm_ptail)
+save v(vdd) v(t45) i(vm_ntail) i(vm_ptail) i(vm_dac)
 run
 
 let t45_us = v(t45)[0]
 let last = length(time) - 1
 let tend_us = time[last] * 1e6
 
-* Reject a reference left in its zero-current state, below a tenth of the 2 uA outputs
+* Reject a reference left in its zero-current state, below a tenth of the 2 uA and 1 uA outputs
 let final_ntail = i(vm_ntail)[last]
 let final_ptail = i(vm_ptail)[last]
+let final_dac = i(vm_dac)[last]
 if final_ntail < 0.2u
   echo "ERROR: ib_ntail ends at $&final_ntail A, the reference did not start"
   quit 1
@@ -51,13 +54,20 @@ if final_ptail < 0.2u
   echo "ERROR: ib_ptail ends at $&final_ptail A, the reference did not start"
   quit 1
 end
+if final_dac < 0.1u
+  echo "ERROR: ib_dac ends at $&final_dac A, the DAC reference did not start"
+  quit 1
+end
 
-* Last entry of either output into the 5% band around its final value
+* Last entry of any output into the 5% band around its final value
 let index = vector(length(time))
 let outside_ntail = abs(i(vm_ntail) / final_ntail - 1) gt 0.05
 let outside_ptail = abs(i(vm_ptail) / final_ptail - 1) gt 0.05
-let entry = max(vecmax(outside_ntail * index), vecmax(outside_ptail * index)) + 1
+let outside_dac = abs(i(vm_dac) / final_dac - 1) gt 0.05
+let entry = max(vecmax(outside_ntail * index), vecmax(outside_ptail * index))
+let entry = max(entry, vecmax(outside_dac * index)) + 1
 let settle_us = time[entry] * 1e6
+let dac_settle_us = time[vecmax(outside_dac * index) + 1] * 1e6
 
 * Require the last 50 us in the band, so a current still moving at the end fails
 if settle_us > tend_us - 50
@@ -68,6 +78,7 @@ end
 * Clip at 0, because a current already settled when vdd reaches 4.5 V last entered the band during the ramp
 let start_us = max(settle_us - t45_us, 0)
 echo "vdd reaches 4.5 V at $&t45_us us, the bias current settles at $&settle_us us of $&tend_us us"
+echo "ib_dac alone settles at $&dac_settle_us us"
 print start_us
 .endc
 .end

@@ -19,12 +19,24 @@ cclk clk 0 20f
 
 * supervisor and logic
 xsupervisor vdd dvdd rst_n 0 ticab_supervisor
-xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off cal_done dvdd 0 ticab_logic
+xlogic clk rst_n cmp pd cal_req trim_load trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++ trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe power_down cal_done dvdd 0 ticab_logic
+
+* mode inputs held low as by a gate; power_down drives the buffer's pd
+rpd pd 0 2k
+rcal_req cal_req 0 2k
+rtrim_load trim_load 0 2k
+rtrim_in0 trim_in0 0 2k
+rtrim_in1 trim_in1 0 2k
+rtrim_in2 trim_in2 0 2k
+rtrim_in3 trim_in3 0 2k
+rtrim_in4 trim_in4 0 2k
+rtrim_in5 trim_in5 0 2k
 
 * buffer at a fixed input with its load, so the input does not follow the dip
 vin src 0 dc {vdd/2}
 rsrc src inp 1k
-x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe power_down vdd dvdd 0 ticab_analog
 rl out mid 20k
 vmid mid 0 {vdd/2}
 cl out 0 300p

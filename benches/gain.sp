@@ -8,12 +8,12 @@
 * supplies and normal-mode controls at code 32
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off dvdd 0 ticab_normal
+xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd dvdd 0 ticab_normal
 
 * buffer in unity gain with its load; vslope moves the loop by +-5 mV for the DC slope
 vin src 0 dc {vcm}
 rsrc src inp 1k
-x1 inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+x1 inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd vdd dvdd 0 ticab_analog
 vslope inn out dc 0
 rl out mid 20k
 vmid mid 0 {vdd/2}

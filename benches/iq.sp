@@ -6,12 +6,12 @@
 * supplies and normal-mode controls at code 32
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off dvdd 0 ticab_normal
+xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd dvdd 0 ticab_normal
 
 * buffer in unity gain at mid-supply with its load
 vin src 0 dc {vdd/2}
 rsrc src inp 1k
-x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd vdd dvdd 0 ticab_analog
 rl out mid 20k
 vmid mid 0 {vdd/2}
 cl out 0 300p

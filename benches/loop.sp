@@ -8,12 +8,12 @@
 * supplies and normal-mode controls at code 32
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off dvdd 0 ticab_normal
+xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd dvdd 0 ticab_normal
 
 * loop broken by a series source between out and inn; inn is a gate, out is low impedance
 vin src 0 dc {vcm}
 rsrc src inp 1k
-x1 inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+x1 inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd vdd dvdd 0 ticab_analog
 vinj inn out dc 0 ac 1
 rl out mid 20k
 vmid mid 0 {vdd/2}

@@ -12,19 +12,19 @@
 vdd vdd_quiet 0 {vdd}
 xripple vdd vdd_quiet ticab_ripple
 vdvdd dvdd 0 {dvdd}
-xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off dvdd 0 ticab_normal
+xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd dvdd 0 ticab_normal
 
 * input held at mid-supply by a quiet reference, through 1 kOhm to each buffer
 vin src 0 dc {vdd/2}
 vmid mid 0 {vdd/2}
 
 rsrc1 src inp1 1k
-x1 inp1 out out cmp1 trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+x1 inp1 out out cmp1 trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd vdd dvdd 0 ticab_analog
 rl1 out mid 20k
 cl1 out 0 300p
 
 rsrc2 src inp2 1k
-x2 inp2 out_quiet out_quiet cmp2 trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd_quiet dvdd 0 ticab_analog
+x2 inp2 out_quiet out_quiet cmp2 trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd vdd_quiet dvdd 0 ticab_analog
 rl2 out_quiet mid 20k
 cl2 out_quiet 0 300p
 

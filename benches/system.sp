@@ -3,7 +3,7 @@
 .include netlist/ticab_analog.spice
 .include benches/include/ticab_supervisor.spice
 .include benches/include/ticab_logic.spice
-.param ramp_us=10 dvdd_delay_us=0
+.param ramp_us=10 dvdd_delay_us=0 inp_cal={vdd/2}
 
 * supplies: vdd ramps from zero, dvdd follows after its own delay
 vvdd vdd_source 0 pwl(0 0 {ramp_us*1u} {vdd})
@@ -18,12 +18,31 @@ cclk clk 0 20f
 
 * supervisor and logic
 xsupervisor vdd dvdd rst_n 0 ticab_supervisor
-xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off cal_done dvdd 0 ticab_logic
+xlogic clk rst_n cmp pd cal_req trim_load trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++ trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe power_down cal_done dvdd 0 ticab_logic
 
-* buffer at mid-supply with its load
-vin src 0 dc {vdd/2}
+* mode inputs held low as by a gate; power_down drives the buffer's pd
+rpd pd 0 2k
+rcal_req cal_req 0 2k
+rtrim_load trim_load 0 2k
+rtrim_in0 trim_in0 0 2k
+rtrim_in1 trim_in1 0 2k
+rtrim_in2 trim_in2 0 2k
+rtrim_in3 trim_in3 0 2k
+rtrim_in4 trim_in4 0 2k
+rtrim_in5 trim_in5 0 2k
+
+* input at inp_cal until cal_done, then at mid-supply with a 20 ns edge through 1 kOhm
+* A negative inp_cal counts down from vdd, so one value serves every corner's supply.
+.param inp_cal_v={inp_cal < 0 ? vdd + inp_cal : inp_cal}
+bmove move_drive 0 v = v(cal_done) > {dvdd/2} ? 1 : 0
+rmove move_drive move 10k
+cmove move 0 2p
+bin src 0 v = {inp_cal_v} + ({vdd/2} - {inp_cal_v}) * v(move)
 rsrc src inp 1k
-x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+
+* buffer with its load
+x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe power_down vdd dvdd 0 ticab_analog
 rl out mid 20k
 vmid mid 0 {vdd/2}
 cl out 0 300p

@@ -15,6 +15,8 @@ C {opin.sym} -400 280 0 0 {name=p8 lab=ib_abp}
 C {opin.sym} -400 320 0 0 {name=p9 lab=ib_abn}
 C {opin.sym} -400 360 0 0 {name=p10 lab=ib_fn}
 C {opin.sym} -400 400 0 0 {name=p11 lab=ib_dac}
+C {ipin.sym} -400 440 0 0 {name=p12 lab=pd}
+C {ipin.sym} -400 480 0 0 {name=p13 lab=pd_b}
 T {Beta multiplier} -40 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M3 L=8 W=4 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -131,7 +133,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MU1 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 20 1070 0 1 {name=l48 lab=startup_top}
 C {lab_pin.sym} -20 1100 0 0 {name=l49 lab=vbnc}
 C {lab_pin.sym} 20 1130 0 1 {name=l50 lab=pullup1}
 C {lab_pin.sym} 20 1100 0 1 {name=l51 lab=vdd}
@@ -295,58 +297,400 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1940 2130 0 1 {name=l124 lab=vdd}
-C {lab_pin.sym} 1900 2160 0 0 {name=l125 lab=vbp}
+C {lab_pin.sym} 1900 2160 0 0 {name=l125 lab=vref_p}
 C {lab_pin.sym} 1940 2190 0 1 {name=l126 lab=ib_dac}
 C {lab_pin.sym} 1940 2160 0 1 {name=l127 lab=vdd}
-T {1 unit for 1 uA} 1980 2100 0 0 0.2 0.2 {}
-T {Estimated wire loads} -40 2490 0 0 0.3 0.3 {}
-C {capa.sym} 0 2600 0 0 {name=Cw_vbp
+T {1 unit against MR4's 2, the Vgs share of ib_dac, about 0.8 uA} 1980 2100 0 0 0.2 0.2 {}
+T {DAC reference} -40 2490 0 0 0.3 0.3 {}
+T {ib_dac is MR2's Vgs over R2, mirrored 2:1, plus a PTAT share from vbp. The input pairs' gm goes as 1/R1, so the input-referred step follows that sum and falls about 5 % from -40 to 85 C, as the untrimmed offset does. The loop needs no start-up of its own once vbp is up.} -40 2530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2660 0 0 {name=MR1 L=8 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} -20 2660 0 0 {name=l153 lab=vbp}
+C {lab_pin.sym} 20 2690 0 1 {name=l154 lab=vgs_feed}
+C {lab_pin.sym} 20 2660 0 1 {name=l155 lab=vdd}
+T {1 unit of M3, 1 uA into the Vgs loop} 60 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 2660 0 0 {name=MR1C L=8 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 2630 0 1 {name=l156 lab=vgs_feed}
+C {lab_pin.sym} 620 2660 0 0 {name=l157 lab=vbpc}
+C {lab_pin.sym} 660 2690 0 1 {name=l158 lab=vgs_drain}
+C {lab_pin.sym} 660 2660 0 1 {name=l159 lab=vdd}
+T {Cascode, so vdd does not move the feed} 700 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 2660 0 0 {name=MR2 L=8 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 2630 0 1 {name=l160 lab=vgs_drain}
+C {lab_pin.sym} 1260 2660 0 0 {name=l161 lab=vgs}
+C {lab_pin.sym} 1300 2690 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 1300 2660 0 1 {name=l163 lab=vss}
+T {W=8 L=8 at 1 uA, moderate inversion: 0.91 V at tt, falling 0.8 mV/K} 1340 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 2660 0 0 {name=MR3 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1940 2630 0 1 {name=l164 lab=vref_p}
+C {lab_pin.sym} 1900 2660 0 0 {name=l165 lab=vgs_drain}
+C {lab_pin.sym} 1940 2690 0 1 {name=l166 lab=vgs}
+C {lab_pin.sym} 1940 2660 0 1 {name=l167 lab=vss}
+T {Follower that holds MR2's Vgs across R2 and carries its current} 1980 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 2660 0 0 {name=MR5 L=16 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2580 2630 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 2540 2660 0 0 {name=l169 lab=vgs_drain}
+C {lab_pin.sym} 2580 2690 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 2580 2660 0 1 {name=l171 lab=vss}
+T {Gate capacitor, 0.73 pF: the loop crosses at 1.9 MHz with 82 deg; without it, at 85 MHz with no margin} 2620 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2920 0 0 {name=R2
+W=1
+L=1740
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 2890 0 0 {name=l172 lab=vgs}
+C {lab_pin.sym} 0 2950 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} -20 2920 0 0 {name=l174 lab=vss}
+T {W=1 as R1, so the resistors' spread and temperature coefficient cancel in the step; about 565 kOhm, 1.6 uA} 60 2860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 2920 0 0 {name=MR4 L=8 W=4 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 2890 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 620 2920 0 0 {name=l176 lab=vref_p}
+C {lab_pin.sym} 660 2950 0 1 {name=l177 lab=vref_p}
+C {lab_pin.sym} 660 2920 0 1 {name=l178 lab=vdd}
+T {2 units of M3 as diode for the R2 current} 700 2860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 2920 0 0 {name=MPT1 L=8 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 2890 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 1260 2920 0 0 {name=l180 lab=vbp}
+C {lab_pin.sym} 1300 2950 0 1 {name=l181 lab=ptat1}
+C {lab_pin.sym} 1300 2920 0 1 {name=l182 lab=vdd}
+T {4 units of M3 in series, about 0.25 uA: this PTAT share sets the step's drift near -5 %} 1340 2860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 2920 0 0 {name=MPT2 L=8 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1940 2890 0 1 {name=l183 lab=ptat1}
+C {lab_pin.sym} 1900 2920 0 0 {name=l184 lab=vbp}
+C {lab_pin.sym} 1940 2950 0 1 {name=l185 lab=ptat2}
+C {lab_pin.sym} 1940 2920 0 1 {name=l186 lab=vdd}
+T {One of the 4 in series} 1980 2860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2560 2920 0 0 {name=MPT3 L=8 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2580 2890 0 1 {name=l187 lab=ptat2}
+C {lab_pin.sym} 2540 2920 0 0 {name=l188 lab=vbp}
+C {lab_pin.sym} 2580 2950 0 1 {name=l189 lab=ptat3}
+C {lab_pin.sym} 2580 2920 0 1 {name=l190 lab=vdd}
+T {One of the 4 in series} 2620 2860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3180 0 0 {name=MPT4 L=8 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 3150 0 1 {name=l191 lab=ptat3}
+C {lab_pin.sym} -20 3180 0 0 {name=l192 lab=vbp}
+C {lab_pin.sym} 20 3210 0 1 {name=l193 lab=ib_dac}
+C {lab_pin.sym} 20 3180 0 1 {name=l194 lab=vdd}
+T {One of the 4 in series} 60 3120 0 0 0.2 0.2 {}
+T {Estimated wire loads} -40 3270 0 0 0.3 0.3 {}
+C {capa.sym} 0 3380 0 0 {name=Cw_vbp
 m=1
 value=10f}
-C {lab_pin.sym} 0 2570 0 0 {name=l132 lab=vbp}
-C {lab_pin.sym} 0 2630 0 0 {name=l133 lab=vss}
-C {capa.sym} 640 2600 0 0 {name=Cw_vbpc
+C {lab_pin.sym} 0 3350 0 0 {name=l132 lab=vbp}
+C {lab_pin.sym} 0 3410 0 0 {name=l133 lab=vss}
+C {capa.sym} 640 3380 0 0 {name=Cw_vbpc
 m=1
 value=5f}
-C {lab_pin.sym} 640 2570 0 0 {name=l134 lab=vbpc}
-C {lab_pin.sym} 640 2630 0 0 {name=l135 lab=vss}
-C {capa.sym} 1280 2600 0 0 {name=Cw_m4_drain
+C {lab_pin.sym} 640 3350 0 0 {name=l134 lab=vbpc}
+C {lab_pin.sym} 640 3410 0 0 {name=l135 lab=vss}
+C {capa.sym} 1280 3380 0 0 {name=Cw_m4_drain
 m=1
 value=2f}
-C {lab_pin.sym} 1280 2570 0 0 {name=l136 lab=m4_drain}
-C {lab_pin.sym} 1280 2630 0 0 {name=l137 lab=vss}
-C {capa.sym} 1920 2600 0 0 {name=Cw_vbnc
+C {lab_pin.sym} 1280 3350 0 0 {name=l136 lab=m4_drain}
+C {lab_pin.sym} 1280 3410 0 0 {name=l137 lab=vss}
+C {capa.sym} 1920 3380 0 0 {name=Cw_vbnc
 m=1
 value=5f}
-C {lab_pin.sym} 1920 2570 0 0 {name=l138 lab=vbnc}
-C {lab_pin.sym} 1920 2630 0 0 {name=l139 lab=vss}
-C {capa.sym} 2560 2600 0 0 {name=Cw_vbn
+C {lab_pin.sym} 1920 3350 0 0 {name=l138 lab=vbnc}
+C {lab_pin.sym} 1920 3410 0 0 {name=l139 lab=vss}
+C {capa.sym} 2560 3380 0 0 {name=Cw_vbn
 m=1
 value=5f}
-C {lab_pin.sym} 2560 2570 0 0 {name=l140 lab=vbn}
-C {lab_pin.sym} 2560 2630 0 0 {name=l141 lab=vss}
-C {capa.sym} 0 2860 0 0 {name=Cw_m2_drain
+C {lab_pin.sym} 2560 3350 0 0 {name=l140 lab=vbn}
+C {lab_pin.sym} 2560 3410 0 0 {name=l141 lab=vss}
+C {capa.sym} 0 3640 0 0 {name=Cw_m2_drain
 m=1
 value=3f}
-C {lab_pin.sym} 0 2830 0 0 {name=l142 lab=m2_drain}
-C {lab_pin.sym} 0 2890 0 0 {name=l143 lab=vss}
-C {capa.sym} 640 2860 0 0 {name=Cw_m2_source
+C {lab_pin.sym} 0 3610 0 0 {name=l142 lab=m2_drain}
+C {lab_pin.sym} 0 3670 0 0 {name=l143 lab=vss}
+C {capa.sym} 640 3640 0 0 {name=Cw_m2_source
 m=1
 value=3f}
-C {lab_pin.sym} 640 2830 0 0 {name=l144 lab=m2_source}
-C {lab_pin.sym} 640 2890 0 0 {name=l145 lab=vss}
-C {capa.sym} 1280 2860 0 0 {name=Cw_m5_drain
+C {lab_pin.sym} 640 3610 0 0 {name=l144 lab=m2_source}
+C {lab_pin.sym} 640 3670 0 0 {name=l145 lab=vss}
+C {capa.sym} 1280 3640 0 0 {name=Cw_m5_drain
 m=1
 value=2f}
-C {lab_pin.sym} 1280 2830 0 0 {name=l146 lab=m5_drain}
-C {lab_pin.sym} 1280 2890 0 0 {name=l147 lab=vss}
-C {capa.sym} 1920 2860 0 0 {name=Cw_vbn_sink
+C {lab_pin.sym} 1280 3610 0 0 {name=l146 lab=m5_drain}
+C {lab_pin.sym} 1280 3670 0 0 {name=l147 lab=vss}
+C {capa.sym} 1920 3640 0 0 {name=Cw_vbn_sink
 m=1
 value=8f}
-C {lab_pin.sym} 1920 2830 0 0 {name=l148 lab=vbn_sink}
-C {lab_pin.sym} 1920 2890 0 0 {name=l149 lab=vss}
-C {capa.sym} 2560 2860 0 0 {name=Cw_kick
+C {lab_pin.sym} 1920 3610 0 0 {name=l148 lab=vbn_sink}
+C {lab_pin.sym} 1920 3670 0 0 {name=l149 lab=vss}
+C {capa.sym} 2560 3640 0 0 {name=Cw_kick
 m=1
 value=3f}
-C {lab_pin.sym} 2560 2830 0 0 {name=l150 lab=kick}
-C {lab_pin.sym} 2560 2890 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 2560 3610 0 0 {name=l150 lab=kick}
+C {lab_pin.sym} 2560 3670 0 0 {name=l151 lab=vss}
+C {capa.sym} 0 3900 0 0 {name=Cw_vgs_feed
+m=1
+value=2f}
+C {lab_pin.sym} 0 3870 0 0 {name=l195 lab=vgs_feed}
+C {lab_pin.sym} 0 3930 0 0 {name=l196 lab=vss}
+C {capa.sym} 640 3900 0 0 {name=Cw_vgs_drain
+m=1
+value=3f}
+C {lab_pin.sym} 640 3870 0 0 {name=l197 lab=vgs_drain}
+C {lab_pin.sym} 640 3930 0 0 {name=l198 lab=vss}
+C {capa.sym} 1280 3900 0 0 {name=Cw_vgs
+m=1
+value=5f}
+C {lab_pin.sym} 1280 3870 0 0 {name=l199 lab=vgs}
+C {lab_pin.sym} 1280 3930 0 0 {name=l200 lab=vss}
+C {capa.sym} 1920 3900 0 0 {name=Cw_vref_p
+m=1
+value=3f}
+C {lab_pin.sym} 1920 3870 0 0 {name=l201 lab=vref_p}
+C {lab_pin.sym} 1920 3930 0 0 {name=l202 lab=vss}
+T {Power-down} -40 4190 0 0 0.3 0.3 {}
+T {pd high turns the beta multiplier, its start-up and the DAC reference off and drives every output to the rail that leaves the diode it feeds in the core without current. Each switch is a short device, because it only has to hold its node against leakage and to discharge the node's own capacitance within a few us.} -40 4230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4400 0 0 {name=MUE L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 4370 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} -20 4400 0 0 {name=l302 lab=pd}
+C {lab_pin.sym} 20 4430 0 1 {name=l303 lab=startup_top}
+C {lab_pin.sym} 20 4400 0 1 {name=l304 lab=vdd}
+T {W=1 L=0.5, opens the start-up chain in power-down, where vbnc is low and the chain would conduct into MNK} 60 4340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 4400 0 0 {name=MNK L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 4370 0 1 {name=l305 lab=kick}
+C {lab_pin.sym} 620 4400 0 0 {name=l306 lab=pd}
+C {lab_pin.sym} 660 4430 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 660 4400 0 1 {name=l308 lab=vss}
+T {W=1 L=0.5, holds kick low so the start-up cannot kick while pd is high} 700 4340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 4400 0 0 {name=MPV L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 4370 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 1260 4400 0 0 {name=l310 lab=pd_b}
+C {lab_pin.sym} 1300 4430 0 1 {name=l311 lab=vbp}
+C {lab_pin.sym} 1300 4400 0 1 {name=l312 lab=vdd}
+T {W=1 L=0.5, vbp to vdd: the PMOS mirrors off} 1340 4340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 4400 0 0 {name=MPVC L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1940 4370 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 1900 4400 0 0 {name=l314 lab=pd_b}
+C {lab_pin.sym} 1940 4430 0 1 {name=l315 lab=vbpc}
+C {lab_pin.sym} 1940 4400 0 1 {name=l316 lab=vdd}
+T {W=1 L=0.5, vbpc to vdd: the PMOS cascodes off} 1980 4340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 4400 0 0 {name=MNV L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2580 4370 0 1 {name=l317 lab=vbn}
+C {lab_pin.sym} 2540 4400 0 0 {name=l318 lab=pd}
+C {lab_pin.sym} 2580 4430 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 2580 4400 0 1 {name=l320 lab=vss}
+T {W=1 L=0.5, vbn to vss: the NMOS mirror and the kick release off} 2620 4340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4660 0 0 {name=MNVC L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 4630 0 1 {name=l321 lab=vbnc}
+C {lab_pin.sym} -20 4660 0 0 {name=l322 lab=pd}
+C {lab_pin.sym} 20 4690 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 20 4660 0 1 {name=l324 lab=vss}
+T {W=1 L=0.5, vbnc to vss: the NMOS cascodes off} 60 4600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 4660 0 0 {name=MNVS L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 4630 0 1 {name=l325 lab=vbn_sink}
+C {lab_pin.sym} 620 4660 0 0 {name=l326 lab=pd}
+C {lab_pin.sym} 660 4690 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 660 4660 0 1 {name=l328 lab=vss}
+T {W=1 L=0.5, vbn_sink to vss: the sink outputs off} 700 4600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 4660 0 0 {name=MPREF L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 4630 0 1 {name=l329 lab=vdd}
+C {lab_pin.sym} 1260 4660 0 0 {name=l330 lab=pd_b}
+C {lab_pin.sym} 1300 4690 0 1 {name=l331 lab=vref_p}
+C {lab_pin.sym} 1300 4660 0 1 {name=l332 lab=vdd}
+T {W=1 L=0.5, vref_p to vdd: MP5 and MR4 off} 1340 4600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 4660 0 0 {name=MNREF L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1940 4630 0 1 {name=l333 lab=vgs_drain}
+C {lab_pin.sym} 1900 4660 0 0 {name=l334 lab=pd}
+C {lab_pin.sym} 1940 4690 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 1940 4660 0 1 {name=l336 lab=vss}
+T {W=1 L=0.5, vgs_drain to vss: the follower MR3 off} 1980 4600 0 0 0.2 0.2 {}
+T {No clamp on ib_ntail: its diode in the core runs down on its own, so the NMOS tail stays on while the input pairs' gates fall and holds tn at vss} 2620 4600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4920 0 0 {name=MCPTAIL L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 4890 0 1 {name=l341 lab=vdd}
+C {lab_pin.sym} -20 4920 0 0 {name=l342 lab=pd_b}
+C {lab_pin.sym} 20 4950 0 1 {name=l343 lab=ib_ptail}
+C {lab_pin.sym} 20 4920 0 1 {name=l344 lab=vdd}
+T {W=1 L=0.5, ib_ptail to vdd: the PMOS tail's diode carries nothing} 60 4860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 4920 0 0 {name=MCTOP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 4890 0 1 {name=l345 lab=vdd}
+C {lab_pin.sym} 620 4920 0 0 {name=l346 lab=pd_b}
+C {lab_pin.sym} 660 4950 0 1 {name=l347 lab=ib_top}
+C {lab_pin.sym} 660 4920 0 1 {name=l348 lab=vdd}
+T {W=1 L=0.5, ib_top to vdd: the top current sources off} 700 4860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 4920 0 0 {name=MCPCAS L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 4890 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 1260 4920 0 0 {name=l350 lab=pd_b}
+C {lab_pin.sym} 1300 4950 0 1 {name=l351 lab=ib_pcas}
+C {lab_pin.sym} 1300 4920 0 1 {name=l352 lab=vdd}
+T {W=1 L=0.5, ib_pcas to vdd: the PMOS cascodes off} 1340 4860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 4920 0 0 {name=MCNCAS L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1940 4890 0 1 {name=l353 lab=ib_ncas}
+C {lab_pin.sym} 1900 4920 0 0 {name=l354 lab=pd}
+C {lab_pin.sym} 1940 4950 0 1 {name=l355 lab=vss}
+C {lab_pin.sym} 1940 4920 0 1 {name=l356 lab=vss}
+T {W=1 L=0.5, ib_ncas to vss: the NMOS cascodes off} 1980 4860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2560 4920 0 0 {name=MCABP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2580 4890 0 1 {name=l357 lab=vdd}
+C {lab_pin.sym} 2540 4920 0 0 {name=l358 lab=pd_b}
+C {lab_pin.sym} 2580 4950 0 1 {name=l359 lab=ib_abp}
+C {lab_pin.sym} 2580 4920 0 1 {name=l360 lab=vdd}
+T {W=1 L=0.5, ib_abp to vdd: the PMOS class-AB stack and its copies off} 2620 4860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5180 0 0 {name=MCABN L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 5150 0 1 {name=l361 lab=ib_abn}
+C {lab_pin.sym} -20 5180 0 0 {name=l362 lab=pd}
+C {lab_pin.sym} 20 5210 0 1 {name=l363 lab=vss}
+C {lab_pin.sym} 20 5180 0 1 {name=l364 lab=vss}
+T {W=1 L=0.5, ib_abn to vss: the NMOS class-AB stack and its copies off} 60 5120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 5180 0 0 {name=MCFN L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 5150 0 1 {name=l365 lab=ib_fn}
+C {lab_pin.sym} 620 5180 0 0 {name=l366 lab=pd}
+C {lab_pin.sym} 660 5210 0 1 {name=l367 lab=vss}
+C {lab_pin.sym} 660 5180 0 1 {name=l368 lab=vss}
+T {W=1 L=0.5, ib_fn to vss: the floating source's NMOS off} 700 5120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 5180 0 0 {name=MCDAC L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 5150 0 1 {name=l369 lab=ib_dac}
+C {lab_pin.sym} 1260 5180 0 0 {name=l370 lab=pd}
+C {lab_pin.sym} 1300 5210 0 1 {name=l371 lab=vss}
+C {lab_pin.sym} 1300 5180 0 1 {name=l372 lab=vss}
+T {W=1 L=0.5, ib_dac to vss: every DAC unit off} 1340 5120 0 0 0.2 0.2 {}
+T {The nodes inside the stacks are held too: a PMOS stack that turns off pushes its channel charge into them, which would leave them up to 0.7 V above vdd, with only junction leakage to bring them back.} -40 5410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 5560 0 0 {name=MPM4 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 5530 0 1 {name=l401 lab=vdd}
+C {lab_pin.sym} -20 5560 0 0 {name=l402 lab=pd_b}
+C {lab_pin.sym} 20 5590 0 1 {name=l403 lab=m4_drain}
+C {lab_pin.sym} 20 5560 0 1 {name=l404 lab=vdd}
+T {W=1 L=0.5, m4_drain to vdd, between M4 and M4C} 60 5500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 5560 0 0 {name=MPM5 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 5530 0 1 {name=l405 lab=vdd}
+C {lab_pin.sym} 620 5560 0 0 {name=l406 lab=pd_b}
+C {lab_pin.sym} 660 5590 0 1 {name=l407 lab=m5_drain}
+C {lab_pin.sym} 660 5560 0 1 {name=l408 lab=vdd}
+T {W=1 L=0.5, m5_drain to vdd, between M5 and M5C} 700 5500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 5560 0 0 {name=MPFEED L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 5530 0 1 {name=l409 lab=vdd}
+C {lab_pin.sym} 1260 5560 0 0 {name=l410 lab=pd_b}
+C {lab_pin.sym} 1300 5590 0 1 {name=l411 lab=vgs_feed}
+C {lab_pin.sym} 1300 5560 0 1 {name=l412 lab=vdd}
+T {W=1 L=0.5, vgs_feed to vdd, between MR1 and MR1C} 1340 5500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 5560 0 0 {name=MPPTAT1 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1940 5530 0 1 {name=l413 lab=vdd}
+C {lab_pin.sym} 1900 5560 0 0 {name=l414 lab=pd_b}
+C {lab_pin.sym} 1940 5590 0 1 {name=l415 lab=ptat1}
+C {lab_pin.sym} 1940 5560 0 1 {name=l416 lab=vdd}
+T {W=1 L=0.5, ptat1 to vdd, inside the PTAT stack} 1980 5500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2560 5560 0 0 {name=MPPTAT2 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2580 5530 0 1 {name=l417 lab=vdd}
+C {lab_pin.sym} 2540 5560 0 0 {name=l418 lab=pd_b}
+C {lab_pin.sym} 2580 5590 0 1 {name=l419 lab=ptat2}
+C {lab_pin.sym} 2580 5560 0 1 {name=l420 lab=vdd}
+T {W=1 L=0.5, ptat2 to vdd, inside the PTAT stack} 2620 5500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 5820 0 0 {name=MPPTAT3 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 5790 0 1 {name=l421 lab=vdd}
+C {lab_pin.sym} -20 5820 0 0 {name=l422 lab=pd_b}
+C {lab_pin.sym} 20 5850 0 1 {name=l423 lab=ptat3}
+C {lab_pin.sym} 20 5820 0 1 {name=l424 lab=vdd}
+T {W=1 L=0.5, ptat3 to vdd, inside the PTAT stack} 60 5760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 5820 0 0 {name=MNM2 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 5790 0 1 {name=l425 lab=m2_drain}
+C {lab_pin.sym} 620 5820 0 0 {name=l426 lab=pd}
+C {lab_pin.sym} 660 5850 0 1 {name=l427 lab=vss}
+C {lab_pin.sym} 660 5820 0 1 {name=l428 lab=vss}
+T {W=1 L=0.5, m2_drain to vss, between M2C and M2} 700 5760 0 0 0.2 0.2 {}

@@ -44,14 +44,14 @@ C {lab_pin.sym} 420 30 0 1 {name=l15 lab=pbot_l}
 C {lab_pin.sym} 420 0 0 1 {name=l16 lab=vdd}
 T {matched to MP1} 440 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN1 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN1 L=4 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=ntop_r}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=inp_i}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=tn}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
-T {4 um fingers, as wide as matching under back bias needs; 32 um2} 40 280 0 0 0.2 0.2 {}
+T {20 fingers of 5 by 4 um, 400 um2 for about a third of the old sigma; weaker inversion raises gm} 40 280 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=MN2 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=MN2 L=4 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l21 lab=ntop_l}
 C {lab_pin.sym} 380 300 0 0 {name=l22 lab=inn_i}
 C {lab_pin.sym} 420 330 0 1 {name=l23 lab=tn}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 170 470 0 1 {name=l25 lab=tn}
 C {lab_pin.sym} 130 500 0 0 {name=l26 lab=ib_ntail}
 C {lab_pin.sym} 170 530 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 170 500 0 1 {name=l28 lab=vss}
-T {4 uA tail, twice the diode} 190 480 0 0 0.2 0.2 {}
+T {4 uA tail, twice the diode; at 2 uA a side the larger pair has about 1.3 times the PMOS gm} 190 480 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 500 0 0 {name=MND L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l29 lab=ib_ntail}

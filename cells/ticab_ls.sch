@@ -8,9 +8,11 @@ T {TICAB level shifter, 1.8 V to 5 V} -600 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=in}
 C {opin.sym} -600 -360 0 0 {name=p2 lab=out}
 C {opin.sym} -600 -320 0 0 {name=p3 lab=out_b}
-C {iopin.sym} -600 -280 0 0 {name=p4 lab=dvdd}
-C {iopin.sym} -600 -240 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -600 -200 0 0 {name=p6 lab=vss}
+C {ipin.sym} -600 -280 0 0 {name=p4 lab=hold_low}
+C {ipin.sym} -600 -240 0 0 {name=p5 lab=hold_high}
+C {iopin.sym} -600 -200 0 0 {name=p6 lab=dvdd}
+C {iopin.sym} -600 -160 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -600 -120 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -200 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,3 +112,22 @@ C {lab_pin.sym} 100 280 0 0 {name=l44 lab=vss}
 C {capa.sym} 400 250 0 0 {name=Cw_latch_b value=3f}
 C {lab_pin.sym} 400 220 0 0 {name=l45 lab=latch_b}
 C {lab_pin.sym} 400 280 0 0 {name=l46 lab=vss}
+T {Hold until dvdd is good} 300 340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 500 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l47 lab=latch}
+C {lab_pin.sym} 280 500 0 0 {name=l48 lab=hold_low}
+C {lab_pin.sym} 320 530 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 320 500 0 1 {name=l50 lab=vss}
+T {W=1 at a 5 V gate overpowers M4, so out starts low} 440 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l51 lab=latch_b}
+C {lab_pin.sym} 780 500 0 0 {name=l52 lab=hold_high}
+C {lab_pin.sym} 820 530 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 820 500 0 1 {name=l54 lab=vss}
+T {W=1 at a 5 V gate overpowers M3, so out starts high} 940 490 0 0 0.2 0.2 {}

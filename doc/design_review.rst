@@ -130,12 +130,168 @@ Findings of the model, the logic testbench and the yield run
    * - Y1
      - In 14 of 1500 seeds of the yield run on the model, one trial code left an effective offset within 2.8 uV of zero. The open-loop output then moved too little in six decide cycles, cmp stayed between the logic levels and ticab_cal registered an unknown trim bit. cmp enters the trim register with no synchroniser and the sense has no regeneration, so on silicon such a decision resolves through noise and the flip-flop, with a risk of metastability in that register.
      - moderate
-     - None yet. A regenerative latch after ticab_sense, or a two-stage synchroniser on cmp with one more decide cycle, would bound the time to a decision.
-     - make yield (doc/yield.md), outside CI
-     - open: 1486 of 1500 seeds at 1.0 mV or less, the failures all undecided bits
+     - A clocked regenerative latch ends ticab_sense, thick oxide on dvdd. ticab_cal raises strobe for the last decide cycle and holds it through the sampling edge, so the latch regenerates whatever level the sense has reached and holds cmp while the register samples it. cmp is a false path in the flow's constraints. The model's sense is a latch with a regeneration time constant, and its inputs follow search as the circuit's do.
+     - sense leaf check (time to a full level against the input at ss_cold and ff_hot); logic testbench, with cmp flipping at every sampling edge (row logic_bench); make yield (doc/yield.md), outside CI
+     - fixed: 1500 of 1500 seeds at 1.0 mV or less, none undecided (commit 1e4c894); the latch resolves 1 pV of out in 474 ns at ss_cold
    * - Y2
      - The model settles faster than the transistors on the falling edge at ss_cold, where the transistors ring more (38 mV of undershoot against 16 mV) and the gain over common mode has no flat top.
      - minor
      - None in the model, which keeps one symmetric two-pole response. The error is within the row's limit.
      - model bench, row model_settling at every corner
-     - accepted: 10.0 % at ss_cold against 15 %
+     - accepted: 9.87 % at ss_cold against 15 %, with c1 fitted (Y3)
+   * - Y3
+     - The model fixed the gate capacitance c1 at 2 pF and scaled gm1 to the Miller capacitance, so the decide phase that the yield run exercises was never fitted.
+     - minor
+     - c1 is fitted to an open-loop decide of the transistors at codes 30 and 34, with the rest of the model refitted at each trial.
+     - model bench, row model_settling at every corner
+     - fixed: c1 = 1.41, 0.86 and 1.60 pF at tt, ss_cold and ff_hot, settling within 0.12, 9.87 and 4.23 % of the transistors'
+
+Findings of the review of the drawn core
+----------------------------------------
+
+The figures in the column "Status" come from signoff sim on the extracted core at the commit named in doc/design_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - The trim step followed absolute temperature (0.358, 0.456 and 0.541 mV at -40, 27 and 85 C), because ib_dac was a mirror of the beta multiplier and the pairs' gm follows the same current over n UT. A code found cold was off by (code - 31.5) times the step's change once warm (tt seed 8: +1.375 mV at 85 C).
+     - serious
+     - ticab_bias feeds ib_dac from a Vgs over a res_high_po resistor of R1's kind plus a share of the beta multiplier's PTAT current, so the step falls about 5 % from -40 to 85 C, near the untrimmed offset's own drift.
+     - rows dac_step_temp (benches/dacref.sp) and offset_temp (trim bench, 30 samples a corner, the found code read at six temperatures from -40 to 85 C); fault_dacref.patch
+     - fixed: the step changes by -4.75, -5.43 and -3.52 % at tt, ss_cold and ff_hot, and the found code stays within 0.424 mV over 90 samples (CI run of 7803973)
+   * - F2
+     - With dvdd at 0 V both pull-downs of each level shifter are off, so each latch wakes at random. With cal and comp_off high out sat at 0.007 V with inp at 2.5 V, and with cal low and comp_off high the buffer oscillates.
+     - serious
+     - ticab_dvdd_ok holds every level shifter in its normal-buffer state until dvdd can write it, through a hold input on each side of each latch.
+     - row late_dvdd_tracking at ss_cold and ff_hot; the detector's leaf check (benches/leaf/dvdd_ok_check.sp)
+     - fixed: out within 0.452 mV of inp over 32 cases (CI run of 7803973)
+   * - F3
+     - The NMOS pair (16 by 2 um, 32 um2) left 4.53 mV at the low common-mode end after a mid-supply calibration, against the stretch limit of 2 mV.
+     - moderate
+     - The NMOS pair is 20 fingers of 5 by 4 um a side (400 um2) in five cross-coupled rows. gmN/gmP is about 1.2, near the square root of sigmaP over the new sigmaN, with the tail kept at 4 uA. The Miller capacitors went to 6.7 pF to hold the phase margin at ff_hot.
+     - stretch row offset_cm (trim bench, 30 samples a corner), which prints offset_low_mv, offset_high_mv and gm_ratio
+     - open: 1.77, 2.21 and 1.71 mV worst of 30 at tt, ss_cold and ff_hot (CI run of 7803973), 2 samples above 2 mV at ss_cold; two more changes tried on the schematic, and the next step is a code for each pair (doc/design_notes.md)
+   * - F4
+     - In track out followed inp through the input switch, so each decide started at the input's level and the code moved with it (ss_cold seed 9: code 30 at 0.75 V against 32 at 2.25 V).
+     - serious
+     - A search line through its own level shifter keeps inp_i on the mid-supply divider for the whole search, so track closes the loop through inn alone.
+     - row function_input_ends at ss_cold and ff_hot, 3 samples each, with inp 0.5 V from either rail during calibration
+     - fixed: each sample gave the same code with inp at 0.5 V and at VDD - 0.5 V; at most 0.461 mV at ss_cold and 0.294 mV at ff_hot (CI run of 7803973)
+   * - F5
+     - cmp entered a flip-flop with no regeneration, so a trial within a few uV of zero left an unknown trim bit (14 of 1500 model seeds), and the flow timed cmp as synchronous.
+     - moderate
+     - A C2MOS latch on dvdd at the end of ticab_sense, clocked by strobe from ticab_cal over the last decide cycle and the sampling edge. cmp is a false path in flow/constraint.sdc. The model's sense regenerates the same way.
+     - logic testbench (cmp flipped at each sampling edge), sense leaf check (regeneration time), make yield (doc/yield.md), flow rows
+     - fixed: every one of 1500 model seeds calibrated (make yield at 1e4c894); regeneration time constant about 36 ns at ss_cold; clocked against stepped code within one at ss_cold and ff_hot (CI run of 7803973)
+   * - P1
+     - A flat step leaves the untrimmed offset's own drift; the review took it as about -8.5 % over -40 to 85 C.
+     - serious
+     - The step's change is aimed at about -5 %, and the trim bench prints the fitted drift of the untrimmed offset (untrimmed_drift_mv, untrimmed_drift_pct) beside the step's (step_drift_pct). With the larger NMOS pair the untrimmed drift is smaller than the review assumed (about -3 % over 30 tt samples).
+     - rows dac_step_temp and offset_temp
+     - fixed
+   * - P2
+     - Equal gm of the two pairs would raise the high-end offset, and a larger NMOS W/L raises the total gm and costs phase margin at ff_hot.
+     - serious
+     - gmN/gmP is about 1.2 with the NMOS tail at 4 uA; a first try at 6 uA gave 1.8 and was dropped. The phase margin fell to 47.1 degrees at ff_hot and was restored to 50.0 degrees with 6.7 pF Miller capacitors.
+     - row phase_margin; trim bench gm_ratio
+     - fixed
+   * - P3
+     - A hold on cal, comp_off and the trim alone leaves the search line free, and a bench with inp at mid-supply cannot see a latch that woke in its search state.
+     - serious
+     - search is held low with the other lines; the late-dvdd bench holds inp 1 V from either rail. A further line gets a hold input the same way.
+     - row late_dvdd_tracking
+     - fixed
+   * - P4
+     - A detector of one threshold releases before the level shifters can be written, which a 2 us dvdd ramp hides.
+     - serious
+     - The detector compares a copy of the level shifter's pull-down with two copies of its latch pull-up and switches the copies off once released, which gives hysteresis. The supervisor also resets the logic when dvdd falls below 1.45 V.
+     - row late_dvdd_tracking with dvdd ramped in 2 us and 1 ms and stalled at 1.1 V for 100 us; the detector's leaf check
+     - fixed: release at 1.07, 1.16 and 1.00 V against writes at 0.86, 1.01 and 0.71 V (tt, ss_cold, ff_hot)
+   * - P5
+     - The logic runs through d_cosim, whose outputs draw nothing from dvdd, so a row on the dvdd current in power-down sees only the level shifters; the routed logic leaks about 0.7 uA at ff, 100 C and 1.95 V and its running clock adds about 0.8 uA.
+     - serious
+     - The row on power-down current holds the current from vdd to 1 uA. ticab_cal gates its clock with the kit's sky130_fd_sc_hd__dlclkp_1 in power-down, and the flow bench prints the routed logic's dvdd current with pd held and the gated clock stopped, from OpenROAD's power report at ff, 100 C and 1.95 V, beside the level shifters' current from the pd bench.
+     - rows pd_idd and pd_out_leakage; the flow bench's pd_current_ua and the pd bench's idvdd_pd_ua; the logic testbench's check that the gated clock stops
+     - fixed for vdd (11, 1 and 69 nA at tt, ss_cold and ff_hot); the logic draws 1.79 uA from dvdd at ff, 100 C, of which 1.36 uA is leakage, printed and not held by a row
+
+Smaller findings of the last two reviews
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The kit's g5v0d10v5 mismatch draws oxide thickness, voff and nfactor only, with no mobility, vth0 or width and length term, so DAC carry errors and current spreads may be optimistic.
+     - minor
+     - Said beside those figures in the README and in doc/yield.md.
+     - documents
+     - stated
+   * - D2
+     - The model fixed the gate capacitance c1, so the decide phase was never fitted.
+     - minor
+     - c1 is fitted to an open-loop decide of the transistors (Y3).
+     - row model_settling
+     - fixed
+   * - D3
+     - The floating-source and class-AB rows of the drawn summing stage were ABAB, not common-centroid.
+     - minor
+     - Those four rows are drawn ABBA.
+     - DRC and LVS of ticab_summing, row core_gain
+     - fixed
+   * - D4
+     - Supply rejection ran only at code 32 without mismatch.
+     - minor
+     - Row psrr_1k_mismatch, 3 samples at every corner, held to 45 dB.
+     - row psrr_1k_mismatch
+     - fixed
+   * - D5
+     - The MIM capacitors' bottom-plate parasitic was a 5 fF estimate.
+     - minor
+     - 51 fF each from the kit's metal3 area and edge capacitance, on out, where the bottom plates sit.
+     - ticab_output schematic
+     - fixed
+   * - D6
+     - The clocked search leaned one code above the DC-step search at ss_cold, cause unknown.
+     - minor
+     - Cause found: the sense trips 41 mV below mid-supply at ss_cold, where each decide starts, and the Miller switches kick out up by about 0.1 V at the start of decide, so a slightly negative trial is kept. No change; a comparator referenced to the divider would remove it.
+     - row cal_agreement
+     - explained, within the row's one code
+   * - D7
+     - A synchroniser deciding one cycle earlier shrinks decide; a clocked latch needs a clock that stops outside calibration.
+     - minor
+     - strobe is high only over the last decide cycle and the sampling edge of each bit, and out is at least 70 mV from mid-supply at every strobe edge at ss_cold.
+     - system bench at ss_cold, 3 samples
+     - fixed
+   * - D8
+     - The flatness of a V/R reference depends on the beta multiplier and the input pairs sitting at similar inversion levels.
+     - minor
+     - The reference was tuned after the larger NMOS pair was in place.
+     - row dac_step_temp
+     - fixed
+   * - D9
+     - Leaving a search for power-down, a load or reset could drop cal while comp_off is still high, which closes the loop without its Miller capacitors.
+     - minor
+     - Leaving for pd or a load passes one reconnect cycle (cal high, comp_off low). The asynchronous reset cannot pass a cycle without an unknown output in the reset test, so cal is the OR of its register and comp_off and cannot fall before it.
+     - logic testbench, which checks at every edge that cal is never low while comp_off is high, in every phase
+     - fixed; the order at the pins after a reset rests on one gate's delay
+   * - D10
+     - In power-down an edge driven onto the high-impedance out could push a gate node past a rail through the Miller capacitors.
+     - minor
+     - The Miller switches open in power-down with their free plates held at the rails, and ticab_insw opens its series switches and holds both internal inputs at vss, so an edge on out reaches neither the gate nodes nor the input pairs.
+     - row pd_nodes (every internal node while out is driven from 0 V to vdd and back in 1 us)
+     - fixed: 48, 45 and 48 mV beyond a rail at most (tt, ss_cold, ff_hot)

@@ -14,9 +14,13 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+export DIE_AREA  = 0 0 80 80
+export CORE_AREA = 5 5 75 75
 export PLACE_DENSITY = 0.5
+
+# Small clock buffers: the free-running part of the tree still toggles in power-down, and at 1 MHz
+# the tree's skew matters far less than its current
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 
 # Fixed seed of the detailed router
 export OR_SEED = 1

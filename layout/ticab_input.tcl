@@ -223,32 +223,40 @@ proc bus {net y1 y2} {
 # Draw the leaf
 proc build {} {
     # Draw the NMOS rows from the bottom, inside a p-tap ring
+    # Five pair rows alternate ABBA and BAAB, so both devices share one centroid in x and in y.
     puts "ticab_input: NMOS array"
-    set nring {-12.56 0.41 12.56 20.21}
+    set nring {-23.285 0.41 23.285 46.01}
     ring p {*}$nring
+    set abba {ntop_l inn_i tn inp_i ntop_r inp_i tn inn_i ntop_l inn_i tn inp_i ntop_r inp_i tn inn_i ntop_l}
+    set baab {ntop_r inp_i tn inn_i ntop_l inn_i tn inp_i ntop_r inp_i tn inn_i ntop_l inn_i tn inp_i ntop_r}
     row n 1.91 4 4 {ib_ntail ib_ntail vss ib_ntail tn ib_ntail vss} $nring
-    row n 8.31 4 2 {ntop_l inn_i tn inp_i ntop_r inp_i tn inn_i ntop_l} $nring
-    row n 14.71 4 2 {ntop_r inp_i tn inn_i ntop_l inn_i tn inp_i ntop_r} $nring
+    row n 8.31 5 4 $abba $nring
+    row n 15.71 5 4 $baab $nring
+    row n 23.91 5 4 $abba $nring
+    row n 31.31 5 4 $baab $nring
+    row n 39.51 5 4 $abba $nring
 
-    # Strap the dummies to the ring sides
-    # One wide strap leaves no narrow ring piece between two large plates (met1.3a).
-    rect m1 -12.56 0.41 -7.705 20.21
-    rect m1 7.705 0.41 12.56 20.21
+    # Tie the substrate between the pair rows and strap the dummies
+    # The bars keep the middle rows within the latch-up distance of a p-tap (LU.2, LU.3).
+    bar p -23.285 23.285 22.31
+    bar p -23.285 23.285 37.91
+    rect m1 -23.285 0.41 -17.705 46.01
+    rect m1 17.705 0.41 23.285 46.01
 
     # Draw the PMOS rows, inside an n-tap ring in one well
     puts "ticab_input: PMOS array"
-    set pring {-23.285 23.36 23.285 59.96}
+    set pring {-23.285 49.16 23.285 85.76}
     ring n {*}$pring
-    rect nwell -24.1 22.62 24.1 60.77
-    row p 24.86 8 4 {ib_ptail ib_ptail vdd ib_ptail tp ib_ptail vdd} $pring
-    row p 35.26 10 4 {tp inn_i pbot_l inn_i tp inp_i pbot_r inp_i tp inp_i pbot_r inp_i tp inn_i pbot_l inn_i tp} $pring
-    row p 48.46 10 4 {tp inp_i pbot_r inp_i tp inn_i pbot_l inn_i tp inn_i pbot_l inn_i tp inp_i pbot_r inp_i tp} $pring
+    rect nwell -24.1 48.42 24.1 86.57
+    row p 50.66 8 4 {ib_ptail ib_ptail vdd ib_ptail tp ib_ptail vdd} $pring
+    row p 61.06 10 4 {tp inn_i pbot_l inn_i tp inp_i pbot_r inp_i tp inp_i pbot_r inp_i tp inn_i pbot_l inn_i tp} $pring
+    row p 74.26 10 4 {tp inp_i pbot_r inp_i tp inn_i pbot_l inn_i tp inn_i pbot_l inn_i tp inp_i pbot_r inp_i tp} $pring
 
     # Tie the well between the pair rows and strap the dummies
     # The bar keeps the middle row within the latch-up distance of an n-tap (LU.3).
-    bar n -23.285 23.285 46.86
-    rect m1 -23.285 23.36 -17.705 59.96
-    rect m1 17.705 23.36 23.285 59.96
+    bar n -23.285 23.285 72.66
+    rect m1 -23.285 49.16 -17.705 85.76
+    rect m1 17.705 49.16 23.285 85.76
 
     # Join the buses to trunks
     puts "ticab_input: trunks"
@@ -269,16 +277,16 @@ proc build {} {
     pin pbot_l m3 {*}$pbotl 5
     pin pbot_r m3 {*}$pbotr 6
     pin ib_ntail m2 {*}[bus ib_ntail 0 8] 7
-    pin ib_ptail m2 {*}[bus ib_ptail 22 35] 8
-    pin vdd m1 -23.695 59.96 23.695 60.37 9
-    pin vss m1 -12.97 0 12.97 0.41 10
+    pin ib_ptail m2 {*}[bus ib_ptail 48 61] 8
+    pin vdd m1 -23.695 85.76 23.695 86.17 9
+    pin vss m1 -23.695 0 23.695 0.41 10
     pin tp m3 {*}$tp
     pin tn m3 {*}$tn
 
     # Mark thick oxide over each array
     # Magic takes the hint corners in lambda (0.01 um) at this scale.
     set hints {}
-    foreach value {-13.3 -0.3 13.3 20.95 -24.3 22.42 24.3 60.97} {
+    foreach value {-24.1 -0.3 24.1 46.75 -24.3 48.22 24.3 86.77} {
         lappend hints [expr {round($value * 100)}]
     }
     property MASKHINTS_HVI {*}$hints

@@ -264,8 +264,8 @@ if {[catch {
         -8350 {
             {4000 2000 {y1 - y1 ib_fn a_l}}
             {4000 2000 {gate_p ib_abn y2}}
-            {4000 2000 {y1 ib_fn a_l}}
-            {4000 2000 {gate_p ib_abn y2 - y2}}
+            {4000 2000 {gate_p ib_abn y2}}
+            {4000 2000 {a_l ib_fn y1 - y1}}
         }
         9350 {
             {3200 2000 {f1 vfn vfn ib_fn ib_fn^}}
@@ -277,8 +277,8 @@ if {[catch {
         -8350 {
             {4000 2000 {y1 - y1 vfn b_l}}
             {4000 2000 {gate_n vabn y2}}
-            {4000 2000 {y1 vfn b_l}}
-            {4000 2000 {gate_n vabn y2 - y2}}
+            {4000 2000 {gate_n vabn y2}}
+            {4000 2000 {b_l vfn y1 - y1}}
         }
         9350 {
             {6400 2000 {vabn vabn t1 vabn vabn ib_abn ib_abn^ ib_abn vabn}}
@@ -299,8 +299,8 @@ if {[catch {
         -22930 {
             {10000 4000 {x1 - x1 ib_abp b_l ib_abp x1}}
             {10000 4000 {x2 ib_abp gate_n ib_abp x2}}
-            {10000 4000 {x1 ib_abp b_l ib_abp x1}}
-            {10000 4000 {x2 ib_abp gate_n ib_abp x2 - x2}}
+            {10000 4000 {x2 ib_abp gate_n ib_abp x2}}
+            {10000 4000 {x1 ib_abp b_l ib_abp x1 - x1}}
         }
     } {x1 b_l x2 gate_n} {ib_abp}]
     set y [expr {$top + 830}]
@@ -308,8 +308,8 @@ if {[catch {
         -22930 {
             {10000 4000 {x1 - x1 vabp a_l vabp x1}}
             {10000 4000 {x2 vabp gate_p vabp x2}}
-            {10000 4000 {x1 vabp a_l vabp x1}}
-            {10000 4000 {x2 vabp gate_p vabp x2 - x2}}
+            {10000 4000 {x2 vabp gate_p vabp x2}}
+            {10000 4000 {x1 vabp a_l vabp x1 - x1}}
         }
     } {a_l x1 gate_p x2} {vabp}]
     set y [tap_strip n $left $right [expr {$top + 600}]]

@@ -3,10 +3,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ticab(inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, comp_off, vdd, dvdd, vss);
-    inout inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, comp_off, vdd, dvdd, vss;
-    electrical inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, comp_off, vdd, dvdd, vss;
-    electrical gate, plate;
+module ticab(inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, comp_off, search, strobe, pd, vdd,
+             dvdd, vss);
+    inout inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, comp_off, search, strobe, pd, vdd, dvdd,
+          vss;
+    electrical inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, comp_off, search, strobe, pd, vdd,
+               dvdd, vss;
+    electrical gate, plate, held, kick;
 
     // Offset and trim
     parameter real vos = 0.0;                        // offset at the middle of the trim range, normal mode (V)
@@ -56,6 +59,16 @@ module ticab(inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, 
     parameter real v_logic = 0.05 from (0:inf);      // width of a logic transition (V)
     parameter real v_sense = 0.02 from (0:inf);      // width of the sense threshold (V)
     parameter real r_cmp = 2e3 from (0:inf);         // output resistance of cmp (Ohm)
+    parameter real tau_track = 20e-9 from (0:inf);   // time constant of the latch following the sense, strobe low (s)
+    parameter real tau_latch = 36e-9 from (0:inf);   // regeneration time constant of the latch, strobe high (s)
+
+    // Power-down
+    parameter real i_pd = 10e-9 from [0:inf);        // supply current in power-down (A)
+    parameter real tau_wake = 0.7e-6 from (0:inf);   // time constant of the start-up kick, ln 2 of it to wake (s)
+    parameter real tau_off = 20e-9 from (0:inf);     // time for the power-down switches to take the bias off (s)
+    parameter real kick_width = 0.05 from (0:inf);   // width of the bias turning on, as a share of the kick
+    parameter real r_off_p = 100e9 from (0:inf);     // leakage of out to vdd with the output devices off (Ohm)
+    parameter real r_off_n = 100e9 from (0:inf);     // the same to vss (Ohm)
 
     // Smooth step of 0 to 1 centred on x0
     analog function real level;
@@ -91,8 +104,9 @@ module ticab(inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, 
             bounded = down * tanh(x / down);
     endfunction
 
-    real supply, mid, half_dvdd, on;
-    real t0, t1, t2, t3, t4, t5, c, off;
+    real supply, mid, half_dvdd, on, asleep, started, bias, held_off;
+    real t0, t1, t2, t3, t4, t5, c, off, hold_mid, strobe_on;
+    real vp, vn, sensed, latch, rate;
     real s0, s1, s2, s3, s4, s5, s6;
     real unit, steering, v_trim, v_offset;
     real vd, vcm, roll_off, i_in;
@@ -113,6 +127,15 @@ module ticab(inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, 
         t5 = level(V(trim5, vss), half_dvdd, v_logic);
         c = level(V(cal, vss), half_dvdd, v_logic);
         off = level(V(comp_off, vss), half_dvdd, v_logic);
+        hold_mid = level(V(search, vss), half_dvdd, v_logic);
+        strobe_on = level(V(strobe, vss), half_dvdd, v_logic);
+        asleep = level(V(pd, vss), half_dvdd, v_logic);
+
+        // Start-up: the kick charges towards 1 once pd falls and the supply is up, and the power-down switches
+        // discharge it at once; the beta multiplier turns on as the kick passes half-way
+        started = (1.0 - asleep) * (on - V(kick, vss)) - asleep * (tau_wake / tau_off) * V(kick, vss);
+        I(kick, vss) <+ 1e-3 * (tau_wake * ddt(V(kick, vss)) - started);
+        bias = level(V(kick, vss), 0.5, kick_width);
 
         // Segment decoding of bits 3 to 5: segment k is steered left while the upper bits exceed k
         s0 = 1.0 - (1.0 - t3) * (1.0 - t4) * (1.0 - t5);
@@ -138,13 +161,15 @@ module ticab(inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, 
         v_trim = unit * steering - c * unit * (1.0 + error_half);
         v_offset = vos - v_trim;
 
-        // Input switches: cal puts both inputs at mid-supply
-        vd = (1.0 - c) * V(inp, inn);
-        vcm = (1.0 - c) * 0.5 * (V(inp, vss) + V(inn, vss)) + c * mid;
+        // Input switches: search holds the non-inverting input at mid-supply, cal the inverting one too
+        vp = (1.0 - hold_mid) * V(inp, vss) + hold_mid * mid;
+        vn = (1.0 - c) * V(inn, vss) + c * mid;
+        vd = vp - vn;
+        vcm = 0.5 * (vp + vn);
 
         // Input stage into the gate node, its gain falling near either rail
         roll_off = 1.0 / (1.0 + exp((knee_low - vcm) / knee_width) + exp((vcm - supply + knee_high) / knee_width));
-        i_in = on * bounded(gm1 * (vd + v_offset), slew_up, slew_down);
+        i_in = bias * bounded(gm1 * (vd + v_offset), slew_up, slew_down);
         I(gate, vss) <+ i_in;
         I(gate, vss) <+ (V(gate, vss) - mid) / (r1 * roll_off);
         I(gate, vss) <+ c1 * ddt(V(gate, vss));
@@ -152,26 +177,42 @@ module ticab(inp, inn, out, cmp, trim0, trim1, trim2, trim3, trim4, trim5, cal, 
         // The summing stage cannot drive the gate node past either rail
         I(gate, vss) <+ (beyond(V(gate, vdd), v_clamp) - beyond(V(vss, gate), v_clamp)) / r_clamp;
 
-        // Miller capacitors: on the gate node, or held off it while comp_off is high
-        I(plate, out) <+ cc * ddt(V(plate, out));
-        I(plate, gate) <+ (1.0 - off) * V(plate, gate) / r_switch;
-        I(plate, vss) <+ off * (V(plate, vss) - mid) / r_switch;
+        // Power-down holds the gate node at mid-supply, where neither output device is driven
+        I(gate, vss) <+ asleep * (V(gate, vss) - mid) / r_switch;
 
-        // Class-AB output: the devices' currents multiply to iq squared, each limited, and in triode near its rail
-        // The floor of 1 nA under the square root keeps it differentiable while the supply is off.
-        drive = on * gm2 * (mid - V(gate, vss));
-        iq = on * iq_out * exp(iq_slope * (vcm - mid));
-        spread = sqrt(drive * drive + 4.0 * iq * iq + 1e-18);
+        // Miller capacitors: on the gate node, or held off it while comp_off or pd is high
+        held_off = 1.0 - (1.0 - off) * (1.0 - asleep);
+        I(plate, out) <+ cc * ddt(V(plate, out));
+        I(plate, gate) <+ (1.0 - held_off) * V(plate, gate) / r_switch;
+        I(plate, vss) <+ held_off * (V(plate, vss) - mid) / r_switch;
+
+        // Class-AB output: the devices' currents multiply to iq squared, each limited, and in triode near its rail.
+        // Both devices and their output resistance carry current only while the bias is on.
+        drive = gm2 * (mid - V(gate, vss));
+        iq = iq_out * exp(iq_slope * (vcm - mid));
+        spread = sqrt(drive * drive + 4.0 * iq * iq);
         i_p = 0.5 * (spread + drive);
         i_n = 0.5 * (spread - drive);
-        I(vdd, out) <+ lesser(i_source_max * tanh(i_p / i_source_max), V(vdd, out) / r_on_p, i_smooth);
-        I(out, vss) <+ lesser(i_sink_max * tanh(i_n / i_sink_max), V(out, vss) / r_on_n, i_smooth);
-        I(out, vss) <+ (V(out, vss) - mid) / r2;
+        I(vdd, out) <+ bias * lesser(i_source_max * tanh(i_p / i_source_max), V(vdd, out) / r_on_p, i_smooth);
+        I(out, vss) <+ bias * lesser(i_sink_max * tanh(i_n / i_sink_max), V(out, vss) / r_on_n, i_smooth);
+        I(out, vss) <+ bias * (V(out, vss) - mid) / r2;
 
-        // Supply current of the bias, input stage and summing stage
-        I(vdd, vss) <+ on * i_bias;
+        // Leakage of the devices on out, which is all that is left of it in power-down
+        I(vdd, out) <+ V(vdd, out) / r_off_p;
+        I(out, vss) <+ V(out, vss) / r_off_n;
 
-        // Sense: cmp follows out against mid-supply while cal is high, and is low otherwise
-        I(cmp, vss) <+ (V(cmp, vss) - 2.0 * half_dvdd * c * level(V(out, vss), mid, v_sense)) / r_cmp;
+        // Supply current of the bias, input stage and summing stage, or the leakage in power-down
+        I(vdd, vss) <+ bias * i_bias + on * (1.0 - bias) * i_pd;
+
+        // Sense: +1 when out is above mid-supply while cal is high, -1 otherwise or in power-down
+        sensed = 2.0 * c * (1.0 - asleep) * level(V(out, vss), mid, v_sense) - 1.0;
+
+        // Latch on held, from -1 to +1: it follows the sense while strobe is low and regenerates while strobe is high.
+        // Near zero the regeneration grows as exp(t / tau_latch); tanh(3 x) - x settles at 0.995 either side.
+        latch = V(held, vss);
+        rate = (1.0 - strobe_on) * (sensed - latch)
+             + strobe_on * (tau_track / tau_latch) * (tanh(3.0 * latch) - latch) / 2.0;
+        I(held, vss) <+ 1e-3 * (tau_track * ddt(latch) - rate);
+        I(cmp, vss) <+ (V(cmp, vss) - half_dvdd * (1.0 + latch)) / r_cmp;
     end
 endmodule

@@ -43,8 +43,8 @@ def test_header_takes_each_corner_resistors_and_capacitors():
 
 def test_leaves_in_level_order():
     body = "x1 a b ticab_analog\nxlogic c\n+ d ticab_logic\n"
-    assert cal.leaves(body) == ["ticab_bias", "ticab_ls", "ticab_insw", "ticab_trimdac", "ticab_output",
-                                "ticab_sense", "ticab_input", "ticab_summing"]
+    assert cal.leaves(body) == ["ticab_bias", "ticab_dvdd_ok", "ticab_ls", "ticab_insw", "ticab_trimdac",
+                                "ticab_output", "ticab_sense", "ticab_input", "ticab_summing"]
 
 
 def test_refused_input_writes_nothing(tmp_path, monkeypatch):

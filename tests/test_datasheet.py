@@ -295,6 +295,12 @@ def test_readme_parts_and_pins():
     assert pins.endswith("ticab_cal adds clk.")
 
 
+def test_port_table_with_a_short_line_fails(tmp_path):
+    text = "| Port | Direction | Level | Meaning |\n|---|---|---|---|\n| inp | input | Buffer input |\n"
+    with pytest.raises(datasheet.Missing, match="3 cells, not 4"):
+        datasheet.pin_table(text, tmp_path / "README.md")
+
+
 def test_readme_missing_section_fails(tmp_path):
     path = tmp_path / "README.md"
     path.write_text((DATASHEET / "README.md").read_text().replace("## Calibration sequence", "## Start-up"))
@@ -331,8 +337,15 @@ def write_run(run, partial_values=False):
         freq = np.logspace(1, 6, 51)
         write_complex(folder / "psrr" / corner / "psrr", freq, {"v(out)": 1e-3 * (1 + 1j * freq / 1e3)})
         write_system(folder / "system" / corner, [32] * 10 + [48] * 10 + [40] * 10)
+    for case in cases["trim"]:
+        code = 30 + int(case[-1])
+        (run / "spec" / "trim" / case / "curves.csv").write_text(
+            "curve,x,offset_mv,code\n" + "".join(f"cm,{0.5 + k * 0.5},{0.1 * k - 0.4},{code}\n" for k in range(9))
+            + "".join(f"temp,{t},{0.005 * (t - 27)},{code}\n" for t in (-40, 27, 85)))
     rows = [("Open-loop DC gain", "at least 80", "96", "dB", "ss_cold", "met on the schematic"),
             ("Offset after calibration", "at most 1", "0.5", "mV", "tt sample 2", "met on the schematic"),
+            ("Offset over common mode", "at most 2", "0.4", "mV", "tt sample 1", "met on the schematic (stretch)"),
+            ("Offset over temperature", "at most 1", "0.34", "mV", "tt sample 1", "met on the schematic"),
             ("Phase margin", "at least 45", "50", "deg", "tt", "met on the schematic"),
             ("Settling", "at most 8", "3", "us", "tt", "met on the schematic"),
             ("PSRR at 1 kHz", "at least 45", "60", "dB", "tt", "met on the schematic"),
@@ -341,15 +354,38 @@ def write_run(run, partial_values=False):
             ("Model settling against transistors", "at most 15", "", "%", "", "not measured")]
     (run / "spec" / "table.md").write_text(TABLE_HEAD + "".join(
         f"| {about} | {limit} | {worst} | {unit} | {where} | | | {status} |\n" for about, limit, worst, unit, where, status in rows))
-    values = VALUES + [("phase_margin", c, 50.0, "deg", "schematic") for c in CORNERS] \
+    values = VALUES + [(row, f"{c} sample {seed}", 0.4, "mV", "schematic")
+                       for row in ("offset_cm", "offset_temp") for c in CORNERS for seed in (1, 2)] \
+        + [("phase_margin", c, 50.0, "deg", "schematic") for c in CORNERS] \
         + [("settling", c, 3.0, "us", "schematic") for c in CORNERS] \
         + [("psrr_1k", c, 60.0, "dB", "schematic") for c in CORNERS] \
         + [("psrr_10k", c, 40.0, "dB", "schematic") for c in CORNERS] \
         + [("bias_startup", "tt ramp_us=1", 1.1, "us", "schematic")]
+    write_mode_logs(run)
     if partial_values:
         values = [value for value in values if value[0] != "settling"]
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
         f"{row},{where},{value},{unit},{netlist}\n" for row, where, value, unit, netlist in values))
+
+
+def write_mode_logs(run, recal=(114.5, 112.5), skip=()):
+    """Logs of the pd bench at each corner, of the modes bench (power-down at each corner, requests at tt alone) and
+    of the flow."""
+    spec = run / "spec"
+    logs = {}
+    for k, corner in enumerate(CORNERS):
+        logs[f"pd/{corner}"] = f"idd_pd_ua = {0.01 * (k + 1)}\nidvdd_pd_ua = 0.0001\nout_leak_na = {0.1 * (k + 1)}\n" \
+                               f"wake_us = {1.8 + k}\n"
+        for sample in (1, 2):
+            logs[f"modes/{corner}_mode_1_sample_{sample}"] = f"mode = 1\nrecal_time_us = {145.5 + sample}\n"
+    for sample, time in enumerate(recal, 1):
+        logs[f"modes/tt_mode_2_sample_{sample}"] = f"mode = 2\nrecal_time_us = {time}\nexcursion_v = {2.4 + 0.05 * sample}\n"
+    logs["flow/tt"] = "flow: done\nsetup_slack_ns = 796.3\npd_current_ua = 1.785\n"
+    for name, text in logs.items():
+        if name in skip:
+            continue
+        (spec / name).mkdir(parents=True, exist_ok=True)
+        (spec / name / ("command.log" if name.startswith("flow") else "post.log")).write_text(text)
 
 
 def write_core_run(core_run):
@@ -394,7 +430,7 @@ def test_build_whole_datasheet(synthetic):
     assert "| Core gain | 60 dB or more | 75.2 | 72.1 | extracted | met |" in text
     assert "| ugf_hz | 8e+05 | 6e+05 |" in text
     assert "| ss_cold | 500 | 499 | 1.02 |" in text
-    for name in ("gain", "loop", "step", "powerup", "psrr", "offset"):
+    for name in ("gain", "loop", "step", "powerup", "psrr", "offset", "offset_curves"):
         path = synthetic / "doc" / f"datasheet_{name}.png"
         assert f"(datasheet_{name}.png)" in text
         description = Image.open(path).text["Description"]
@@ -420,6 +456,14 @@ def test_build_partial_states_the_gaps(synthetic):
     text = (synthetic / "doc" / "datasheet.md").read_text()
     assert "It is incomplete" in text.splitlines()[2]
     assert text.count("Not in this datasheet") == 2
+
+
+def test_build_without_the_modes_logs(synthetic):
+    shutil.rmtree(synthetic / "run" / "spec" / "modes")
+    with pytest.raises(datasheet.Missing, match="recal_time_us"):
+        build(synthetic)
+    assert build(synthetic, partial=True) == ["the figures of the modes (the pd, modes and flow benches' logs)"]
+    assert "the run holds no figures of the modes" in (synthetic / "doc" / "datasheet.md").read_text()
 
 
 def test_build_row_without_values_fails(synthetic):
@@ -474,3 +518,60 @@ def test_analog_bench_without_leaves_fails(tmp_path):
     (folder / "cells.spice").write_text("* The cells of bench gain")
     with pytest.raises(datasheet.Missing, match="no leaf cells"):
         datasheet.row_netlists(tmp_path, "gain", "tt", {"ticab_input"})
+
+
+def test_offset_curves_of_every_sample(synthetic):
+    found = datasheet.offset_curves(synthetic / "run", CORNERS)
+    assert sorted(found) == sorted(CORNERS)
+    assert len(found["tt"]) == 2
+    assert found["tt"][0]["cm"][0] == (0.5, -0.4)
+    assert found["tt"][0]["temp"][-1] == (85.0, pytest.approx(0.29))
+
+
+def test_offset_curves_missing_fail(synthetic):
+    (synthetic / "run" / "spec" / "trim" / "tt_sample_1" / "curves.csv").unlink()
+    with pytest.raises(FileNotFoundError):
+        datasheet.offset_curves(synthetic / "run", CORNERS)
+    shutil.rmtree(synthetic / "run" / "spec" / "trim")
+    with pytest.raises(datasheet.Missing, match="curves"):
+        datasheet.offset_curves(synthetic / "run", CORNERS)
+
+
+# Modes
+@pytest.mark.parametrize("recal", [(114.5, 112.5), (112.5, 114.5)])
+def test_modes_worst_of_samples_in_either_order(tmp_path, recal):
+    write_mode_logs(tmp_path, recal=recal)
+    table, logic = datasheet.read_modes(tmp_path, CORNERS)
+    cells = {(mode, title): values for mode, title, unit, values in table}
+    assert cells[("Recalibration", "From a cal_req edge to cal_done")] == {"tt": 114.5}
+    assert cells[("Power-down", "Current from vdd")] == pytest.approx({"tt": 0.01, "ss_cold": 0.02})
+    assert cells[("Power-down", "From pd falling to cal_done, after a new search")] == {"tt": 147.5, "ss_cold": 147.5}
+    assert logic == pytest.approx(1.785)
+
+
+def test_modes_table_leaves_a_corner_without_runs_empty(tmp_path):
+    write_mode_logs(tmp_path)
+    text = datasheet.modes_text(*datasheet.read_modes(tmp_path, CORNERS), CORNERS)
+    assert "| Recalibration | From a cal_req edge to cal_done | us | 114.5 |  |" in text
+    assert f"{datasheet.number(1.785)} uA from dvdd" in text and datasheet.number(1.785).startswith("1.7")
+
+
+@pytest.mark.parametrize("skip, message", [(("flow/tt",), "flow"), (("pd/tt", "pd/ss_cold"), "idd_pd_ua")])
+def test_modes_missing_log_fails(tmp_path, skip, message):
+    write_mode_logs(tmp_path, skip=skip)
+    with pytest.raises(datasheet.Missing, match=message):
+        datasheet.read_modes(tmp_path, CORNERS)
+
+
+def test_modes_garbled_log_fails(tmp_path):
+    write_mode_logs(tmp_path)
+    (tmp_path / "spec" / "pd" / "tt" / "post.log").write_text("idd_pd_ua = 0.0x1\n")
+    with pytest.raises(datasheet.Missing, match="cannot read"):
+        datasheet.read_modes(tmp_path, CORNERS)
+
+
+def test_modes_log_without_its_figure_fails(tmp_path):
+    write_mode_logs(tmp_path)
+    (tmp_path / "spec" / "pd" / "tt" / "post.log").write_text("wake_us = 1.8\n")
+    with pytest.raises(datasheet.Missing, match="no idd_pd_ua"):
+        datasheet.read_modes(tmp_path, CORNERS)

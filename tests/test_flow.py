@@ -8,6 +8,7 @@ import pytest
 from ticab import flow
 
 CASE = Path(__file__).parent / "cases" / "flow" / "6_finish.rpt"
+POWER_CASE = Path(__file__).parent / "cases" / "flow" / "power_down.rpt"
 METRICS = {"finish__timing__setup__ws": 797.237, "finish__timing__hold__ws": 0.172816}
 RULE = "=" * 74
 DASH = "-" * 74
@@ -154,6 +155,45 @@ def test_garbled_drc_fails(database, count):
         flow.drc_violations(database or lyrdb(0), count)
 
 
+def power_report(internal=2.27e-06, switching=3.68e-07, leakage=3.00e-06, total=5.63e-06,
+                 library="sky130_fd_sc_hd__ff_100C_1v95"):
+    return (f"library {library}\ngated register clock pins 32\n"
+            "Group                  Internal  Switching    Leakage      Total\n"
+            "                          Power      Power      Power      Power (Watts)\n"
+            "----------------------------------------------------------------\n"
+            f"Total                  {internal:.2e}   {switching:.2e}   {leakage:.2e}   {total:.2e} 100.0%\n"
+            "                          40.2%       6.5%      53.2%\n")
+
+
+def test_power_down_report_excerpt():
+    # 3.48 uW and 2.65 uW of it leakage, at 1.95 V
+    current, leakage = flow.power_down_current(POWER_CASE.read_text())
+    assert current == pytest.approx(1.785, abs=0.001)
+    assert leakage == pytest.approx(1.359, abs=0.001)
+
+
+def test_power_down_total_and_leakage_are_not_swapped():
+    current, leakage = flow.power_down_current(
+        power_report(internal=1.0e-07, switching=0.0, leakage=9.0e-07, total=1.0e-06))
+    assert current == pytest.approx(0.5128, abs=1e-4)
+    assert leakage == pytest.approx(0.4615, abs=1e-4)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "library"),
+    (power_report(library="sky130_fd_sc_hd__tt_025C_1v80"), "not sky130_fd_sc_hd__ff_100C_1v95"),
+    (power_report().replace("Group ", "Groups "), "header"),
+    (power_report().replace("Total   ", "Totals  "), "0 Total lines"),
+    (power_report().replace("5.63e-06", "5.63e-O6"), "0 Total lines"),
+    (power_report() + power_report().split("\n", 2)[2], "2 Total lines"),
+    (power_report(total=1.13e-05), "add up"),
+    (power_report(leakage=-3.0e-06, total=-3.63e-07), "negative"),
+])
+def test_garbled_power_report_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        flow.power_down_current(text)
+
+
 def finished_run(folder, route_log="[INFO DRT-0199]   Number of violations = 0.\n"
                                    "[INFO ANT-0002] Found 0 net violations.\n"):
     reports = folder / "reports" / flow.RUN
@@ -166,19 +206,23 @@ def finished_run(folder, route_log="[INFO DRT-0199]   Number of violations = 0.\
     (reports / "6_drc_count.rpt").write_text("0\n")
     (logs / "6_report.json").write_text(json.dumps(METRICS))
     (logs / "5_2_route.log").write_text(route_log)
+    (reports / "power_down.rpt").write_text(power_report())
     return reports, logs
 
 
 def test_figures_of_a_finished_run(tmp_path):
     finished_run(tmp_path)
-    setup, hold, counts = flow.figures(tmp_path)
+    setup, hold, counts, (current, leakage) = flow.figures(tmp_path)
     assert setup == pytest.approx(797.237)
     assert hold == pytest.approx(0.17)
     assert counts == {"route": 0, "antenna": 0, "drc": 0}
+    assert current == pytest.approx(2.887, abs=0.001)
+    assert leakage == pytest.approx(1.538, abs=0.001)
 
 
 @pytest.mark.parametrize("name", ["reports/6_finish.rpt", "reports/5_route_drc.rpt", "reports/6_drc.lyrdb",
-                                  "reports/6_drc_count.rpt", "logs/6_report.json", "logs/5_2_route.log"])
+                                  "reports/6_drc_count.rpt", "logs/6_report.json", "logs/5_2_route.log",
+                                  "reports/power_down.rpt"])
 def test_missing_report_fails(tmp_path, name):
     finished_run(tmp_path)
     folder, file = name.split("/")

@@ -51,18 +51,51 @@ def test_incomplete_or_garbled_output_fails(text, message):
 def test_bench_passes_on_the_logic(tmp_path):
     failed, checks = logic.failures(logic.run(tmp_path))
     assert failed == 0
-    assert checks > 100000
+    assert checks > 400000
 
 
 def test_bench_catches_an_ignored_decision(tmp_path):
     # Keep every trial bit whatever cmp says
+    assert mutated_bench(tmp_path, "trim[bit_index] <= cmp;", "trim[bit_index] <= trim[bit_index];") > 0
+
+
+def mutated_bench(tmp_path, old, new):
+    """Failures of the bench on the logic with one line changed."""
     rtl = (logic.ROOT / "rtl" / "ticab_cal.sv").read_text()
-    slip = rtl.replace("trim[bit_index] <= cmp;", "trim[bit_index] <= trim[bit_index];", 1)
-    assert slip != rtl
+    changed = rtl.replace(old, new, 1)
+    assert changed != rtl
     source = tmp_path / "ticab_cal.sv"
-    source.write_text(slip)
+    source.write_text(changed)
     failed, _ = logic.failures(logic.run(tmp_path, [logic.ROOT / "tb" / "ticab_cal_tb.sv", source]))
-    assert failed > 0
+    return failed
+
+
+def test_bench_catches_a_clock_that_runs_in_power_down(tmp_path):
+    assert mutated_bench(tmp_path, "assign run = release_sync[1] && !(phase == OFF && down);",
+                         "assign run = release_sync[1];") > 0
+
+
+def test_bench_catches_power_down_without_a_reconnect_cycle(tmp_path):
+    assert mutated_bench(tmp_path, "phase <= LEAVE;", "phase <= OFF;") > 0
+
+
+def test_bench_catches_a_request_taken_during_a_search(tmp_path):
+    assert mutated_bench(tmp_path, "end else if (request) begin", "end else if (request || 1'b1) begin") > 0
+
+
+def test_bench_catches_a_wait_one_cycle_short_after_power_down(tmp_path):
+    assert mutated_bench(tmp_path, "count     <= 5'd1;", "count     <= 5'd2;") > 0
+
+
+def test_missing_kit_model_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        logic.run(tmp_path, pdk_root=tmp_path / "nokit")
+
+
+def test_unset_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ValueError, match="PDK_ROOT"):
+        logic.run(tmp_path)
 
 
 def test_compile_error_fails(tmp_path):

@@ -1,6 +1,7 @@
 """Tests of the measurement functions."""
 
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -242,3 +243,84 @@ def test_worst_signed():
 def test_worst_rejects(values, kind):
     with pytest.raises(ValueError):
         measure.worst(values, kind)
+
+
+def test_netlist_lines_join_continuations():
+    text = "+ stray\nx1 a b\n+ c sub\n* note\nx2 d\n+e sub2\n"
+    assert measure.netlist_lines(text) == ["+ stray", "x1 a b  c sub", "* note", "x2 d e sub2"]
+    assert measure.netlist_lines("") == []
+
+
+# Binary raw files
+
+def write_raw(path, columns, flags="real", points=None):
+    """A binary raw file as ngspice's write command makes it."""
+    names = list(columns)
+    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    kinds = ["time" if name == "time" else "current" if name.startswith("i(") else "voltage" for name in names]
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(zip(names, kinds))]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
+    return path
+
+
+def test_read_raw_known_vectors(tmp_path):
+    t = np.linspace(0.0, 1e-6, 11)
+    path = write_raw(tmp_path / "a.raw", {"time": t, "v(x1.n)": 2 * t, "i(vdd)": -t})
+    data = measure.read_raw(path)
+    assert sorted(data) == ["i(vdd)", "time", "v(x1.n)"]
+    assert np.array_equal(data["v(x1.n)"], 2 * t)
+    assert np.array_equal(data["i(vdd)"], -t)
+
+
+def test_read_raw_from_ngspice(tmp_path):
+    deck = tmp_path / "rc_step.sp"
+    deck.write_text((CASES / "rc_step.sp").read_text())
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    data = measure.read_raw(tmp_path / "rc_step.raw")
+    assert sorted(data) == ["i(vin)", "time", "v(in)", "v(out)"]
+    t, out = data["time"], data["v(out)"]
+    late = t > 3e-3
+    assert np.allclose(out[late], 1 - np.exp(-(t[late] - 1e-3) / 1e-3), atol=2e-3)
+
+
+def test_read_raw_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+def test_read_raw_truncated_data_fails(tmp_path):
+    t = np.linspace(0.0, 1e-6, 11)
+    path = write_raw(tmp_path / "a.raw", {"time": t, "v(n)": t}, points=12)
+    with pytest.raises(ValueError, match="bytes of data"):
+        measure.read_raw(path)
+
+
+def test_read_raw_complex_data_fails(tmp_path):
+    t = np.linspace(1.0, 10.0, 10)
+    path = write_raw(tmp_path / "a.raw", {"frequency": t, "v(n)": t}, flags="complex")
+    with pytest.raises(ValueError, match="only real"):
+        measure.read_raw(path)
+
+
+def test_read_raw_text_file_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text("time v(n)\n0 1\n")
+    with pytest.raises(ValueError, match="no binary section"):
+        measure.read_raw(path)
+
+
+def test_settle_from_an_edge_between_samples():
+    t = np.linspace(0.0, 20e-6, 20001)
+    edge = 2.00005e-6
+    error = np.where(t < edge, 0.0, 0.01 * np.exp(-np.clip(t - edge, 0.0, None) / 1e-6))
+    assert measure.settle_from(t, error, edge, 2e-3) == pytest.approx(1e-6 * math.log(5.0), rel=1e-3)
+    assert measure.settle_from(t, -error, edge, 2e-3) == pytest.approx(1e-6 * math.log(5.0), rel=1e-3)
+
+
+def test_settle_from_unsettled_record_fails():
+    t = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settle_from(t, np.full_like(t, 0.01), 0.5e-6, 2e-3)

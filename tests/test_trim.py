@@ -30,6 +30,19 @@ class FakeDac:
         self.calls.append(code)
         return self.level(code)
 
+    def over_temperature(self, code):
+        # Every offset 5 % smaller from -40 to 85 C, plus 1 mV that does not move
+        offsets = {}
+        for temp in trim.CURVE_TEMPERATURES:
+            scale = 1 - 0.0004 * (temp - 27)
+            offsets[temp] = {"code": self.level(code) * scale + 1}
+            if temp in trim.TEMPERATURES:
+                offsets[temp].update({0: self.level(0) * scale + 1, trim.TOP: self.level(trim.TOP) * scale + 1})
+        return offsets
+
+    def gm_ratio(self, code):
+        return 1.5
+
 
 def offsets_of(dac):
     return trim.transfer(dac.offset_mv, range(64))
@@ -131,7 +144,7 @@ def test_code_outside_the_range_fails():
 def test_run_reports_the_wide_cell_of_the_found_code():
     # An offset just inside the wide cell of code 31 leaves more than half a step
     dac = FakeDac(31.9 * STEP, {31: 1.8})
-    figures = trim.run(dac, 5.0)
+    figures = trim.run(dac, 5.0, trim.CARRIES)
     step = STEP * 63.8 / 63
     assert figures["code"] == 31
     assert figures["code"] == search.sar_search(dac.decide)
@@ -145,7 +158,191 @@ def test_run_reports_the_wide_cell_of_the_found_code():
 
 def test_run_measures_each_code_once_before_the_common_mode_sweep():
     dac = FakeDac(20.2 * STEP)
-    trim.run(dac, 5.0)
+    trim.run(dac, 5.0, trim.CARRIES)
     measured = dac.calls[:-trim.CM_POINTS]
     assert len(measured) == len(set(measured))
     assert {0, 63, 20, 21} | set(trim.CARRIES) <= set(measured)
+
+
+def test_run_without_carries_measures_the_ends_and_the_code_only():
+    dac = FakeDac(20.2 * STEP, {31: 1.8})
+    figures = trim.run(dac, 5.0)
+    assert sorted(dac.calls[:-trim.CM_POINTS]) == [0, 20, 63]
+    assert figures["code"] == 20
+    assert not {"cell_steps", "carry_error_steps", "carry_code"} & set(figures)
+
+
+@pytest.mark.parametrize("given, expected", [(None, ()), ("0", ()), ("1", trim.CARRIES), ("1.0", trim.CARRIES)])
+def test_carries_asked(monkeypatch, given, expected):
+    if given is None:
+        monkeypatch.delenv("SIGNOFF_CARRIES", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CARRIES", given)
+    assert trim.carries_asked() == expected
+
+
+@pytest.mark.parametrize("bad", ["2", "0.5", "yes", "", "nan"])
+def test_carries_asked_garbled_fails(monkeypatch, bad):
+    monkeypatch.setenv("SIGNOFF_CARRIES", bad)
+    with pytest.raises(SystemExit):
+        trim.carries_asked()
+
+
+# Pair devices in a netlist
+
+SCHEMATIC = """* ticab_input schematic
+.subckt ticab_input inp_i inn_i ntop_l ntop_r pbot_l pbot_r ib_ntail ib_ptail vdd vss
+XMP1 pbot_r inp_i tp vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=80 nf=8
++ ad=1 as=1
+XMP2 pbot_l inn_i tp vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=80 nf=8
+XMN1 ntop_r
++ inp_i tn vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=16 nf=4
+XMN2 ntop_l inn_i tn vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=16 nf=4
+.ends
+.subckt ticab_other inp_i out vdd vss
+XMN9 out inp_i vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1
+.ends
+"""
+
+EXTRACTED = """.subckt ticab_input inp_i inn_i ntop_l ntop_r pbot_l pbot_r ib_ntail ib_ptail vdd vss
+X0 ntop_r inp_i tn vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.16 pd=8.58 as=0.58 ps=4.29 w=4 l=2
+X1 tn inp_i ntop_r vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+X2 pbot_r inp_i tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4
+X3 vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4
+X4 ntop_l inn_i tn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+.ends
+"""
+
+
+def test_pair_devices_of_the_schematic():
+    assert trim.pair_devices(SCHEMATIC) == {"nfet": ["xmn1"], "pfet": ["xmp1"]}
+
+
+def test_pair_devices_of_the_extraction_are_fingers():
+    assert trim.pair_devices(EXTRACTED) == {"nfet": ["x0", "x1"], "pfet": ["x2"]}
+
+
+def test_pair_devices_missing_fails():
+    with pytest.raises(ValueError, match="no NMOS or no PMOS"):
+        trim.pair_devices(SCHEMATIC.replace("ticab_input", "ticab_elsewhere"))
+    with pytest.raises(ValueError, match="no NMOS or no PMOS"):
+        trim.pair_devices(EXTRACTED.replace("X2 pbot_r inp_i", "X2 pbot_r inn_i"))
+
+
+# Drift over temperature
+
+def test_drift_of_a_straight_line():
+    temps = [-40.0, 27.0, 85.0]
+    assert trim.drift_pct(temps, [10 * (1 + 0.001 * (t - 27)) for t in temps]) == pytest.approx(12.5)
+    assert trim.drift_pct(temps, [-10 * (1 - 0.0006 * (t - 27)) for t in temps]) == pytest.approx(-7.5)
+
+
+@pytest.mark.parametrize("values", [[1.0, math.nan, 1.0], [1.0, 1.0], [1.0, None, 2.0]])
+def test_drift_of_bad_values_fails(values):
+    with pytest.raises(ValueError):
+        trim.drift_pct([-40.0, 27.0, 85.0], values)
+
+
+def test_drift_through_zero_fails():
+    with pytest.raises(ValueError, match="zero"):
+        trim.drift_pct([-40.0, 27.0, 85.0], [-67.0, 0.0, 58.0])
+
+
+def test_untrimmed_drift_in_mv():
+    figures = trim.temperature_figures(temperature_offsets([0.1, 0.1, 0.1]))
+    assert figures["untrimmed_drift_mv"] == pytest.approx(0.3, abs=0.01)
+
+
+def temperature_offsets(found):
+    """Step 0.5 mV falling 8 % over the range, untrimmed 6 mV rising 5 %, the found code's offsets given."""
+    offsets = {}
+    for temp, value in zip(trim.TEMPERATURES, found):
+        step = 0.5 * (1 - 0.08 * (temp - 27) / 125)
+        middle = 6.0 * (1 + 0.05 * (temp - 27) / 125)
+        offsets[temp] = {0: middle + 31.5 * step, trim.TOP: middle - 31.5 * step, "code": value}
+    return offsets
+
+
+@pytest.mark.parametrize("found, worst", [([0.9, 0.1, -0.3], 0.9), ([-0.3, 0.1, -0.95], 0.95)])
+def test_temperature_figures(found, worst):
+    figures = trim.temperature_figures(temperature_offsets(found))
+    assert figures["offset_temp_mv"] == pytest.approx(worst)
+    assert figures["step_drift_pct"] == pytest.approx(-8.0, abs=0.3)
+    assert figures["untrimmed_drift_pct"] == pytest.approx(5.0, abs=0.2)
+    assert figures["untrimmed_mv"] == pytest.approx(6.0)
+
+
+def test_temperature_figures_missing_code_fails():
+    offsets = temperature_offsets([0.1, 0.1, 0.1])
+    del offsets[85.0]["code"]
+    with pytest.raises(ValueError, match="code"):
+        trim.temperature_figures(offsets)
+
+
+class SlopedDac(FakeDac):
+    """Offset that grows towards the low common-mode end three times faster than towards the high end."""
+
+    def offset_mv(self, code, vcm=None):
+        base = super().offset_mv(code)
+        if vcm is None:
+            return base
+        return base + (0.3 if vcm < 2.5 else 0.1) * (vcm - 2.5)
+
+
+def test_run_reports_each_common_mode_end_and_the_new_figures():
+    dac = SlopedDac(20.0 * STEP)
+    figures = trim.run(dac, 5.0)
+    assert figures["code"] == 20
+    assert figures["offset_low_mv"] == pytest.approx(abs(-0.6))
+    assert figures["offset_high_mv"] == pytest.approx(0.2)
+    assert figures["offset_cm_mv"] == pytest.approx(0.6)
+    assert figures["gm_ratio"] == 1.5
+    assert figures["offset_temp_mv"] == pytest.approx(1.0)
+    assert figures["step_drift_pct"] == pytest.approx(-5.0, abs=0.1)
+
+
+def test_temperature_figures_take_the_worst_over_the_curve():
+    offsets = temperature_offsets([0.1, 0.2, 0.1])
+    offsets[50.0] = {"code": -0.7}
+    offsets[-15.0] = {"code": 0.4}
+    figures = trim.temperature_figures(offsets)
+    assert figures["offset_temp_mv"] == pytest.approx(0.7)
+    assert figures["step_drift_pct"] == pytest.approx(-8.0, abs=0.3)
+
+
+def test_temperature_figures_need_two_fit_temperatures():
+    offsets = temperature_offsets([0.1, 0.2, 0.1])
+    for temp in (27.0, 85.0):
+        offsets[temp] = {"code": offsets[temp]["code"]}
+    with pytest.raises(ValueError, match="two temperatures"):
+        trim.temperature_figures(offsets)
+
+
+# Curves of the found code
+
+def test_run_fills_the_curves_and_they_read_back(tmp_path):
+    curves = {}
+    figures = trim.run(SlopedDac(20.0 * STEP), 5.0, curves=curves)
+    assert [x for x, _ in curves["cm"]][0] == pytest.approx(0.5)
+    assert curves["cm"][0][1] == pytest.approx(-0.6)
+    assert [x for x, _ in curves["temp"]] == list(trim.CURVE_TEMPERATURES)
+    path = tmp_path / "curves.csv"
+    trim.write_curves(path, figures["code"], curves)
+    read, code = trim.read_curves(path)
+    assert code == 20
+    assert read["cm"][-1] == pytest.approx((4.5, 0.2))
+    assert len(read["temp"]) == len(trim.CURVE_TEMPERATURES)
+
+
+def test_curves_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        trim.read_curves(tmp_path / "none.csv")
+    path = tmp_path / "curves.csv"
+    path.write_text("curve,x,offset_mv,code\ncm,0.5,abc,20\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        trim.read_curves(path)
+    path.write_text("curve,x,offset_mv,code\ncm,0.5,0.1,20\n")
+    with pytest.raises(ValueError, match="missing"):
+        trim.read_curves(path)
+    with pytest.raises(ValueError, match="no temp curve"):
+        trim.write_curves(path, 20, {"cm": [(0.5, 0.1)]})

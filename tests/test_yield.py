@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from ticab import yield_run
+from ticab import measure, yield_run
 
 
 
@@ -59,12 +59,12 @@ def test_sample_without_a_figure_fails():
 
 def test_figures_of_a_log():
     text = "trim: loaded, searching\noffset_mv = 0.011\ncode = 36\nstep_mv = 0.464381\n"
-    assert yield_run.parse_figures(text) == {"offset_mv": 0.011, "code": 36.0, "step_mv": 0.464381}
+    assert measure.parse_figures(text) == {"offset_mv": 0.011, "code": 36.0, "step_mv": 0.464381}
 
 
 def test_garbled_figure_fails():
     with pytest.raises(ValueError, match="cannot read"):
-        yield_run.parse_figures("code = 3x6\n")
+        measure.parse_figures("code = 3x6\n")
 
 
 def test_trim_samples_in_sample_order(tmp_path):
@@ -73,6 +73,15 @@ def test_trim_samples_in_sample_order(tmp_path):
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(f"code = {code}\n")
     assert [entry["code"] for entry in yield_run.trim_samples(tmp_path, "tt")] == [36, 40, 30]
+
+
+def test_trim_samples_of_a_carries_run_and_not_of_another_corner(tmp_path):
+    for name, code in (("tt_carries_1.0_sample_2", 40), ("tt_carries_1.0_sample_1", 36), ("ss_cold_sample_1", 9),
+                       ("tt_cold_sample_3", 7)):
+        folder = tmp_path / "spec" / "trim" / name
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"code = {code}\n")
+    assert [entry["code"] for entry in yield_run.trim_samples(tmp_path, "tt")] == [36, 40]
 
 
 def test_missing_trim_run_fails(tmp_path):

@@ -11,8 +11,8 @@ from ticab.ngspice import NgSpice
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = search.BITS
-CONTROLS = [f"trim{k}" for k in range(BITS)] + ["cal", "comp_off"]
-SOURCES = [f"vt{k}" for k in range(BITS)] + ["vcal", "vcoff"]
+CONTROLS = [f"trim{k}" for k in range(BITS)] + ["cal", "comp_off", "search", "strobe"]
+SOURCES = [f"vt{k}" for k in range(BITS)] + ["vcal", "vcoff", "vsearch", "vstrobe"]
 
 DECK = """* TICAB clocked and stepped trim searches on one draw
 .include {header}
@@ -33,7 +33,19 @@ vclk clk_source 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk clk_source clk 1k
 cclk clk 0 20f
 xsupervisor vdd dvdd rst_n 0 ticab_supervisor
-xlogic clk rst_n cmp {logic_nodes} cal_done dvdd 0 ticab_logic
+xlogic clk rst_n cmp pd cal_req trim_load trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++ {logic_nodes} power_down cal_done dvdd 0 ticab_logic
+
+* mode inputs held low as by a gate; power_down drives the buffer's pd
+rpd pd 0 2k
+rcal_req cal_req 0 2k
+rtrim_load trim_load 0 2k
+rtrim_in0 trim_in0 0 2k
+rtrim_in1 trim_in1 0 2k
+rtrim_in2 trim_in2 0 2k
+rtrim_in3 trim_in3 0 2k
+rtrim_in4 trim_in4 0 2k
+rtrim_in5 trim_in5 0 2k
 
 * controls from the logic, or from the sources of the stepped search once vsel is at 1 V
 vsel sel 0 0
@@ -42,7 +54,7 @@ vsel sel 0 0
 * buffer at mid-supply with its load
 vin src 0 dc {mid}
 rsrc src inp 1k
-x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe power_down vdd dvdd 0 ticab_analog
 rl out mid 20k
 vmid mid 0 {mid}
 cl out 0 300p
@@ -110,7 +122,7 @@ class SteppedSearch:
         self.time = reached
 
     def phase(self, code, cal, comp_off, duration):
-        trim.alter_controls(self.spice, self.dvdd, code, cal, comp_off)
+        trim.alter_controls(self.spice, self.dvdd, code, cal, comp_off, search=True)
         self.run_until(self.time + duration)
 
     def decide(self, code):

@@ -159,16 +159,20 @@ def psrr_ripple(folder, window=RIPPLE_WINDOW_S, freq=RIPPLE_HZ, grid=RIPPLE_GRID
 SUPPLY_READY_V = 4.5
 SUPPLY_MARGIN_V = 0.01
 VALID_AFTER_DONE_S = (20e-6, 30e-6)
+SETTLED_BAND_V = 20e-6
 DECIDES = 6
 
 
-def rises(t, y, level):
-    """Every time y rises through level, by linear interpolation."""
+def crossings(t, y, level, rising):
+    """Every time y crosses level in the one direction, by linear interpolation; the start is never a crossing."""
     above = y >= level
-    times = [float(t[0])] if above[0] else []
-    for i in np.nonzero(~above[:-1] & above[1:])[0]:
-        times.append(float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i])))
-    return times
+    steps = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
+    return [float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i])) for i in steps]
+
+
+def rises(t, y, level):
+    """Every time y rises through level, by linear interpolation; a record that starts above level rises at its start."""
+    return ([float(t[0])] if y[0] >= level else []) + crossings(t, y, level, True)
 
 
 def first_rise(t, y, level):
@@ -177,6 +181,22 @@ def first_rise(t, y, level):
     if not times:
         raise ValueError(f"never rises through {level:.4g}")
     return times[0]
+
+
+def settled_after(t, signals, start, stop, band):
+    """Last time from start to stop at which any signal lies outside band of its mean over the end of that span."""
+    span = (t >= start) & (t <= stop)
+    times = t[span]
+    if len(times) < 2:
+        raise ValueError(f"no samples between {start:.4g} and {stop:.4g} s")
+    last = times[0]
+    for y in signals:
+        values = y[span]
+        final = float(np.mean(values[times >= times[-1] - 0.5 * (times[-1] - times[0])]))
+        outside = np.nonzero(np.abs(values - final) > band)[0]
+        if len(outside):
+            last = max(last, times[outside[-1]])
+    return float(last)
 
 
 UNDECIDED = (0.35, 0.65)
@@ -197,12 +217,16 @@ def calibration(vectors, path, window=VALID_AFTER_DONE_S):
     if done <= release:
         raise ValueError(f"{path}: cal_done at {done:.4g} s is not after the reset release at {release:.4g} s")
 
-    # Output valid once calibration is done
+    # Output valid once calibration is done and the input has moved to its final level
     start, stop = done + window[0], done + window[1]
     if stop > t[-1]:
         raise ValueError(f"{path}: the record ends at {t[-1]:.4g} s, before {stop:.4g} s")
+    out, inp = _vector(vectors, "v(out)", path), _vector(vectors, "v(inp)", path)
+    settled = settled_after(t, [inp, out - inp], done, stop, SETTLED_BAND_V)
+    if settled >= start:
+        raise ValueError(f"{path}: out or inp still moves at {settled:.4g} s, inside the offset window from {start:.4g} s")
     valid = (t >= start) & (t <= stop)
-    error = _vector(vectors, "v(out)", path)[valid] - _vector(vectors, "v(inp)", path)[valid]
+    error = out[valid] - inp[valid]
     supply = -_vector(vectors, "i(vvdd)", path)[valid]
 
     # Refuse a trim line that the logic left between its levels
@@ -215,6 +239,7 @@ def calibration(vectors, path, window=VALID_AFTER_DONE_S):
         "release_us": release * 1e6,
         "done_us": done * 1e6,
         "cal_time_us": (done - ready) * 1e6,
+        "settled_us": (settled - done) * 1e6,
         "offset_mv": abs(float(np.mean(error))) * 1e3,
         "iq_ua": float(np.mean(supply)) * 1e6,
         "code": sum(1 << k for k, level in enumerate(levels) if level > half),
@@ -237,6 +262,7 @@ def system(folder, window=VALID_AFTER_DONE_S):
     if len(starts) != DECIDES:
         raise ValueError(f"{path}: {len(starts)} decide phases between reset release and cal_done, not {DECIDES}")
     out = _vector(vectors, "v(out)", path)
+    figures["inp_search_v"] = float(np.interp(starts[0], t, _vector(vectors, "v(inp)", path)))
     for k, when in enumerate(starts, 1):
         figures[f"decide_start_mv_{k}"] = float(np.interp(when, t, out) - np.interp(when, t, vdd) / 2) * 1e3
     figures["decide_start_worst_mv"] = max(abs(figures[f"decide_start_mv_{k}"]) for k in range(1, DECIDES + 1))
@@ -303,8 +329,221 @@ def dip(folder, window=VALID_AFTER_DONE_S):
     }
 
 
+MODE_SETTLE_S = 10e-6
+
+
+def modes(folder, window=VALID_AFTER_DONE_S):
+    """Power-down or a requested recalibration after the first calibration, and the offset after the second."""
+    path = folder / "modes"
+    vectors = measure.read_wrdata(path)
+    t = _vector(vectors, "time", path)
+    half = 0.5 * _vector(vectors, "v(dvdd)", path)[-1]
+    pd = _vector(vectors, "v(pd)", path)
+    request = _vector(vectors, "v(cal_req)", path)
+    cal_done = _vector(vectors, "v(cal_done)", path)
+
+    # One event: a power-down or a request, between two ends of calibration
+    pd_rises, request_rises = rises(t, pd, half), rises(t, request, half)
+    if len(pd_rises) + len(request_rises) != 1:
+        raise ValueError(f"{path}: {len(pd_rises)} rises of pd and {len(request_rises)} of cal_req, not one event")
+    dones = rises(t, cal_done, half)
+    if len(dones) != 2:
+        raise ValueError(f"{path}: {len(dones)} ends of calibration, not 2")
+    event = (pd_rises or request_rises)[0]
+    if not dones[0] < event < dones[1]:
+        raise ValueError(f"{path}: the event at {event:.4g} s is not between the ends of calibration at {dones} s")
+    falls = [when for when in crossings(t, cal_done, half, False) if dones[0] < when < dones[1]]
+    if len(falls) != 1:
+        raise ValueError(f"{path}: cal_done falls {len(falls)} times between the two ends of calibration")
+
+    # A power-down counts from pd falling, and the buffer must have been off
+    figures = {"mode": 1 if pd_rises else 2}
+    if pd_rises:
+        released = [when for when in crossings(t, pd, half, False) if when > event]
+        if len(released) != 1:
+            raise ValueError(f"{path}: pd falls {len(released)} times after it rises")
+        start = released[0]
+        power_down = _vector(vectors, "v(power_down)", path)
+        held = (t > event + MODE_SETTLE_S) & (t < start)
+        if not held.any() or np.any(power_down[held] < half):
+            raise ValueError(f"{path}: power_down is not high while pd is held")
+        figures["idd_pd_ua"] = -_mean(t, _vector(vectors, "i(vvdd)", path), start - MODE_SETTLE_S, start) * 1e6
+    else:
+        start = event
+
+    # Offset after the second calibration, once out and inp have settled
+    stop = dones[1] + window[1]
+    if stop > t[-1]:
+        raise ValueError(f"{path}: the record ends at {t[-1]:.4g} s, before {stop:.4g} s")
+    out, inp = _vector(vectors, "v(out)", path), _vector(vectors, "v(inp)", path)
+    settled = settled_after(t, [inp, out - inp], dones[1], stop, SETTLED_BAND_V)
+    if settled >= dones[1] + window[0]:
+        raise ValueError(f"{path}: out still moves at {settled:.4g} s, inside the offset window")
+    valid = (t >= dones[1] + window[0]) & (t <= stop)
+    away = (t >= event) & (t <= dones[1])
+    figures.update({
+        "recal_time_us": (dones[1] - start) * 1e6,
+        "done_low_us": (dones[1] - falls[0]) * 1e6,
+        "excursion_v": float(np.max(np.abs(out[away] - inp[away]))),
+        "offset_mv": abs(float(np.mean(out[valid] - inp[valid]))) * 1e3,
+        "code_first": _code(vectors, path, 0.5 * (dones[0] + event), half),
+        "code": _code(vectors, path, stop, half),
+    })
+    return figures
+
+
+
+TRACK_AFTER_READY_S = 10e-6
+RESET_RELEASE_V = 0.5
+
+
+def late_dvdd(folder, after=TRACK_AFTER_READY_S):
+    """Worst distance of out from inp from 10 us after vdd is up until the supervisor releases reset."""
+    path = folder / "late_dvdd"
+    vectors = measure.read_wrdata(path)
+    t = _vector(vectors, "time", path)
+    vdd = _vector(vectors, "v(vdd)", path)
+    dvdd = _vector(vectors, "v(dvdd)", path)
+
+    # Window from vdd ready until reset is released, where the run ends
+    ready = first_rise(t, vdd, min(SUPPLY_READY_V, vdd[-1] - SUPPLY_MARGIN_V))
+    try:
+        release = first_rise(t, _vector(vectors, "v(rst_n)", path), RESET_RELEASE_V)
+    except ValueError as error:
+        raise ValueError(f"{path}: rst_n {error}, so reset is never released") from error
+    start = ready + after
+    if release <= start:
+        raise ValueError(f"{path}: reset is released at {release:.4g} s, before the window opens at {start:.4g} s")
+    window = (t >= start) & (t <= release)
+    error = np.abs(_vector(vectors, "v(out)", path)[window] - _vector(vectors, "v(inp)", path)[window])
+    if len(error) < 2:
+        raise ValueError(f"{path}: no samples between {start:.4g} and {release:.4g} s")
+    worst = int(np.argmax(error))
+    figures = {
+        "tracking_mv": float(error[worst]) * 1e3,
+        "worst_at_us": float(t[window][worst]) * 1e6,
+        "release_us": release * 1e6,
+        "dvdd_at_release_v": float(np.interp(release, t, dvdd)),
+    }
+
+    # dvdd where the detector lets the level shifters go, when the record holds it
+    if "v(x1.hold)" in vectors:
+        hold = vectors["v(x1.hold)"]
+        falls = rises(t, -hold, -0.5 * vdd[-1])
+        if falls:
+            figures["hold_release_dvdd_v"] = float(np.interp(falls[-1], t, dvdd))
+    return figures
+
+
+PD_HELD_S = 10e-6
+PD_GUARD_S = 2e-6
+ENTRY_SETTLE_S = 2e-6
+WAKE_BAND_V = 2e-3
+AWAKE_SHARE = 0.5
+LEVEL_SHARE = 0.1
+
+
+def _one_edge(times, name, path):
+    if len(times) != 1:
+        raise ValueError(f"{path}: {name} has {len(times)} edges, not 1")
+    return times[0]
+
+
+def _mean(t, y, start, stop):
+    """Mean of y from start to stop, by the trapezoidal rule over the samples inside."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
+    return float(_integral(t[inside], y[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def beyond_rails(vectors, instance, vdd, inside):
+    """Largest distance of any internal node of an instance above vdd or below 0 where inside is true, and its node."""
+    worst, where = None, None
+    for name, y in vectors.items():
+        if not name.startswith(f"v({instance}."):
+            continue
+        span = y[inside]
+        if len(span) == 0:
+            raise ValueError(f"no samples of {name} in the window")
+        excess = max(float(span.max()) - vdd, -float(span.min()))
+        if worst is None or excess > worst:
+            worst, where = excess, name
+    if worst is None:
+        raise ValueError(f"no internal node of {instance} in the record")
+    return max(worst, 0.0), where
+
+
+def pd(folder):
+    """Supply current, out leakage, internal nodes and wake of the power-down bench."""
+    path = folder / "pd.raw"
+    vectors = measure.read_raw(path)
+    t = _vector(vectors, "time", path)
+    vdd = float(_vector(vectors, "v(vdd)", path)[-1])
+    dvdd = float(_vector(vectors, "v(dvdd)", path)[-1])
+
+    # Power-down of x1, from the edges on its pd pin
+    pin = _vector(vectors, "v(pd)", path)
+    enter = _one_edge(crossings(t, pin, dvdd / 2, True), "pd rising", path)
+    leave = _one_edge(crossings(t, pin, dvdd / 2, False), "pd falling", path)
+    if not enter + PD_HELD_S < leave - PD_HELD_S:
+        raise ValueError(f"{path}: pd is high only from {enter:.4g} to {leave:.4g} s")
+    held = (t >= leave - PD_HELD_S) & (t < leave)
+    if np.any(_vector(vectors, "v(x1.pd_h)", path)[held] < (1 - LEVEL_SHARE) * vdd):
+        raise ValueError(f"{path}: pd_h of x1 is not high before pd falls, so the level shifter did not pass pd")
+    figures = {
+        "idd_pd_ua": -_mean(t, _vector(vectors, "i(vdd)", path), leave - PD_HELD_S, leave) * 1e6,
+        "idvdd_pd_ua": -_mean(t, _vector(vectors, "i(vdvdd)", path), leave - PD_HELD_S, leave) * 1e6,
+    }
+
+    # cmp must sit at a logic level
+    cmp = float(np.interp(leave, t, _vector(vectors, "v(cmp)", path)))
+    if LEVEL_SHARE * dvdd < cmp < (1 - LEVEL_SHARE) * dvdd:
+        raise ValueError(f"{path}: cmp is at {cmp:.3g} V in power-down, between the logic levels")
+    figures["cmp_pd_v"] = cmp
+
+    # Leakage of x2's out, held at 0 V and at vdd before each edge of the forcing source
+    forced = _vector(vectors, "v(out_force)", path)
+    if np.any(_vector(vectors, "v(x2.pd_h)", path) < (1 - LEVEL_SHARE) * vdd):
+        raise ValueError(f"{path}: pd_h of x2 is not high for the whole run")
+    force = _vector(vectors, "i(vforce)", path)
+    for name, edge, level in (("low", crossings(t, forced, vdd / 2, True), 0.0),
+                              ("high", crossings(t, forced, vdd / 2, False), vdd)):
+        stop = _one_edge(edge, f"out_force {name} edge", path) - PD_GUARD_S
+        window = (t >= stop - PD_HELD_S) & (t <= stop)
+        if np.any(np.abs(forced[window] - level) > 1e-3):
+            raise ValueError(f"{path}: out_force is not at {level:.3g} V before its edge")
+        figures[f"out_leak_{name}_na"] = abs(_mean(t, force, stop - PD_HELD_S, stop)) * 1e9
+    figures["out_leak_na"] = measure.worst([figures["out_leak_low_na"], figures["out_leak_high_na"]], "max")
+
+    # Internal nodes: x2 in power-down from its operating point through both edges on out, x1 from entry to exit
+    excess, node = beyond_rails(vectors, "x2", vdd, np.ones(len(t), dtype=bool))
+    figures["node_excess_mv"] = excess * 1e3
+    print(f"pd: furthest node beyond a rail in power-down, {node}")
+    excess, node = beyond_rails(vectors, "x1", vdd, (t >= enter) & (t <= leave))
+    figures["entry_peak_mv"] = excess * 1e3
+    print(f"pd: furthest node beyond a rail from entry to exit, {node}")
+
+    # Devices that turn off kick their neighbours past a rail for less than a microsecond; what stays counts
+    excess, node = beyond_rails(vectors, "x1", vdd, (t >= enter + ENTRY_SETTLE_S) & (t <= leave))
+    figures["entry_node_excess_mv"] = excess * 1e3
+    print(f"pd: furthest node beyond a rail from {ENTRY_SETTLE_S * 1e6:.3g} us after entry to exit, {node}")
+
+    # Wake: out back within 2 mV of inp, and the supply current back near its value before power-down
+    supply = -_vector(vectors, "i(vdd)", path)
+    before = _mean(t, supply, enter - PD_HELD_S, enter)
+    after = _mean(t, supply, t[-1] - PD_HELD_S, t[-1])
+    if after < AWAKE_SHARE * before:
+        raise ValueError(f"{path}: {after * 1e6:.4g} uA from vdd after pd falls against {before * 1e6:.4g} uA "
+                         "before, so the bias did not start again")
+    figures["idd_awake_ua"] = after * 1e6
+    error = _vector(vectors, "v(out)", path) - _vector(vectors, "v(inp)", path)
+    figures["wake_us"] = measure.settle_from(t, error, leave, WAKE_BAND_V) * 1e6
+    return figures
+
+
 BENCHES = {"gain": gain, "loop": loop, "step": step, "psrr": psrr, "psrr_ripple": psrr_ripple, "system": system,
-           "dip": dip}
+           "dip": dip, "late_dvdd": late_dvdd, "pd": pd, "modes": modes}
 
 
 def main(argv):

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ticab import benches, ngspice
+from ticab import benches, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -57,15 +57,7 @@ def header(name, seed):
 
 def instances(text):
     """Subcircuit names of the x instances in a netlist, in order."""
-    names, line = [], ""
-    for raw in text.splitlines() + [""]:
-        if raw.startswith("+"):
-            line += " " + raw[1:]
-            continue
-        if line[:1].lower() == "x":
-            names.append(line.split()[-1])
-        line = raw
-    return names
+    return [line.split()[-1] for line in measure.netlist_lines(text) if line[:1].lower() == "x"]
 
 
 def leaves(body):

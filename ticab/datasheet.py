@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ticab import benches, measure
+from ticab import benches, measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "make datasheet"
@@ -294,6 +294,69 @@ def read_model(run, corners):
     return {name: {corner: parameters[corner][name] for corner in corners} for name in names}
 
 
+# Figures of the modes: (mode, figure, unit, logs under spec/, figure name)
+MODE_ROWS = (
+    ("Power-down", "Current from vdd", "uA", "pd/{corner}/post.log", "idd_pd_ua"),
+    ("Power-down", "Current from dvdd of the level shifters and the sense", "uA", "pd/{corner}/post.log", "idvdd_pd_ua"),
+    ("Power-down", "Current into out held at 0 V or at vdd, the larger", "nA", "pd/{corner}/post.log", "out_leak_na"),
+    ("Power-down", "From pd falling until out is within 2 mV of inp, code held", "us", "pd/{corner}/post.log",
+     "wake_us"),
+    ("Power-down", "From pd falling to cal_done, after a new search", "us", "modes/{corner}_mode_1_sample_*/post.log",
+     "recal_time_us"),
+    ("Recalibration", "From a cal_req edge to cal_done", "us", "modes/{corner}_mode_2_sample_*/post.log",
+     "recal_time_us"),
+    ("Recalibration", "Largest distance of out from inp until cal_done", "V", "modes/{corner}_mode_2_sample_*/post.log",
+     "excursion_v"),
+)
+FLOW_LOG = "flow/tt/command.log"
+
+
+def read_modes(run, corners):
+    """Worst of each mode figure at each corner, from the logs of the pd, modes and flow benches, and the logic's
+    current from dvdd in power-down."""
+    spec = Path(run) / "spec"
+    table = []
+    for mode, title, unit, pattern, name in MODE_ROWS:
+        cells = {}
+        for corner in corners:
+            logs = sorted(spec.glob(pattern.format(corner=corner)))
+            found = []
+            for log in logs:
+                try:
+                    figures = measure.parse_figures(log.read_text())
+                except ValueError as error:
+                    raise Missing(f"{log}: {error}") from error
+                if name not in figures:
+                    raise Missing(f"{log}: no {name}")
+                found.append(figures[name])
+            if found:
+                cells[corner] = max(found)
+        if not cells:
+            raise Missing(f"no {name} in {spec}/{pattern.format(corner='CORNER')}")
+        table.append((mode, title, unit, cells))
+    log = spec / FLOW_LOG
+    try:
+        figures = measure.parse_figures(log.read_text())
+    except OSError as error:
+        raise Missing(f"the logic's current in power-down: {log} is missing ({error.strerror})") from error
+    except ValueError as error:
+        raise Missing(f"{log}: {error}") from error
+    if "pd_current_ua" not in figures:
+        raise Missing(f"{log}: no pd_current_ua")
+    return table, figures["pd_current_ua"]
+
+
+def modes_text(table, logic_ua, corners):
+    header = "| Mode | Figure | Unit | " + " | ".join(corners) + " |"
+    lines = [header, "|" + "---|" * (3 + len(corners))]
+    for mode, title, unit, cells in table:
+        lines.append(f"| {mode} | {title} | {unit} | " + " | ".join(
+            number(cells[corner]) if corner in cells else "" for corner in corners) + " |")
+    return "\n".join(lines) + (f"\n\nThe routed logic draws {number(logic_ua)} uA from dvdd in power-down at ff, 100 C "
+                                "and 1.95 V with its clock gated (flow bench, OpenROAD's power report), beside the level "
+                                "shifters' current above, which ngspice gives.")
+
+
 def read_yield(path, corners):
     """The table under ## Result of the yield record."""
     path = Path(path)
@@ -372,7 +435,10 @@ def pin_table(text, path):
         raise Missing(f"{path}: port table columns {header}")
     out = ["| Pin | Type | Direction | Voltage range | Function |", "|---|---|---|---|---|"]
     for line in lines[2:]:
-        port, direction, level, meaning = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != 4:
+            raise Missing(f"{path}: port table line {line!r} has {len(cells)} cells, not 4")
+        port, direction, level, meaning = cells
         kind = "supply" if direction == "supply" else "digital" if level == "dvdd" else "analog"
         voltage = "0 to dvdd" if level == "dvdd" else level
         out.append(f"| {port} | {kind} | {direction} | {voltage} | {meaning} |")
@@ -624,6 +690,42 @@ def plot_offsets(figures, run, values, corners, drawn, limit):
                         source_text(run, "trim", cases, drawn))
 
 
+def offset_curves(run, corners):
+    """The found code's offset over common mode and temperature of every trim sample, by corner."""
+    found = {}
+    for corner in corners:
+        for folder in sorted((Path(run) / "spec" / "trim").glob(f"{corner}_sample_*")):
+            curves, _ = trim.read_curves(folder / "curves.csv")
+            found.setdefault(corner, []).append(curves)
+    if not found:
+        raise Missing(f"{run}: no trim sample with curves.csv")
+    return found
+
+
+def plot_offset_curves(figures, run, corners, drawn, cm_limit, temp_limit):
+    found = offset_curves(run, corners)
+    figure, (over_cm, over_temp) = figures.pyplot.subplots(1, 2, figsize=(6.4, 3.2))
+    figure.subplots_adjust(wspace=0.3)
+    for axis, kind, limit in ((over_cm, "cm", cm_limit), (over_temp, "temp", temp_limit)):
+        for corner, samples in found.items():
+            for k, curves in enumerate(samples):
+                x, y = zip(*curves[kind])
+                axis.plot(x, y, color=COLOURS.get(corner), linewidth=0.6,
+                          label=f"{corner}, {len(samples)} seeds" if k == 0 else None)
+        for sign in (1, -1):
+            axis.axhline(sign * limit, color="0.4", linestyle="--", linewidth=0.8,
+                         label=f"limit {limit:g} mV" if sign == 1 else None)
+        axis.set_ylabel("Offset (mV)")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6, loc="lower right")
+    over_cm.set_xlabel("Common mode (V), code found at mid-supply", fontsize=7)
+    over_temp.set_xlabel("Temperature (C), code found at the corner", fontsize=7)
+    cases = [f"{corner}_sample_1" for corner in found]
+    return figures.save(figure, "datasheet_offset_curves.png",
+                        "Offset at the calibrated code over common mode and over temperature, each seed",
+                        source_text(run, "trim", cases, drawn))
+
+
 # Document
 def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
@@ -697,31 +799,37 @@ def build(run, core_run, config, core_config, readme, yield_path, out, commit=No
     description = readme_part(sections, "", readme)
     diagram = readme_part(sections, "Block diagram", readme)
     pins = pin_table(readme_part(sections, "Ports of ticab_analog", readme), readme)
+    logic_pins = readme_part(sections, "Ports of ticab_cal", readme)
     sequence = readme_part(sections, "Calibration sequence", readme)
+    modes = readme_part(sections, "Modes", readme)
 
     # Rows of both runs
     rows, drawn = row_table(run, config, corner_names)
     _, core_specs = read_config(core_config)
     core_rows, _ = row_table(core_run, core_config, corner_names)
 
-    # Model and yield, or an explicit gap
+    # Model, yield and modes, or an explicit gap
     left_out = []
-    try:
-        model = model_text(read_model(run, corner_names), corner_names)
-    except Missing as error:
-        if not partial:
-            raise
-        print(f"datasheet: {error}", file=sys.stderr)
-        left_out.append("the model bench's parameters (spec/model/CORNER/command.log of the run)")
-        model = "Not in this datasheet: the run holds no parameters of the model bench."
-    try:
-        yield_table = yield_text(read_yield(yield_path, corner_names))
-    except Missing as error:
-        if not partial:
-            raise
-        print(f"datasheet: {error}", file=sys.stderr)
-        left_out.append(f"the yield result ({Path(yield_path).name}, from make yield)")
-        yield_table = f"Not in this datasheet: there is no readable yield result in {Path(yield_path).name}."
+
+    def part(make, what, gap):
+        try:
+            return make()
+        except Missing as error:
+            if not partial:
+                raise
+            print(f"datasheet: {error}", file=sys.stderr)
+            left_out.append(what)
+            return gap
+
+    model = part(lambda: model_text(read_model(run, corner_names), corner_names),
+                 "the model bench's parameters (spec/model/CORNER/command.log of the run)",
+                 "Not in this datasheet: the run holds no parameters of the model bench.")
+    yield_table = part(lambda: yield_text(read_yield(yield_path, corner_names)),
+                       f"the yield result ({Path(yield_path).name}, from make yield)",
+                       f"Not in this datasheet: there is no readable yield result in {Path(yield_path).name}.")
+    mode_table = part(lambda: modes_text(*read_modes(run, corner_names), corner_names),
+                      "the figures of the modes (the pd, modes and flow benches' logs)",
+                      "Not in this datasheet: the run holds no figures of the modes.")
     layouts = []
     for cell in sorted(drawn):
         picture = out / f"{cell}_layout.png"
@@ -739,6 +847,7 @@ def build(run, core_run, config, core_config, readme, yield_path, out, commit=No
         plot_powerup(figures, run, corner_names[0], drawn),
         plot_psrr(figures, run, corner_names, drawn, [(1e3, by_name["psrr_1k"]["min"]), (1e4, by_name["psrr_10k"]["min"])]),
         plot_offsets(figures, run, values, corner_names, drawn, by_name["offset_cal"]["max"]),
+        plot_offset_curves(figures, run, corner_names, drawn, by_name["offset_cm"]["max"], by_name["offset_temp"]["max"]),
     ]
     captions = {name: (title, source) for name, title, source in figures.written}
 
@@ -760,6 +869,10 @@ This file is generated by `{COMMAND}` (ticab/datasheet.py) from the sign-off run
 ## Pins
 
 {pins}
+
+### Calibration logic
+
+{logic_pins}
 
 ## Operating conditions
 
@@ -786,6 +899,14 @@ Each curve is drawn from the waveforms of the run above, at every corner unless 
 ## Calibration sequence
 
 {sequence}
+
+## Modes
+
+{modes}
+
+Each figure is the worst at its corner over the run's mismatch samples, from the pd bench (buffer alone, no logic) and the modes bench (whole circuit with its logic, 40 us in power-down or a request after the first calibration). An empty cell is a corner at which the bench does not run.
+
+{mode_table}
 
 ## Behavioural model
 

@@ -18,6 +18,13 @@ WORST_MAX = re.compile(r"^worst slack max (-?\d+(?:\.\d+)?)\s*$", re.MULTILINE)
 ROUTE_COUNT = re.compile(r"Number of violations = (\d+)\.")
 ANTENNA_COUNT = re.compile(r"Found (\d+) net violations\.")
 
+# Power-down report at the hot fast corner, whose Liberty is characterised at 1.95 V
+POWER_LIBRARY = "sky130_fd_sc_hd__ff_100C_1v95"
+POWER_SUPPLY_V = 1.95
+NUMBER = r"(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)"
+POWER_HEADER = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$", re.MULTILINE)
+POWER_TOTAL = re.compile(r"^Total\s+" + r"\s+".join([NUMBER] * 4) + r"\s+100\.0%\s*$", re.MULTILINE)
+
 
 def sections(report, stage="finish"):
     """Body of each section of a report_metrics report, by title without the stage."""
@@ -106,6 +113,26 @@ def drc_violations(database, count):
     return max(len(items.findall("item")), int(count))
 
 
+def power_down_current(report):
+    """Current from dvdd in power-down, in uA: the whole and its leakage part, from the power report."""
+    libraries = re.findall(r"^library (\S+)\s*$", report, re.MULTILINE)
+    if libraries != [POWER_LIBRARY]:
+        raise ValueError(f"the power report names {libraries or 'no library'}, not {POWER_LIBRARY}")
+    if not POWER_HEADER.search(report):
+        raise ValueError("the power report has no table header")
+    totals = POWER_TOTAL.findall(report)
+    if len(totals) != 1:
+        raise ValueError(f"{len(totals)} Total lines in the power report, not 1")
+    internal, switching, leakage, total = (float(value) for value in totals[0])
+    if min(internal, switching, leakage) < 0 or total <= 0:
+        raise ValueError(f"negative or zero power in the report's Total line: {totals[0]}")
+
+    # The report rounds each column to three digits
+    if abs(internal + switching + leakage - total) > 0.01 * total:
+        raise ValueError(f"the power report's columns do not add up to its total {total:g} W")
+    return total / POWER_SUPPLY_V * 1e6, leakage / POWER_SUPPLY_V * 1e6
+
+
 def read(path):
     """Text of one report, which must exist."""
     if not path.is_file():
@@ -114,7 +141,7 @@ def read(path):
 
 
 def figures(out):
-    """Setup and hold slack and the violation counts of one finished run."""
+    """Setup and hold slack, the violation counts and the power-down current of one finished run."""
     reports = out / "reports" / RUN
     logs = out / "logs" / RUN
     report = read(reports / "6_finish.rpt")
@@ -128,7 +155,8 @@ def figures(out):
         "antenna": antenna_violations(route_log),
         "drc": drc_violations(read(reports / "6_drc.lyrdb"), read(reports / "6_drc_count.rpt")),
     }
-    return worst_slack(report, metrics, "setup"), worst_slack(report, metrics, "hold"), counts
+    current = power_down_current(read(reports / "power_down.rpt"))
+    return worst_slack(report, metrics, "setup"), worst_slack(report, metrics, "hold"), counts, current
 
 
 def main(argv):
@@ -142,7 +170,7 @@ def main(argv):
             print("flow: the flow failed", file=sys.stderr)
             return 1
     try:
-        setup, hold, counts = figures(OUT)
+        setup, hold, counts, (current, leakage) = figures(OUT)
     except ValueError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -150,6 +178,8 @@ def main(argv):
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"violations = {sum(counts.values())}")
+    print(f"pd_current_ua = {current:.3f}")
+    print(f"pd_leakage_ua = {leakage:.3f}")
     return 0
 
 

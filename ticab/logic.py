@@ -10,6 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["tb/ticab_cal_tb.sv", "rtl/ticab_cal.sv"]
 SHOWN_FAILURES = 40
 
+# The clock gate is the kit's cell, read from the kit's own functional model
+KIT_VERILOG = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+KIT_SOURCES = ["primitives.v", "sky130_fd_sc_hd.v"]
+KIT_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+
 COUNT = re.compile(r"^(checks|failures) = (\d+)$")
 FAIL = re.compile(r"^FAIL at ")
 
@@ -38,14 +43,27 @@ def failures(text):
     return counts["failures"], counts["checks"]
 
 
-def run(folder, sources=None):
+def kit_sources(pdk_root=None):
+    """The kit's Verilog models of its standard cells, which must exist."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ValueError("PDK_ROOT is not set, so the kit's clock gate has no model")
+    paths = [Path(pdk_root) / KIT_VERILOG / name for name in KIT_SOURCES]
+    for path in paths:
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+    return paths
+
+
+def run(folder, sources=None, pdk_root=None):
     """Compile and simulate the bench in folder, and return its output."""
     sources = sources or [ROOT / source for source in SOURCES]
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "ticab_cal_tb.vvp"
     print("logic: compiling with iverilog", flush=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)] + [str(source) for source in sources],
-                              capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-Wall", *KIT_DEFINES, "-s", "ticab_cal_tb", "-o", str(image)]
+    command += [str(source) for source in kit_sources(pdk_root) + list(sources)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
     (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise RuntimeError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")

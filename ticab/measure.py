@@ -16,6 +16,17 @@ LOW_FREQUENCY_GAIN = 10.0
 LOW_FREQUENCY_PHASE_DEG = 45.0
 
 
+def netlist_lines(text):
+    """Lines of a SPICE netlist with each continuation joined to the line it continues."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
 def read_wrdata(path):
     """Vectors of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -66,6 +77,60 @@ def read_wrdata(path):
     return result
 
 
+def read_raw(path):
+    """Vectors of a binary ngspice raw file of real data, such as the write command makes."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read: {error}") from error
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise ValueError(f"{path}: no binary section (set filetype=binary)")
+    try:
+        lines = head.decode("ascii").splitlines()
+    except UnicodeDecodeError as error:
+        raise ValueError(f"{path}: garbled header") from error
+
+    # Header fields
+    fields = {}
+    for line in lines:
+        key, colon, value = line.partition(":")
+        if colon and key in ("Flags", "No. Variables", "No. Points"):
+            fields[key] = value.strip()
+    if len(fields) != 3:
+        raise ValueError(f"{path}: the header lacks {', '.join(sorted({'Flags', 'No. Variables', 'No. Points'} - set(fields)))}")
+    if fields["Flags"] != "real":
+        raise ValueError(f"{path}: flags {fields['Flags']!r}, only real data is read")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except ValueError:
+        raise ValueError(f"{path}: cannot read the counts of variables and points") from None
+    if count < 1 or points < 1:
+        raise ValueError(f"{path}: {count} variables and {points} points")
+
+    # Variable names, one a line after the Variables line
+    if "Variables:" not in lines:
+        raise ValueError(f"{path}: no Variables section")
+    start = lines.index("Variables:") + 1
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise ValueError(f"{path}: cannot read the variable line {line!r}")
+        names.append(words[1])
+    if len(names) != count or len(set(names)) != count:
+        raise ValueError(f"{path}: {len(names)} distinct names for {count} variables")
+
+    # Data, one row of doubles for each point
+    if len(body) != 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes of data, not {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is not finite")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
 def _checked_pair(scale, values, dtype, names, kind):
     """A scale and its values as one-dimensional, finite arrays of equal length."""
     scale = np.asarray(scale, dtype=float)
@@ -110,6 +175,13 @@ def settle_time(t, y, t0, band, final=None):
     edge = final + band if y[last] > final else final - band
     fraction = (edge - y[last]) / (y[last + 1] - y[last])
     return float(t[last] + fraction * (t[last + 1] - t[last]) - t0)
+
+
+def settle_from(t, error, edge, band):
+    """Time from an edge until error stays within band of zero, read from the sample before the edge on."""
+    t, error = _checked_record(t, error)
+    first = max(int(np.searchsorted(t, edge, side="right")) - 1, 0)
+    return settle_time(t[first:], error[first:], edge, band, final=0.0)
 
 
 def _checked_response(freq, loop_gain):
@@ -174,3 +246,19 @@ def worst(values, kind):
     if np.any(np.isnan(values)):
         raise ValueError("a value is NaN")
     return float(values.min() if kind == "min" else values.max())
+
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def parse_figures(text):
+    """name = value lines of a bench's output."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"cannot read {line.strip()!r}") from None
+    return figures

@@ -29,23 +29,46 @@ SWING_DROP_V = 0.5
 FORCE_MAX_A = 60e-3
 FORCE_POINTS = 11
 
+# Open-loop decide: two codes about the middle, the switch times of open and decide and the end, as ticab_cal
+# runs one bit, and the swing of out from its start that still counts as the linear part
+DECIDE_CODES = (30, 34)
+DECIDE_TIMES_S = (1e-6, 2e-6, 8e-6)
+DECIDE_RAMP_S = 1e-9
+DECIDE_SPAN_V = 1.5
+C1_START = 2e-12
+C1_ITERATIONS = 8
+C1_TOLERANCE = 0.005
+
+# Power-down: pd falls after a settled power-down with the input away from the load's level, so that out must
+# slew back, and the wake ends when out is within the pd bench's band of the input source. The source is read
+# rather than inp, since the trapezoidal rule rings on inp by 2.5 mV from step to step after pd falls.
+PD_FALL_S = 1e-6
+PD_RAMP_S = 5e-9
+WAKE_END_S = 11e-6
+WAKE_STEP_V = 0.5
+WAKE_BAND_V = benches.WAKE_BAND_V
+
 # Unit groups of ticab_trimdac and their units
 GROUPS = (("bit0", 1), ("bit1", 2), ("bit2", 4)) + tuple((f"segment{k}", 8) for k in range(7))
 
 # Parameters that the fit keeps at their design values, with the reason
 FIXED = {
-    "cc": (12e-12, "both 6 pF Miller capacitors; the fit scales gm1 and the slew currents to it"),
-    "c1": (2e-12, "gate capacitance of the output devices; the loop gain sets only gm2 over c1"),
+    "cc": (12e-12, "a fixed reference near the two Miller capacitors (6.7 pF each); the fit scales gm1 and the slew currents to it"),
     "r_switch": (2e3, "on-resistance of the Miller and hold switches"),
     "r2": (1e6, "output resistance; the fit puts the whole DC gain into r1"),
     "v_start": (3.0, "the bias is on well before the supervisor releases reset at 4.2 V"),
     "v_logic": (0.05, "width of a logic transition"),
     "v_sense": (0.02, "width of the sense threshold"),
     "r_cmp": (2e3, "output resistance of cmp"),
+    "tau_track": (20e-9, "ticab_sense's latch follows the sense with 66 ns of delay at ss_cold and 8 ns at ff_hot"),
+    "tau_latch": (36e-9, "regeneration time constant of ticab_sense's latch at ss_cold, its slowest corner (0.17 ns at ff_hot)"),
     "i_smooth": (1e-6, "rounding of the output devices' change into triode"),
     "r_clamp": (10e3, "clamp of the gate node at the rails"),
     "v_clamp": (0.05, "rounding of the gate clamp"),
     "error_half": (0.0, "the half-step unit's error, drawn only by the yield run"),
+    "tau_off": (20e-9, "ticab_bias's power-down switches take the supply current below 5 uA within 50 ns"),
+    "kick_width": (0.05, "the bias lines rise in about 100 ns once the start-up fires, and this width gives 150 ns "
+                   "at a tau_wake of 0.7 us"),
 }
 
 DECK = """* TICAB blocks for the model fit
@@ -60,7 +83,7 @@ DECK = """* TICAB blocks for the model fit
 * vtest opens the loop for the DC slope and the loop gain, iforce pulls on out for the current limits
 vin src 0 dc {mid} pulse({low} {high} 5u 20n 20n 20u 100u)
 rsrc src inp 1k
-x1 inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+x1 inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd vdd dvdd 0 ticab_analog
 vtest inn out dc 0 ac 1
 iforce out 0 dc 0
 rl out mid 20k
@@ -92,11 +115,11 @@ def transistors(spice, vdd, dvdd, folder, codes=(0, 32, TOP)):
     """Every block simulation that the fit reads, on one loaded circuit."""
     mid = vdd / 2
     blocks = trim.Trim(spice, vdd, dvdd)
-    data = {"vdd": vdd}
+    data = {"vdd": vdd, "dvdd": dvdd}
 
-    # Trim step and offset in normal mode
+    # Trim step and offset in normal mode, at the decide's codes too
     print("model: offsets at the trim codes", flush=True)
-    data["offsets"] = trim.transfer(blocks.offset_mv, codes)
+    data["offsets"] = trim.transfer(blocks.offset_mv, sorted(set(codes) | set(DECIDE_CODES)))
 
     # Gain and output currents over common mode
     print("model: gain over common mode", flush=True)
@@ -148,7 +171,69 @@ def transistors(spice, vdd, dvdd, folder, codes=(0, 32, TOP)):
     t = spice.vector("time")
     out = spice.vector("v(out)")
     data["slew"] = tuple(slew_rate(t, out, edge, 1.0) for edge in STEP_EDGES_S)
+
+    # Power-down and wake
+    print("model: power-down and wake", flush=True)
+    data["pd"] = power_down(spice, vdd, dvdd, folder)
+
+    # Open-loop decide with the input at mid-supply
+    print("model: open-loop decide", flush=True)
+    spice.command(f"alter @vin[pulse] = [ {mid} {mid} 5u 20n 20n 20u 100u ]")
+    data["decide"] = {code: decide(spice, dvdd, code) for code in DECIDE_CODES}
+    spice.command(f"alter @vin[pulse] = [ {mid - 0.5} {mid + 0.5} 5u 20n 20n 20u 100u ]")
     return data
+
+
+def power_down(spice, vdd, dvdd, folder, fall=PD_FALL_S, end=WAKE_END_S):
+    """Supply current and out's leakage in power-down, then the wake with inp WAKE_STEP_V above the load's level."""
+    mid = vdd / 2
+    trim.alter_controls(spice, dvdd, 32, cal=False, comp_off=False, search=False)
+    spice.command(f"alter vin dc = {mid}")
+    spice.command(f"alter vpd dc = {dvdd}")
+    spice.command("save v(out) v(src) v(pd) i(vdd) i(vmid)")
+    spice.command("op")
+    result = {"supply_a": -spice.value("i(vdd)"), "out_v": spice.value("v(out)")}
+
+    # Leakage: the load, made 1 Ohm, holds out at either rail and carries what leaks into out
+    spice.command("alter rl = 1")
+    for name, level in (("low", 0.0), ("high", vdd)):
+        spice.command(f"alter vmid dc = {level}")
+        spice.command("op")
+        result[f"leak_{name}"] = (spice.value("v(out)"), spice.value("i(vmid)"))
+    spice.command("alter rl = 20k")
+    spice.command(f"alter vmid dc = {mid}")
+
+    # Wake: pd falls on a waveform, from a power-down operating point, with out at the load's level
+    spice.command(f"alter @vin[pulse] = [ {mid + WAKE_STEP_V} {mid + WAKE_STEP_V} 5u 20n 20n 20u 100u ]")
+    spice.command(f"alter @vpd[pwl] = [ 0 {dvdd} {fall:.9g} {dvdd} {fall + PD_RAMP_S:.9g} 0 ]")
+    spice.command(f"tran 10n {end:.9g} 0 10n")
+    spice.command(f"wrdata {folder / 'wake'} v(out) v(src) v(pd) i(vdd)")
+    result["wake"] = wake_record(folder / "wake", end)
+
+    # Hold pd low again for the runs that follow
+    spice.command("alter @vpd[pwl] = [ 0 0 1 0 ]")
+    spice.command("alter vpd dc = 0")
+    spice.command(f"alter @vin[pulse] = [ {mid - 0.5} {mid + 0.5} 5u 20n 20n 20u 100u ]")
+    return result
+
+
+def decide(spice, dvdd, code, times=DECIDE_TIMES_S, ramp=DECIDE_RAMP_S):
+    """out through track, open and decide at one code, from a settled closed loop.
+
+    The controls switch on piecewise-linear waveforms set on their sources. Altering a source in a paused
+    transient instead gave a kick at the start of decide three times that of the system bench. The waveforms
+    stay on the sources, which the operating points ignore, so this must be the circuit's last transient.
+    """
+    open_s, decide_s, end_s = times
+    trim.alter_controls(spice, dvdd, code, cal=False, comp_off=False, search=False)
+    for source, rise in (("vcal", open_s), ("vsearch", open_s), ("vcoff", decide_s)):
+        spice.command(f"alter @{source}[pwl] = [ 0 0 {rise:.9g} 0 {rise + ramp:.9g} {dvdd} ]")
+    spice.command("save v(out)")
+    spice.command(f"tran 10n {end_s:.9g} 0 10n")
+    t = spice.vector("time")
+    if t[-1] < end_s * (1 - 1e-9):
+        raise ModelError(f"the decide at code {code} ended at {t[-1]:.6g} s, before {end_s:.6g} s")
+    return {"time": t, "out": spice.vector("v(out)"), "switched": (open_s, decide_s)}
 
 
 def current_limit(force, out, rest, drop):
@@ -184,6 +269,111 @@ def slew_rate(t, y, edge, size, span=SLEW_SPAN):
         a, b = abs(y[k - 1] - base), abs(y[k] - base)
         times.append(t[k - 1] + (fraction * size - a) / (b - a) * (t[k] - t[k - 1]))
     return (span[1] - span[0]) * size / (times[1] - times[0])
+
+
+def decide_window(t, outs, start, stop, span=DECIDE_SPAN_V):
+    """End of the part of the decide from start in which every out stays within span of its level at start."""
+    end = stop
+    for out in outs:
+        t_checked, out = measure._checked_record(t, out)
+        if not t_checked[0] <= start < stop <= t_checked[-1]:
+            raise ModelError(f"the decide window {start:.4g} to {stop:.4g} s is not inside the record")
+        base = np.interp(start, t_checked, out)
+        away = np.nonzero((t_checked > start) & (t_checked <= stop) & (np.abs(out - base) > span))[0]
+        if len(away):
+            end = min(end, float(t_checked[away[0]]))
+    if end - start < 0.1 * (stop - start):
+        raise ModelError(f"out moves {span} V within {(end - start) * 1e9:.3g} ns of the decide's start")
+    return end
+
+
+def decide_area(t, upper, lower, start, stop, points=400):
+    """Integral of upper minus lower from start to stop (V s), on a uniform grid."""
+    t, upper = measure._checked_record(t, upper)
+    _, lower = measure._checked_record(t, lower)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ModelError(f"the decide window {start:.4g} to {stop:.4g} s is not inside the record")
+    grid = np.linspace(start, stop, points)
+    apart = np.interp(grid, t, upper) - np.interp(grid, t, lower)
+    return float(np.sum((apart[1:] + apart[:-1]) * np.diff(grid)) / 2)
+
+
+def trim_difference(params, low, high):
+    """Effective offset at code low minus that at code high (V), as the model's unit groups give it."""
+    units = np.array([count for _, count in GROUPS], float)
+    errors = np.array([params.get(f"error_{name}", 0.0) for name, _ in GROUPS])
+    return float(0.5 * params["step"] * (units * (1 + errors)) @ (steering(high) - steering(low)))
+
+
+def fit_c1(area_at, target, start=C1_START, iterations=C1_ITERATIONS, tolerance=C1_TOLERANCE):
+    """Gate capacitance at which the model's decide area meets the target.
+
+    area_at(c1) runs the model's decide. The gate node integrates the input current in decide, so the
+    area goes nearly as 1/c1 and each step scales c1 by the area's ratio.
+    """
+    if not (target > 0 and math.isfinite(target)):
+        raise ModelError(f"the transistors' decide area {target:.4g} V s is not positive")
+    c1 = start
+    for _ in range(iterations):
+        area = area_at(c1)
+        if not (area > 0 and math.isfinite(area)):
+            raise ModelError(f"the model's decide area at c1 = {c1:.4g} F is {area:.4g} V s, not positive")
+        scaled = c1 * area / target
+        if abs(scaled - c1) <= tolerance * c1:
+            return scaled
+        c1 = scaled
+    raise ModelError(f"c1 did not settle in {iterations} runs of the model's decide (last {c1:.4g} F)")
+
+
+def pd_fall(t, pd, dvdd):
+    """Time at which pd falls through half of dvdd, its one falling edge."""
+    t, pd = measure._checked_record(t, pd)
+    edges = benches.crossings(t, pd, dvdd / 2, False)
+    if len(edges) != 1:
+        raise ModelError(f"pd falls {len(edges)} times, not once")
+    return edges[0]
+
+
+def wake_time(t, out, source, pd, dvdd, band=WAKE_BAND_V):
+    """Time from pd falling until out stays within band of the input source."""
+    fall = pd_fall(t, pd, dvdd)
+    t, out = measure._checked_record(t, out)
+    _, source = measure._checked_record(t, source)
+    return measure.settle_from(t, out - source, fall, band)
+
+
+def start_time(t, supply, pd, dvdd, level):
+    """Time from pd falling until the supply current rises through level for the last time.
+
+    The last rise skips the spike of up to 1 mA that pd's level shifter draws for a few ns as it switches.
+    """
+    fall = pd_fall(t, pd, dvdd)
+    t, supply = measure._checked_record(t, supply)
+    if np.any(supply[t <= fall] >= level):
+        raise ModelError(f"the supply current is already at {level * 1e6:.4g} uA before pd falls")
+    if supply[-1] < level:
+        raise ModelError(f"the supply current ends below {level * 1e6:.4g} uA, so the bias never started")
+    rises = [time for time in benches.crossings(t, supply, level, True) if time > fall]
+    return rises[-1] - fall
+
+
+def off_resistances(vdd, low, high):
+    """Leakage resistances of out to vdd and to vss from two power-down points, each (out, current into out
+    from the circuit): out held near 0 V, where vdd's leakage dominates, and near vdd."""
+    values = [value for point in (low, high) for value in point]
+    if len(values) != 4 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ModelError(f"leakage points {low} and {high} are missing or garbled")
+    (out_low, into_low), (out_high, into_high) = low, high
+    if not (out_low < vdd / 2 < out_high):
+        raise ModelError(f"out at {out_low:.4g} and {out_high:.4g} V does not lie near each rail")
+
+    # Into out: (vdd - out) / r_off_p - out / r_off_n at each point
+    matrix = np.array([[vdd - out_low, -out_low], [vdd - out_high, -out_high]])
+    to_vdd, to_vss = np.linalg.solve(matrix, [into_low, into_high])
+    if not (to_vdd > 0 and to_vss > 0):
+        raise ModelError(f"currents into out of {into_low * 1e9:.4g} nA at {out_low:.4g} V and "
+                         f"{into_high * 1e9:.4g} nA at {out_high:.4g} V give no positive leakage to each rail")
+    return 1.0 / to_vdd, 1.0 / to_vss
 
 
 # Fit
@@ -331,11 +521,13 @@ def fit_groups(offsets):
     return fitted
 
 
-def fit(data):
-    """Every parameter of the model, each with the figure that it came from."""
+def fit(data, c1=C1_START):
+    """Every parameter of the model for a given gate capacitance, each with the figure that it came from."""
     vdd = data["vdd"]
     params = {name: value for name, (value, _) in FIXED.items()}
     sources = {name: f"fixed: {reason}" for name, (_, reason) in FIXED.items()}
+    params["c1"] = c1
+    sources["c1"] = "open-loop decide"
 
     # Offset, step and range
     if len(data["offsets"]) == TOP + 1:
@@ -397,6 +589,26 @@ def fit(data):
     params["slew_down"] = fall * params["cc"]
     sources["slew_up"] = f"step slew {rise / 1e6:.4g} V/us rising, 20 to 80 %"
     sources["slew_down"] = f"step slew {fall / 1e6:.4g} V/us falling, 20 to 80 %"
+
+    # Power-down
+    down = data["pd"]
+    params["r_off_p"], params["r_off_n"] = off_resistances(vdd, down["leak_low"], down["leak_high"])
+    sources["r_off_p"] = sources["r_off_n"] = (
+        f"current into out in power-down, {down['leak_low'][1] * 1e9:.4g} nA at {down['leak_low'][0]:.3g} V and "
+        f"{down['leak_high'][1] * 1e9:.4g} nA at {down['leak_high'][0]:.4g} V")
+    leak = (vdd - down["out_v"]) / params["r_off_p"]
+    params["i_pd"] = down["supply_a"] - leak
+    if not params["i_pd"] > 0:
+        raise ModelError(f"the supply current in power-down, {down['supply_a'] * 1e9:.4g} nA, is not above "
+                         f"out's leakage from vdd, {leak * 1e9:.4g} nA")
+    sources["i_pd"] = (f"supply current {down['supply_a'] * 1e9:.4g} nA in power-down with out at "
+                       f"{down['out_v']:.3g} V, less {leak * 1e9:.3g} nA that leaks into out")
+    awake = data["supply_a"][middle]
+    wake = down["wake"]
+    start = start_time(wake["time"], wake["supply"], wake["pd"], data["dvdd"], (down["supply_a"] + awake) / 2)
+    params["tau_wake"] = start / math.log(2)
+    sources["tau_wake"] = (f"supply current through half of its {awake * 1e6:.4g} uA {start * 1e6:.3g} us after "
+                           "pd falls, where the model's kick is half-way")
     return params, sources
 
 
@@ -415,8 +627,10 @@ def write_model(folder, params, title):
     card = " ".join(f"{name}={params[name]:.8g}" for name in sorted(params))
     text = (f"* {title}\n* Generated by python3 -m ticab.model from model/ticab.va; do not edit\n"
             f".model ticab_fit ticab {card}\n"
-            ".subckt ticab_analog inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd vss\n"
-            "nmodel inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd vss ticab_fit\n"
+            ".subckt ticab_analog inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd vdd "
+            "dvdd vss\n"
+            "nmodel inp inn out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd vdd dvdd vss "
+            "ticab_fit\n"
             ".ends ticab_analog\n")
     path = folder.resolve() / "ticab_model.spice"
     path.write_text(text)
@@ -472,6 +686,119 @@ def run_model(folder, deck_text, osdi, name):
     return folder
 
 
+DECIDE_DECK = """* TICAB model, open-loop decide
+.include {include}
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vmid mid 0 {mid}
+vin src 0 {mid}
+vstrobe strobe 0 0
+{instances}
+.control
+save {saves}
+tran 10n {end:.9g} 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata decide {saves}
+.endc
+.end
+"""
+
+DECIDE_INSTANCE = """* code {code}
+{trims}
+vcal{index} cal{index}_source 0 pwl(0 0 {open:.9g} 0 {open_ramp:.9g} {dvdd} 1 {dvdd})
+rcal{index} cal{index}_source cal{index} 2k
+vsearch{index} search{index}_source 0 pwl(0 0 {open:.9g} 0 {open_ramp:.9g} {dvdd} 1 {dvdd})
+rsearch{index} search{index}_source search{index} 2k
+vcoff{index} comp_off{index}_source 0 pwl(0 0 {decide:.9g} 0 {decide_ramp:.9g} {dvdd} 1 {dvdd})
+rcoff{index} comp_off{index}_source comp_off{index} 2k
+rsrc{index} src inp{index} 1k
+x{index} inp{index} inn{index} out{index} cmp{index} {bits} cal{index} comp_off{index} search{index} strobe 0 vdd dvdd
++ 0 ticab_analog
+vtest{index} inn{index} out{index} 0
+rl{index} out{index} mid 20k
+cl{index} out{index} 0 300p"""
+
+
+def model_decide(folder, include, osdi, vdd, dvdd, runs, end=DECIDE_TIMES_S[-1]):
+    """The model through the transistors' decide at each of their codes, with the controls switched at the
+    same times; the time and out of each code."""
+    instances, saves = [], []
+    for index, (code, run) in enumerate(sorted(runs.items())):
+        open_s, decide_s = run["switched"]
+        trims = "\n".join(f"vt{index}_{k} t{index}_{k} 0 {dvdd * ((code >> k) & 1)}" for k in range(BITS))
+        bits = " ".join(f"t{index}_{k}" for k in range(BITS))
+        instances.append(DECIDE_INSTANCE.format(code=code, index=index, trims=trims, bits=bits, dvdd=dvdd,
+                                                open=open_s, open_ramp=open_s + DECIDE_RAMP_S, decide=decide_s,
+                                                decide_ramp=decide_s + DECIDE_RAMP_S))
+        saves.append(f"v(out{index})")
+    text = DECIDE_DECK.format(include=include, vdd=vdd, dvdd=dvdd, mid=vdd / 2, instances="\n".join(instances),
+                              saves=" ".join(saves), end=end)
+    vectors = measure.read_wrdata(run_model(folder, text, osdi, "decide") / "decide")
+    return vectors["time"], {code: vectors[f"v(out{index})"] for index, code in enumerate(sorted(runs))}
+
+
+def decide_target(data):
+    """Window and area of the transistors' decide, from the lower code's out minus the higher code's."""
+    low, high = sorted(data["decide"])
+    runs = data["decide"][low], data["decide"][high]
+    start = max(run["switched"][1] for run in runs)
+    stop = min(run["time"][-1] for run in runs)
+    time = runs[0]["time"]
+    upper = np.interp(time, runs[0]["time"], runs[0]["out"])
+    lower = np.interp(time, runs[1]["time"], runs[1]["out"])
+    end = decide_window(time, (upper, lower), start, stop)
+    return low, high, start, end, decide_area(time, upper, lower, start, end)
+
+
+WAKE_DECK = """* TICAB model, wake from power-down
+.include {include}
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vpd pd_source 0 pwl(0 {dvdd} {fall:.9g} {dvdd} {fall_ramp:.9g} 0)
+rpd pd_source pd 2k
+vin src 0 {source}
+rsrc src inp 1k
+x1 inp out out cmp 0 0 0 0 0 dvdd 0 0 0 0 pd vdd dvdd 0 ticab_analog
+rl out mid 20k
+vmid mid 0 {mid}
+cl out 0 300p
+.control
+save v(out) v(src) v(pd) i(vdd)
+tran 10n {end:.9g} 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata wake v(out) v(src) v(pd) i(vdd)
+.endc
+.end
+"""
+
+
+def wake_record(path, end=WAKE_END_S):
+    """out, the input source, pd and the supply current of a wake, from its wrdata file."""
+    vectors = measure.read_wrdata(path)
+    missing = [name for name in ("time", "v(out)", "v(src)", "v(pd)", "i(vdd)") if name not in vectors]
+    if missing:
+        raise ModelError(f"{path} has no {', '.join(missing)}")
+    if vectors["time"][-1] < end * (1 - 1e-9):
+        raise ModelError(f"the wake in {path} ends at {vectors['time'][-1]:.6g} s, before {end:.6g} s")
+    return {"time": vectors["time"], "out": vectors["v(out)"], "source": vectors["v(src)"], "pd": vectors["v(pd)"],
+            "supply": -vectors["i(vdd)"]}
+
+
+def model_wake(folder, include, osdi, vdd, dvdd, fall=PD_FALL_S, end=WAKE_END_S):
+    """The model through the transistors' wake: supply current in power-down, and the wake time."""
+    text = WAKE_DECK.format(include=include, vdd=vdd, dvdd=dvdd, mid=vdd / 2, source=vdd / 2 + WAKE_STEP_V, fall=fall,
+                            fall_ramp=fall + PD_RAMP_S, end=end)
+    wake = wake_record(run_model(folder, text, osdi, "wake") / "wake", end)
+    t = wake["time"]
+    held = (t > 0.1 * fall) & (t < 0.9 * fall)
+    if np.count_nonzero(held) < 2:
+        raise ModelError("the model's wake has fewer than two points in power-down")
+    return {"idd_pd_a": float(np.mean(wake["supply"][held])),
+            "wake_s": wake_time(t, wake["out"], wake["source"], wake["pd"], dvdd)}
+
+
 def model_step(folder, include, osdi, vdd, dvdd):
     deck = model_deck(ROOT / "benches" / "step.sp", include, {"vdd": vdd, "dvdd": dvdd})
     return benches.step(run_model(folder, deck, osdi, "step"))
@@ -483,7 +810,7 @@ def settle_error_pct(model_us, transistor_us):
     return abs(model_us - transistor_us) / transistor_us * 100.0
 
 
-def report(params, sources, transistor, model):
+def report(params, sources, transistor, model, down, woken):
     for name in sorted(params):
         print(f"fit: {name} from {sources[name]}")
         print(f"param_{name} = {params[name]:.6g}")
@@ -492,6 +819,41 @@ def report(params, sources, transistor, model):
     print(f"settle_fall_us = {model['settle_fall_us']:.6g}")
     print(f"settle_us = {model['settle_us']:.6g}")
     print(f"settle_error_pct = {settle_error_pct(model['settle_us'], transistor['settle_us']):.6g}")
+    wake = down["wake"]
+    woken_transistor = wake_time(wake["time"], wake["out"], wake["source"], wake["pd"], down["dvdd"])
+    print(f"wake_transistor_us = {woken_transistor * 1e6:.6g}")
+    print(f"wake_model_us = {woken['wake_s'] * 1e6:.6g}")
+    print(f"idd_pd_transistor_ua = {down['supply_a'] * 1e6:.6g}")
+    print(f"idd_pd_model_ua = {woken['idd_pd_a'] * 1e6:.6g}")
+
+
+def fit_decide(folder, data, osdi, title):
+    """c1 from the transistors' open-loop decide, refitting the rest of the model at each trial."""
+    vdd, dvdd = data["vdd"], data["dvdd"]
+    low, high, start, end, area = decide_target(data)
+    applied = (data["offsets"][low] - data["offsets"][high]) * 1e-3
+    if not applied > 0:
+        raise ModelError(f"the offset at code {low} is not above that at code {high}")
+
+    runs = folder / "model_decide"
+    runs.mkdir(parents=True, exist_ok=True)
+
+    def area_at(c1):
+        params, _ = fit(data, c1)
+        include = write_model(runs, params, title)
+        t, outs = model_decide(runs, include, osdi, vdd, dvdd, data["decide"])
+        model_area = decide_area(t, outs[low], outs[high], start, end)
+        print(f"model: decide with c1 = {c1 * 1e12:.4g} pF, area {model_area * 1e6:.4g} V us against "
+              f"{area * 1e6:.4g} V us", flush=True)
+        return model_area
+
+    # The model's codes lie apart by its own step, the transistors' by their measured offsets
+    params, _ = fit(data)
+    target = area * trim_difference(params, low, high) / applied
+    c1 = fit_c1(area_at, target)
+    source = (f"open-loop decide at codes {low} and {high} ({applied * 1e3:.4g} mV apart), out apart by "
+              f"{area * 1e6:.4g} V us over {(end - start) * 1e6:.3g} us from the start of decide")
+    return c1, source
 
 
 def fit_corner(folder, header, netlist, vdd, dvdd, title, codes=(0, 32, TOP)):
@@ -502,11 +864,15 @@ def fit_corner(folder, header, netlist, vdd, dvdd, title, codes=(0, 32, TOP)):
     spice.source(deck)
     print(f"model: {deck} loaded", flush=True)
     data = transistors(spice, vdd, dvdd, folder, codes)
-    params, sources = fit(data)
+    c1, source = fit_decide(folder, data, osdi, title)
+    params, sources = fit(data, c1)
+    sources["c1"] = source
     include = write_model(folder, params, title)
     print("model: step of the fitted model", flush=True)
     model = model_step(folder / "model_step", include, osdi, vdd, dvdd)
-    report(params, sources, data["step"], model)
+    print("model: wake of the fitted model", flush=True)
+    woken = model_wake(folder / "model_wake", include, osdi, vdd, dvdd)
+    report(params, sources, data["step"], model, dict(data["pd"], dvdd=dvdd), woken)
     return params, include, osdi
 
 

@@ -1,7 +1,7 @@
 ticab_bias output currents and compliance
 
 vsupply vdd 0 {vdd}
-x1 vdd 0 ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac ticab_bias
+x1 vdd 0 ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac 0 vdd ticab_bias
 
 * Sweep every output across its compliance range
 vsweep sweep 0 0.5
@@ -20,6 +20,11 @@ v_ncas ib_ncas source 0
 v_abn ib_abn source 0
 v_fn ib_fn source 0
 v_dac ib_dac source 0
+
+* Second copy for noise, with its own supply, ib_dac into a diode like the DAC's reference units
+vsupply_noise vdd_noise 0 dc {vdd} ac 1
+x2 vdd_noise 0 source sink sink sink source sink source source dac_gate 0 vdd_noise ticab_bias
+xdac_diode dac_gate dac_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=16 w=480 nf=240
 
 .control
 set num_threads=1
@@ -81,5 +86,18 @@ let idd_ua = (idd[mid] + isink[mid]) * 1e6
 print i_ptail_ua i_top_ua i_pcas_ua i_abp_ua
 print i_ntail_ua i_ncas_ua i_abn_ua i_fn_ua i_dac_ua
 print compliance_pct idd_ua
+
+* Noise of the DAC's gate from 10 Hz to 100 kHz, with the share of each poly resistor
+* The noise source needs an AC value, or the analysis stops without converging.
+noise v(dac_gate) vsupply_noise dec 10 10 100k 1
+setplot noise2
+let r2_noise_uv = onoise_total_r.x2.xr2.rbody * 1e6
+let r1_noise_uv = onoise_total_r.x2.xr1.rbody * 1e6
+let dac_noise_uv = onoise_total * 1e6
+if r2_noise_uv <= 0 or r1_noise_uv <= 0
+  echo "ERROR: a poly resistor makes no noise (R1 $&r1_noise_uv uV, R2 $&r2_noise_uv uV)"
+  quit 1
+end
+print dac_noise_uv r2_noise_uv r1_noise_uv
 .endc
 .end

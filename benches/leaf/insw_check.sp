@@ -10,36 +10,44 @@ vinp_low inp_low 0 {low}
 vinn_low inn_low 0 {low}
 vinp_i_low inp_i_low 0 {low - drop}
 vinn_i_low inn_i_low 0 {low - drop}
-xlow inp_low inn_low inp_i_low inn_i_low 0 vdd_low vdd_low 0 ticab_insw
+xlow inp_low inn_low inp_i_low inn_i_low 0 vdd_low 0 vdd_low 0 vdd_low 0 ticab_insw
 
 vvdd_mid vdd_mid 0 {vdd}
 vinp_mid inp_mid 0 {mid}
 vinn_mid inn_mid 0 {mid}
 vinp_i_mid inp_i_mid 0 {mid - drop}
 vinn_i_mid inn_i_mid 0 {mid - drop}
-xmid inp_mid inn_mid inp_i_mid inn_i_mid 0 vdd_mid vdd_mid 0 ticab_insw
+xmid inp_mid inn_mid inp_i_mid inn_i_mid 0 vdd_mid 0 vdd_mid 0 vdd_mid 0 ticab_insw
 
 vvdd_high vdd_high 0 {vdd}
 vinp_high inp_high 0 {high}
 vinn_high inn_high 0 {high}
 vinp_i_high inp_i_high 0 {high - drop}
 vinn_i_high inn_i_high 0 {high - drop}
-xhigh inp_high inn_high inp_i_high inn_i_high 0 vdd_high vdd_high 0 ticab_insw
+xhigh inp_high inn_high inp_i_high inn_i_high 0 vdd_high 0 vdd_high 0 vdd_high 0 ticab_insw
 
 * Set calibration with the inputs apart and 1 pF gate loads
 vvdd_cal vdd_cal 0 {vdd}
 vinp_cal inp_cal 0 {high}
 vinn_cal inn_cal 0 {low}
-xcal inp_cal inn_cal inp_i_cal inn_i_cal vdd_cal 0 vdd_cal 0 ticab_insw
+xcal inp_cal inn_cal inp_i_cal inn_i_cal vdd_cal 0 vdd_cal 0 0 vdd_cal 0 ticab_insw
 cinp_i_cal inp_i_cal 0 1p
 cinn_i_cal inn_i_cal 0 1p
+
+* Track: search high and cal low, so inp_i stays at mid-supply and inn_i follows inn
+vvdd_track vdd_track 0 {vdd}
+vinp_track inp_track 0 {low}
+vinn_track inn_track 0 {high}
+vinn_i_track inn_i_track 0 {high - drop}
+xtrack inp_track inn_track inp_i_track inn_i_track 0 vdd_track vdd_track 0 0 vdd_track 0 ticab_insw
+cinp_i_track inp_i_track 0 1p
 
 * Pass 1 uA through a mid-supply switch in calibration
 vvdd_test vdd_test 0 {vdd}
 vinp_test inp_test 0 {high}
 vinn_test inn_test 0 {low}
 itest 0 inp_i_test 1u
-xtest inp_test inn_test inp_i_test inn_i_test vdd_test 0 vdd_test 0 ticab_insw
+xtest inp_test inn_test inp_i_test inn_i_test vdd_test 0 vdd_test 0 0 vdd_test 0 ticab_insw
 cinn_i_test inn_i_test 0 1p
 
 .control
@@ -64,10 +72,15 @@ let ron_mid_kohm = 1e-3 * (v(inp_i_test) - v(xtest.vmid)) / 1u
 let vmid_err_mv = 1e3 * abs(v(xcal.vmid) - vdd_v / 2)
 let split_uv = 1e6 * abs(v(inp_i_cal) - v(inn_i_cal))
 
+* Check track: inp_i on the divider whatever inp does, inn_i through the closed feedback switch
+let track_err_mv = 1e3 * abs(v(inp_i_track) - vdd_v / 2)
+let ron_track_kohm = 1e-3 * (v(inn_track) - v(inn_i_track)) / abs(i(vinn_i_track))
+
 * Read vdd current in both modes
 let ioff_na = 1e9 * max(max(abs(i(vvdd_low)), abs(i(vvdd_mid))), abs(i(vvdd_high)))
 let ical_ua = 1e6 * abs(i(vvdd_cal))
+let itrack_ua = 1e6 * abs(i(vvdd_track))
 
-print ron_max_kohm ron_mid_kohm vmid_err_mv split_uv ioff_na ical_ua
+print ron_max_kohm ron_mid_kohm vmid_err_mv split_uv track_err_mv ron_track_kohm ioff_na ical_ua itrack_ua
 .endc
 .end

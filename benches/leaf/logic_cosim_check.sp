@@ -29,7 +29,19 @@ ccmp cmp 0 5f
 
 * Supervisor and logic
 xsupervisor vdd dvdd rst_n 0 ticab_supervisor
-xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off cal_done dvdd 0 ticab_logic
+xlogic clk rst_n cmp pd cal_req trim_load trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++ trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe power_down cal_done dvdd 0 ticab_logic
+
+* Mode inputs held low as by a gate, power_down on a node of its own
+rpd pd 0 2k
+rcal_req cal_req 0 2k
+rtrim_load trim_load 0 2k
+rtrim_in0 trim_in0 0 2k
+rtrim_in1 trim_in1 0 2k
+rtrim_in2 trim_in2 0 2k
+rtrim_in3 trim_in3 0 2k
+rtrim_in4 trim_in4 0 2k
+rtrim_in5 trim_in5 0 2k
 
 * Level shifter input loads
 ctrim0 trim0 0 5f
@@ -40,6 +52,8 @@ ctrim4 trim4 0 5f
 ctrim5 trim5 0 5f
 ccal cal 0 5f
 ccomp_off comp_off 0 5f
+csearch search 0 5f
+cstrobe strobe 0 5f
 ccal_done cal_done 0 5f
 
 .control

@@ -7,7 +7,7 @@ vdrive drive 0 pulse(0 {dvdd} 200n 1n 1n 499n 1000n)
 rdrive drive in 2k
 
 * Load each output with 100 fF
-xshift in out out_b dvdd vdd 0 ticab_ls
+xshift in out out_b 0 0 dvdd vdd 0 ticab_ls
 cout out 0 100f
 cout_b out_b 0 100f
 

@@ -5,8 +5,8 @@
 
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off dvdd 0 ticab_normal
+xnormal trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd dvdd 0 ticab_normal
 vin inp 0 {vdd/2}
-x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off vdd dvdd 0 ticab_analog
+x1 inp out out cmp trim0 trim1 trim2 trim3 trim4 trim5 cal comp_off search strobe pd vdd dvdd 0 ticab_analog
 rl out 0 20k
 .end

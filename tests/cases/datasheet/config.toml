@@ -32,6 +32,23 @@ about = "Offset after calibration"
 samples = 2
 
 [[spec]]
+name = "offset_cm"
+figure = "trim.offset_cm_mv"
+max = 2.0
+unit = "mV"
+about = "Offset over common mode"
+samples = 2
+stretch = true
+
+[[spec]]
+name = "offset_temp"
+figure = "trim.offset_temp_mv"
+max = 1.0
+unit = "mV"
+about = "Offset over temperature"
+samples = 2
+
+[[spec]]
 name = "phase_margin"
 figure = "loop.pm_deg"
 min = 45

@@ -9,17 +9,20 @@ The amplifier has complementary input pairs, a folded-cascode summing stage and 
 ```
             dvdd (1.8 V domain)                        vdd (5 V domain)
  clk ──►┌───────────┐ trim[5:0], cal, comp_off ┌──────────┐  ┌───────────────┐
- rst_n ►│ ticab_cal ├─────────────────────────►│ ticab_ls │─►│ ticab_trimdac │──┐ trim current
-        │ (SAR)     │                          │ (x8)     │  └───────────────┘  │
-cal_done◄┤          │◄── cmp ──┐               └────┬─────┘  ┌────────────┐     ▼
-        └───────────┘          │           cal, cal_b│        │ ticab_bias ├─► biases to every block
-                         ┌─────┴───────┐            │        └────────────┘
+ rst_n ►│ ticab_cal ├──────── search ─────────►│ ticab_ls │─►│ ticab_trimdac │──┐ trim current
+        │ (SAR)     │                          │ (x9)     │  └───────────────┘  │
+cal_done◄┤          │◄── cmp ──┐               └─▲──┬─────┘  ┌────────────┐     ▼
+        └───────────┘          │           hold  │  │        │ ticab_bias ├─► biases to every block
+                               │  ┌──────────────┴┐ │ cal,   └────────────┘
+                      dvdd ────┼─►│ ticab_dvdd_ok │ │ search
+                               │  └───────────────┘ │
+                         ┌─────┴───────┐            │
  inp ───────────────────►│ ticab_insw  ├─ inp_i ─►┌─────────────┐  ┌───────────────┐  ┌──────────────┐
  inn ───────────────────►│ (series and ├─ inn_i ─►│ ticab_input ├─►│ ticab_summing ├─►│ ticab_output ├─► out
                          │ vdd/2 TGs)  │          │ (N+P pairs) │  │ (cascoded FCS │  │ (class AB,   │
                          └─────────────┘          └─────────────┘  │  and AB ctrl) │  │ switched Cc) │
                          ┌─────────────┐◄─────────── out ──────────└───────────────┘  └──────────────┘
-               cmp ◄─────│ ticab_sense │  (powered while cal is high)
+               cmp ◄─────│ ticab_sense │◄── strobe  (powered while cal is high, latched by strobe)
                          └─────────────┘
 ```
 
@@ -27,40 +30,54 @@ ticab_input and ticab_summing form ticab_core, the part of the amplifier that is
 
 ## The drawn core
 
-layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic from the kit's g5v0d10v5 devices. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies. Every port is labelled on metal in the top cell. signoff/ticab_core.toml runs KLayout's DRC deck, Magic's full rules and LVS on both leaves, extracts them and measures the core's gain into the gate nodes. Pictures: doc/ticab_input_layout.png and doc/ticab_summing_layout.png. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
+layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic from the kit's g5v0d10v5 devices. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The NMOS pair has 20 fingers of 5 by 4 um a side (400 um2) in five rows, alternately ABBA and BAAB, and the PMOS pair 8 fingers of 10 by 4 um a side in two. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies, and the floating-source and class-AB rows are drawn ABBA so that each pair shares one centroid. Every port is labelled on metal in the top cell. signoff/ticab_core.toml runs KLayout's DRC deck, Magic's full rules and LVS on both leaves, extracts them and measures the core's gain into the gate nodes. Pictures: doc/ticab_input_layout.png and doc/ticab_summing_layout.png. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
 
 ## Results
 
-All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml and signoff/ticab_core.toml) in a clean clone of commit 60e5ed1, with an empty HOME. It took 1064 s on 8 cores, and both configurations ended with SIGNOFF PASS. In every bench ticab_input and ticab_summing are simulated from their extracted layout (capacitance only) and the other leaves from their schematics. signoff's own table calls such a run "on the schematic", since not every leaf is drawn. Each figure is the worst at its corner, over every common-mode point, edge and mismatch sample of its row. doc/datasheet.md holds the same run with its curves.
+All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml and signoff/ticab_core.toml) in a clean clone of commit 1851ceb, with an empty HOME and the locked limits beside it. It took 1772 s on 8 cores, and both configurations ended with SIGNOFF PASS. An earlier run, of commit 798055d with the same circuits, gave the same figures in every row. In every bench ticab_input and ticab_summing are simulated from their extracted layout (capacitance only) and the other leaves from their schematics. signoff's own table calls such a run "on the schematic", since not every leaf is drawn. Each figure is the worst at its corner, over every common-mode point, edge, temperature and mismatch sample of its row. doc/datasheet.md holds the same run with its curves and the table of modes.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Open-loop DC gain, loaded, lowest over 0.5 V to VDD-0.5 V | 80 dB or more | 98.4 dB | 96.3 dB | 92.8 dB |
-| Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.217 mV | 0.179 mV | 0.276 mV |
-| Offset after calibration over common mode (stretch) | 2.0 mV or less | 4.11 mV | 4.53 mV | 4.03 mV |
-| Unity-gain phase margin into 20 kOhm and 300 pF | 45 deg or more | 55.0 deg | 53.6 deg | 50.8 deg |
-| Settling of a 1 V step to 2 mV | 8 us or less | 2.77 us | 4.71 us | 2.03 us |
-| PSRR at 1 kHz | 45 dB or more | 65.4 dB | 63.1 dB | 67.7 dB |
-| PSRR at 10 kHz (stretch) | 30 dB or more | 45.4 dB | 43.1 dB | 47.7 dB |
-| Calibration done after VDD reaches 4.5 V | 250 us or less | 142.5 us | 142.5 us | 143.3 us |
-| Whole circuit, offset after power-up and calibration | 1.0 mV or less | 0.228 mV | 0.193 mV | 0.270 mV |
-| Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.148 mV | | |
-| Quiescent current after calibration | 300 uA or less | 188 uA | | |
-| Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.14 us | 1.25 us | 1.11 us |
-| Settling of the Verilog-A model against the extracted transistors | 15 % or less | 0.25 % | 10.0 % | 4.1 % |
+| Open-loop DC gain, loaded, lowest over 0.5 V to VDD-0.5 V | 80 dB or more | 98.5 dB | 96.4 dB | 93.2 dB |
+| Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.241 mV | 0.246 mV | 0.235 mV |
+| Offset after calibration over common mode (stretch) | 2.0 mV or less | 2.45 mV | 2.63 mV | 2.16 mV |
+| Unity-gain phase margin into 20 kOhm and 300 pF | 45 deg or more | 54.8 deg | 53.7 deg | 50.0 deg |
+| Settling of a 1 V step to 2 mV | 8 us or less | 2.97 us | 5.08 us | 2.16 us |
+| PSRR at 1 kHz | 45 dB or more | 64.9 dB | 62.4 dB | 67.4 dB |
+| PSRR at 10 kHz (stretch) | 30 dB or more | 44.9 dB | 42.4 dB | 47.4 dB |
+| Calibration done after VDD reaches 4.5 V | 250 us or less | 144.5 us | 144.5 us | 145.3 us |
+| Whole circuit, offset after power-up and calibration | 1.0 mV or less | 0.227 mV | 0.256 mV | 0.217 mV |
+| Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.241 mV | | |
+| Quiescent current after calibration | 300 uA or less | 191 uA | | |
+| Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.22 us | 1.33 us | 1.18 us |
+| Settling of the Verilog-A model against the extracted transistors | 15 % or less | 0.41 % | 9.2 % | 4.5 % |
 | Failed checks of the logic testbench and its reset test | none | 0 | | |
-| Worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | 0 ns or more | 797.2 ns and 0.170 ns | | |
+| Worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | 0 ns or more | 796.3 ns and 0.146 ns | | |
 | Routing and DRC violations of the routed logic | none | 0 | | |
-| Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.256 mV | 0.097 mV |
-| Whole circuit with dvdd 40 us after vdd | 1.0 mV or less | 0.228 mV | | |
-| Whole circuit after a 20 us dip of VDD below 4.1 V, 2 seeds | 1.0 mV or less | 0.148 mV | | |
+| Offset of the found code at -40 to 85 C, 30 seeds | 1.0 mV or less | 0.379 mV | 0.407 mV | 0.375 mV |
+| Change of the trim step from -40 to 85 C | 10 % or less | 4.75 % | 5.43 % | 3.53 % |
+| Whole circuit, inp 0.5 V from either rail during calibration, 3 seeds | 1.0 mV or less | | 0.144 mV | 0.150 mV |
+| Out against inp while dvdd comes up late, slow or stalled, 16 cases | 20 mV or less | | 0.452 mV | 0.301 mV |
+| Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.144 mV | 0.150 mV |
+| Whole circuit with dvdd 40 us after vdd | 1.0 mV or less | 0.227 mV | | |
+| Whole circuit after a 20 us dip of VDD below 4.1 V, 2 seeds | 1.0 mV or less | 0.134 mV | | |
 | Trim code while the dip holds reset, against 32 | none | 0 | | |
-| Clocked code against a slow stepped search, one draw, 10 seeds | 1 or less | | 1 | 1 |
-| Quiescent current over 30 mismatch seeds | 300 uA or less | 205 uA | | |
-| Shift of the output's mean under a 0.2 V ripple on VDD | 0.4 mV or less | 0.006 mV | 0.006 mV | 0.005 mV |
-| Core gain into the gate nodes, extracted core alone (signoff/ticab_core.toml) | 60 dB or more | 75.2 dB | 78.0 dB | 72.1 dB |
+| Clocked code against a slow stepped search, one draw, 10 seeds | 1 or less | | 1 | 0 |
+| Quiescent current over 30 mismatch seeds | 300 uA or less | 204 uA | | |
+| PSRR at 1 kHz, 3 mismatch seeds | 45 dB or more | 64.7 dB | 62.1 dB | 67.3 dB |
+| Shift of the output's mean under a 0.2 V ripple on VDD | 0.4 mV or less | 0.007 mV | 0.007 mV | 0.005 mV |
+| Current from VDD in power-down | 1 uA or less | 10.9 nA | 1.0 nA | 69 nA |
+| Current into out in power-down, out at 0 V or VDD | 100 nA or less | 0.09 nA | 0.02 nA | 1.0 nA |
+| Internal nodes beyond a rail in power-down, 5 V/us edges on out | 100 mV or less | 48.5 mV | 45.3 mV | 48.4 mV |
+| Internal nodes beyond a rail from 2 us after entry into power-down | 100 mV or less | 10.7 mV | 6.8 mV | 22.9 mV |
+| Time from pd falling to cal_done with the output valid, 2 seeds | 250 us or less | 145.5 us | 145.5 us | 145.5 us |
+| Offset after the calibration that follows a power-down, 2 seeds | 1.0 mV or less | 0.134 mV | 0.144 mV | 0.083 mV |
+| Offset after a recalibration requested on cal_req, 3 seeds | 1.0 mV or less | 0.241 mV | | |
+| Core gain into the gate nodes, extracted core alone (signoff/ticab_core.toml) | 60 dB or more | 75.6 dB | 78.4 dB | 72.4 dB |
 
-The first thirteen rows and the three rows of the logic are the specification's. Beside them, the project adds its own: the whole circuit with mismatch at the extreme corners, with dvdd late and through a supply dip, the clocked code against a slow stepped search (review cases T1 and T3 in doc/design_review.rst), the quiescent current over mismatch (T4), the shift under supply ripple and the core gain. Four planted faults are caught: a miswired input finger (LVS) and the top cascode diode sized as a cascode finger (core gain) in the core's configuration, and a Miller capacitor of the wrong size (phase margin) and a decision registered one cycle early in ticab_cal (logic testbench) in the buffer's. The stretch row of offset over common mode misses, as the plan predicted: a code found at mid-supply leaves the offset of whichever input pair turns off near a rail. Calibration yield on the model over 500 seeds a corner is recorded in doc/yield.md, and 14 of its 1500 seeds end with an undecided trim bit (finding Y1). Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners are recorded in doc/crossings.md.
+The first thirteen rows and the three rows of the logic are the specification's. Beside them, the project adds its own: the offset of the found code over temperature and the trim step's change over temperature (findings F1 and P1 in doc/design_review.rst), calibration with the input near a rail (F4), out against inp before dvdd is good (F2, P3 and P4), the whole circuit with mismatch at the extreme corners, with dvdd late and through a supply dip, the clocked code against a slow stepped search (T1 and T3), the quiescent current over mismatch (T4), supply rejection over mismatch, the shift under supply ripple, the core gain, and the rows of the modes: current, leakage and internal nodes in power-down, and the time and offset after a power-down or a requested recalibration (P5). Seven planted faults are caught: a miswired input finger (LVS) and the top cascode diode sized as a cascode finger (core gain) in the core's configuration, and in the buffer's a Miller capacitor of the wrong size (phase margin), a decision registered one cycle early in ticab_cal (logic testbench), the DAC fed from the beta multiplier's mirror again (trim step over temperature), the level shifters' hold devices tied to vss (late dvdd) and the bias start-up left enabled in power-down (current in power-down, 279 to 311 uA).
+
+The stretch row of offset over common mode misses at every corner, in 3, 4 and 2 of 30 samples at tt, ss_cold and ff_hot. The larger NMOS pair took it from 4.53 to 2.21 mV on the earlier mismatch draws. The power-down devices changed the mismatch that each seed draws, and on the new draws the same amplifier gives 2.45, 2.63 and 2.16 mV, so the row's worst of 30 samples moves by about 0.4 mV with the draw. Two further changes tried on the schematic did not close it (doc/design_notes.md). A code for each pair is the next step. The kit's g5v0d10v5 mismatch draws oxide thickness, voff and nfactor only, with no mobility, vth0 or width and length term, so the DAC's carry errors and the current spreads above may be optimistic. Calibration yield on the model over 500 seeds a corner is recorded in doc/yield.md: every one of the 1500 seeds calibrates to 0.27 mV or less, on the circuit before the power-down devices. The routed logic draws 1.79 uA from dvdd in power-down at ff, 100 C and 1.95 V (flow bench), which no row holds. Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners in doc/crossings.md were run before the changes of findings F1 to F5 and the modes, and have not been run again.
 
 ## Getting started
 
@@ -109,29 +126,114 @@ make pex && make cal CORNER=ss SEED=3                                 # sample 3
 | inp | input | 0 to vdd | Buffer input |
 | inn | input | 0 to vdd | Inverting input, tied to out for the buffer |
 | out | output | 0 to vdd | Output into 20 kOhm to vdd/2 and 300 pF |
-| cmp | output | dvdd | High when out is above the sense threshold, low while cal is low |
+| cmp | output | dvdd | High when out is above the sense threshold, low while cal is low, held while strobe is high |
 | trim[5:0] | input | dvdd | Trim code, 32 at reset |
-| cal | input | dvdd | Opens both series input switches, puts the inputs at mid-supply, powers the sense |
+| cal | input | dvdd | Opens the feedback switch, puts inn_i at mid-supply, powers the sense |
+| search | input | dvdd | Opens the input switch and puts inp_i at mid-supply, for the whole search |
 | comp_off | input | dvdd | Opens the Miller capacitors and holds their free plates at the rails |
+| strobe | input | dvdd | Latches the sense: cmp follows it while strobe is low, regenerates to a full level and holds while strobe is high |
+| pd | input | dvdd | Power-down: bias, amplifier and sense off, out high-impedance, inputs disconnected; cal and search must be low while pd is high |
 | vdd, vss | supply | 4.5 to 5.5 V | Analog supply and ground |
 | dvdd | supply | 1.62 to 1.98 V | Logic supply and low side of the level shifters |
 
-ticab_cal adds clk (1 MHz from the chip), rst_n and cal_done. rst_n must stay low until vdd has risen through 4.2 V and dvdd is above 1.5 V, and must fall again when vdd drops below 4.1 V. The testbenches model the chip's supervisor that way.
+The pd port is driven by ticab_cal's power_down, never straight from the chip.
+
+## Ports of ticab_cal
+
+The chip's own lines go to the calibration logic ticab_cal, which drives the control ports above.
+
+| Port of ticab_cal | Direction | Meaning |
+|---|---|---|
+| clk | input | 1 MHz from the chip. It runs the synchronisers of rst_n's release and of pd, and the clock gate |
+| rst_n | input | Asynchronous reset, which takes effect at once; its release passes two synchroniser stages |
+| pd | input | Power-down request, asynchronous, through two synchroniser stages |
+| cal_req | input | Recalibration request on its rising edge, through two stages and an edge detector |
+| trim_load | input | Load request on its rising edge, through two stages and an edge detector |
+| trim_in[5:0] | input | Code to load; hold it from the rise of trim_load for at least 3 clock edges |
+| cmp | input | From ticab_sense |
+| trim[5:0] | output | The code, readable at every moment: 32 in reset, the trial codes during a search, then the result |
+| cal, comp_off, search, strobe | output | To the level shifters of ticab_analog; cal is the OR of its register and comp_off |
+| power_down | output | To ticab_analog's pd |
+| cal_done | output | High once a code is in place, after a search or a load |
+
+pd, cal_req and trim_load must stay high for at least 2 clock cycles and low for at least 2 cycles between pulses. rst_n must stay low until vdd has risen through 4.2 V and dvdd is above 1.5 V, and must fall again when vdd drops below 4.1 V or dvdd below 1.45 V. The testbenches model the chip's supervisor that way. The gated clock of ticab_cal uses the kit's clock-gating cell sky130_fd_sc_hd__dlclkp_1, so `make logic` and the logic testbench read the kit's Verilog model of it from PDK_ROOT.
 
 ## Calibration sequence
 
-| Phase | Cycles of clk | cal | comp_off | What happens |
-|---|---|---|---|---|
-| Reset | while rst_n is low | 0 | 0 | Normal buffer, trim = 32 |
-| Wait | 32 | 0 | 0 | Bias starts and the buffer settles |
-| Reconnect, each bit | 1 | 1 | 0 | Miller capacitors back in, loop still open, trial code applied |
-| Track, each bit | 8 | 0 | 0 | Loop closed, so out and both gate nodes return to balance, from a rail too at ss_cold |
-| Open, each bit | 1 | 1 | 0 | Inputs at mid-supply, loop open, capacitors still in |
-| Decide, each bit | 6 | 1 | 1 | No Miller capacitor; cmp is registered at the edge that ends the bit |
-| Settle | 16 | 1, then 0 | 0 | One reconnect cycle, then the final code |
-| Done | | 0 | 0 | cal_done high |
+| Phase | Cycles of clk | cal | comp_off | search | strobe | What happens |
+|---|---|---|---|---|---|---|
+| Reset | while rst_n is low | 0 | 0 | 0 | 0 | Normal buffer, trim = 32, gated clock stopped |
+| Synchronise | 2 | 0 | 0 | 0 | 0 | The release of rst_n or pd passes two stages |
+| Wait | 32 | 0 | 0 | 0 | 0 | Bias starts and the buffer settles, trim = 32 |
+| Reconnect, each bit | 1 | 1 | 0 | 1 | 0 for the first bit, else 1 | Miller capacitors back in, loop still open, trial code applied |
+| Track, each bit | 8 | 0 | 0 | 1 | 0 | Loop closed through inn with inp_i at mid-supply, so out and both gate nodes return to balance at vdd/2, from a rail too at ss_cold, whatever the input does |
+| Open, each bit | 1 | 1 | 0 | 1 | 0 | Both inputs at mid-supply, loop open, capacitors still in |
+| Decide, each bit | 6 | 1 | 1 | 1 | 0, then 1 in the last cycle | No Miller capacitor; the sense latch regenerates over the last cycle and cmp is registered at the edge that ends the bit |
+| Settle | 16 | 1, then 0 | 0 | 1, then 0 | 1, then 0 | One reconnect cycle, then the final code with the input connected |
+| Done | | 0 | 0 | 0 | 0 | cal_done high |
 
-cal_done rises 144 clock edges after rst_n is released. A bit is kept when cmp is high, so the result is the largest code whose effective offset is positive. The half-step unit of the DAC is on only while cal is high, so the residual in normal mode lies within half a step.
+cal_done rises 146 clock edges after rst_n is released, and as many after pd falls. strobe is high from the edge that starts the last decide cycle of a bit to the edge after the one that ends the bit. Over that cycle the latch in ticab_sense regenerates whatever level the sense has reached, and it holds cmp through the sampling edge, so the register never sees a level between the logic thresholds. A bit is kept when cmp is high, so the result is the largest code whose effective offset is positive. The half-step unit of the DAC is on only while cal is high, so the residual in normal mode lies within half a step. Because inp_i stays on the divider for the whole search, the code does not depend on the level of inp, and the row function_input_ends calibrates with inp 0.5 V from either rail.
+
+## Power-up before dvdd
+
+Until dvdd can write the level shifters, ticab_dvdd_ok holds every one of them in its normal-buffer state: cal, comp_off and search low, and the trim at 32. Each level shifter has two hold inputs, hold_low and hold_high, which pull one side of its latch down. The detector's hold line goes to the input that gives the line's reset value, and the other input is tied to vss, so a further line is added the same way. The detector compares a copy of a level shifter's pull-down, driven by dvdd, with two copies of its latch pull-up, so it releases only once dvdd drives the pull-down harder than a write needs. Once released, the copies of the pull-up are switched off and a keeper of a few tens of nA is left, which asserts hold again within 1 us when dvdd is lost. ticab_cal is still in reset when the detector releases, so no line changes then.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dvdd at which a level shifter is written | 0.86 V | 1.01 V | 0.71 V |
+| dvdd at which the detector releases (rising) | 1.07 V | 1.16 V | 1.00 V |
+| dvdd at which it holds again (falling) | 0.56 V | 0.67 V | 0.45 V |
+| Current from vdd with dvdd present | 9.6 nA | 0.2 nA | 48 nA |
+| Current from vdd with dvdd absent | 0.03 nA | 0.01 nA | 1.3 nA |
+
+The figures come from the leaf check benches/leaf/dvdd_ok_check.sp (schematic, dvdd ramped over 1 ms). The row late_dvdd_tracking holds out within 20 mV of inp from 10 us after vdd is up until reset is released, with the level shifters woken in a wrong state and dvdd late, slow or stalled at 1.1 V.
+
+## Power-down
+
+While pd is high, every analog leaf switches itself off. ticab_bias holds the gates of its beta multiplier, its cascodes and its sink mirror at the rails, opens the start-up chain and holds kick low, and drives each bias line to the rail that leaves the diode it feeds in the core without current. ib_ntail is the exception: its diode runs down on its own, so the NMOS tail stays on while the input pairs' gates fall and holds the pair's tail node at vss. ticab_output holds gate_p at vdd and gate_n at vss, so out is high-impedance, and opens the Miller switches with their free plates held at the rails, as comp_off does. ticab_insw opens both series switches and holds inp_i and inn_i at vss through weak clamps, which take about a microsecond, so an edge driven onto out does not reach the input pairs. ticab_sense opens its footer and holds its decision node at vdd, so cmp is low while strobe is low. pd passes its own level shifter, which the dvdd detector holds low until dvdd is good. The mid-supply switches and the divider of ticab_insw still follow cal and search, so the logic must hold both low while pd is high. When pd falls the start-up kicks the beta multiplier and the buffer returns as a plain buffer.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Current from vdd in power-down | 10.9 nA | 1.0 nA | 69 nA |
+| Current from dvdd in power-down (level shifters and sense) | 0.11 nA | 0.08 nA | 1.6 nA |
+| Current into out held at 0 V or vdd, the worse | 0.09 nA | 0.02 nA | 1.0 nA |
+| Furthest internal node beyond a rail, out driven with 5 V/us edges | 48 mV | 45 mV | 48 mV |
+| Time from pd falling until out is within 2 mV of inp | 1.75 us | 2.07 us | 1.77 us |
+
+The figures come from the pd bench (benches/pd.sp, core extracted) in the CI run of commit 1851ceb, with trim at 32, cal, comp_off and search low, inp at vdd/2 and the benches' load. The node figure covers every internal node of a copy held in power-down from its operating point while out is forced from 0 V to vdd and back. At entry into power-down the switches that turn off kick their neighbours past a rail for less than a microsecond (entry_peak_mv, 0.34 to 0.40 V in the same run). From 2 us after entry every internal node stays within 23 mV of the rails at every corner (entry_node_excess_mv, row pd_entry_nodes).
+
+### The model in power-down
+
+The Verilog-A model (model/ticab.va) has the same pd port. In power-down its bias is off, out is left with the leakage of the off output devices, the Miller capacitors are held off the gate node and the gate node is held at mid-supply, where neither output device is driven. When pd falls a start-up kick charges with the time constant tau_wake, and the bias turns on as the kick passes half-way, after tau_wake times ln 2. The model bench fits the power-down supply current i_pd, tau_wake and out's leakage to each rail (r_off_p and r_off_n) at each corner. tau_wake comes from the time at which the transistors' supply current rises through half of its quiescent value for the last time after pd falls. The bench then wakes the model and the transistors from power-down with the input source 0.5 V above the load's level and prints the time until out is within 2 mV of the source.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Supply current in power-down, transistors and model | 10.83 and 10.83 nA | 0.984 and 0.984 nA | 69.08 and 69.08 nA |
+| Bias half on after pd falls, transistors (the model's tau_wake) | 0.49 us (0.71 us) | 0.48 us (0.69 us) | 0.47 us (0.68 us) |
+| Wake with the source 0.5 V above the load's level, transistors | 1.73 us | 1.87 us | 1.51 us |
+| The same, model | 2.59 us | 3.58 us | 2.14 us |
+
+The figures come from the model bench (core extracted) in the CI run of commit 1851ceb, as i_pd, tau_wake, wake_transistor_us, wake_model_us, idd_pd_transistor_ua and idd_pd_model_ua. The model wakes later than the transistors because it slews at its normal rate. The transistors' out rises about 2.5 times faster than that on waking, while both gate nodes return from the rails with 2 mA drawn from vdd, and the model's single gate node has no common mode to show this. Use the model's wake time as a bound, not as an estimate.
+
+## Modes
+
+ticab_cal runs the buffer in one of five modes. Every change of mode passes through the logic, whose registers drive every control line of the analog block.
+
+| Mode | Entered by | cal_done | out |
+|---|---|---|---|
+| Calibration | rst_n released, pd falling or a cal_req edge after cal_done | low | Loop open during each decide, so out swings towards a rail and comes back to vdd/2 in each track |
+| Normal | the end of a search or a load | high | Follows inp with the code found or loaded |
+| Power-down | pd high | low | High-impedance, held only by the load |
+| Load | a trim_load edge with trim_in[5:0] | low for 16 cycles | Follows inp, with the new code from the edge that takes it |
+| Reset | rst_n low | low | Follows inp with code 32 |
+
+The datasheet's table of modes gives the currents and times of each mode at every corner, from the CI run that it names.
+
+A power-down request takes effect 3 clock edges after pd rises. A search in progress is left through one reconnect cycle (cal high, comp_off low), then power_down rises and the gated clock stops, with the code held on trim[5:0]. When pd falls the clock runs again, the trim returns to 32 and the logic calibrates as after reset, so cal_done rises 146 edges after pd falls. The logic's five free-running registers and its clock gate stay on the clock in power-down. The current that the logic draws from dvdd in power-down cannot be seen in ngspice, where d_cosim draws nothing from dvdd, so the flow bench takes it from OpenROAD's power report of the routed logic at ff, 100 C and 1.95 V, with pd held and the gated clock stopped (pd_current_ua, with its leakage part as pd_leakage_ua).
+
+A rising edge of cal_req after cal_done starts a new search from code 32 at once, without the wait, and cal_done is low for the 112 cycles of the search and settle. A request while a search runs, while rst_n is low or while pd holds the logic is ignored, and so is a cal_req level that is still high when reset or power-down ends. During a recalibration the loop is open for part of every bit, so out leaves inp by up to the distance to a rail (2.49 V at mid-supply in the modes bench of the CI run of commit 1851ceb, where cal_done came back 114.5 us after the request) and is not valid until cal_done rises again. Request one where out may move for about 115 us, for example in a blanking period of the panel.
+
+A rising edge of trim_load loads trim_in[5:0] in place of a search. In the done state cal_done falls, the code changes at once with the loop closed, and cal_done rises 16 edges later. During a search the load leaves through one reconnect cycle, during the wait it replaces the search that would follow, and during settle it restarts the settle. A load level that is still high when reset or power-down ends is taken in the wait that follows. If requests arrive at the same edge, pd wins over trim_load, and trim_load over cal_req. trim[5:0] shows the code at every moment, so you can read back the code that a search found and store it, to load it later or in production test.
 
 ## Sources
 

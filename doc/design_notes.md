@@ -78,11 +78,166 @@ In the CI run of commit 5c00b3a the agreement bench stopped at sample 4 of ss_co
 With the kit's start-up settings in every run and the locked corner's header in `make cal`, one seed draws one set of offsets in every deck. With the core extracted (`make pex`), `make cal CORNER=ss SEED=3` gave code 18 and 0.2564 mV and `make cal CORNER=ff SEED=2` code 30 and 0.0967 mV. Samples 3 at ss_cold and 2 at ff_hot of the system bench in the CI run of commit ce9be6a gave the same codes and offsets. The extracted core draws other offsets than its schematic for the same seed, since extraction lists every finger as a device of its own: sample 3 at ss_cold calibrates to code 44 on the schematic.
 
 ## Fitting the model
-The loop gain of a Miller two-stage fixes only the ratio of the second stage's gm to the gate node's capacitance. With both free, the fit ran away to a gm of about 2e5 S. The gate capacitance is therefore fixed at 2 pF and the first stage's gm is scaled to the 12 pF of Miller capacitance. A headroom factor on the whole output current would have needed 1.3 V of width to give the measured 5.5 mV of swing loss at 125 uA, and would have loaded the output near the rails. Each output device now takes the smaller of its drive and a triode line (44 and 57 Ohm at tt). libngspice can be loaded once a process, so the yield run fits each corner in its own process.
+The loop gain of a Miller two-stage fixes only the ratio of the second stage's gm to the gate node's capacitance. With both free, the fit ran away to a gm of about 2e5 S. The first stage's gm is therefore scaled to the 12 pF of Miller capacitance, and the gate capacitance c1 comes from an open-loop decide of the transistors instead. A headroom factor on the whole output current would have needed 1.3 V of width to give the measured 5.5 mV of swing loss at 125 uA, and would have loaded the output near the rails. Each output device now takes the smaller of its drive and a triode line (44 and 57 Ohm at tt). libngspice can be loaded once a process, so the yield run fits each corner in its own process.
+
+## Gate capacitance from the decide
+c1 was first fixed at 2 pF, so the decide phase that the yield run exercises was never fitted. The fit now runs the transistors through one bit's open and decide phases at codes 30 and 34, from a settled closed loop, and the model through the same control waveforms. The two codes' outputs are subtracted, which removes the common kick that the Miller switches give at the start of decide (about 0.1 V at ss_cold, which the model does not have), and the difference is integrated until either output has moved 1.5 V. c1 is scaled by the ratio of the model's area to the transistors' until they agree within 0.5 %, with the rest of the model refitted at each step and the transistors' difference scaled by the model's own step against the measured offsets of the two codes. The model bench (signoff sim, core extracted, commit 1e4c894) gives c1 = 1.41, 0.86 and 1.60 pF at tt, ss_cold and ff_hot, and settling within 0.12, 9.87 and 4.23 % of the transistors'. A first version switched the controls by altering the sources of a paused transient. Its kick at the start of decide was three times that of the system bench and gave c1 = 0.62 pF at ss_cold. The controls now switch on piecewise-linear waveforms set on the sources. The common kick moves out up by about 0.1 V in the first microsecond of decide at ss_cold, so it favours a high decision where the effective offset is small. It adds to the low sense threshold that the note on the one-code lean at ss_cold describes, and both push the clocked code up.
 
 ## Undecided decisions in the model's yield run
-In 14 of the 1500 seeds of `make yield` (doc/yield.md, model fitted to the core extracted, working tree at commit 8ec0dad), one trial code left an effective offset within 2.8 uV of zero. The open-loop output moved too little in six decide cycles, cmp stayed between the logic levels, and ticab_cal registered an unknown trim bit. cmp enters the trim register with no synchroniser and ticab_sense has no regeneration, so the cause lies in the design and not only in the noiseless model. No fix is made yet. Finding Y1 of the design review names the candidates, a regenerative latch after ticab_sense or a two-stage synchroniser with one more decide cycle. The readers of the system bench and the model's run now fail on a trim line left between its levels instead of reading it as a code.
+In 14 of the 1500 seeds of `make yield` (doc/yield.md, model fitted to the core extracted, working tree at commit 8ec0dad), one trial code left an effective offset within 2.8 uV of zero. The open-loop output moved too little in six decide cycles, cmp stayed between the logic levels, and ticab_cal registered an unknown trim bit. cmp entered the trim register with no synchroniser and ticab_sense had no regeneration, so the cause lay in the design and not only in the noiseless model. The readers of the system bench and the model's run fail on a trim line left between its levels instead of reading it as a code. ticab_sense now ends in a clocked latch (see below), and the model's sense is a latch with the same strobe. The yield run at commit 1e4c894 calibrated all 1500 seeds, the 14 among them to codes whose residuals lie between 0.166 and 0.294 mV.
+
+## A latch for cmp
+ticab_sense now ends in a clocked latch on dvdd, so that cmp reaches a full level before ticab_cal registers it. The latch is a clocked inverter into held_b, an inverter from held_b to cmp and a second clocked inverter from cmp back to held_b. While strobe is low the first clocked inverter drives held_b and cmp follows the sense. While strobe is high it is off and the loop of the other two regenerates. Every device is thick oxide and runs from dvdd, so strobe comes straight from ticab_cal. Halving every latch width from 1 um (NMOS) and 2 um (PMOS) took the regeneration time constant at ss_cold from 59 to 34 ns, since less gate and junction capacitance hangs on held_b and cmp. The leaf check (benches/leaf/sense_check.sp, schematic, commit df22672) finds the trip point of the latched decision by bisection on out and times cmp to a full level from the strobe edge:
+
+| Out from the trip point | ss_cold, 1.62 V | ff_hot, 1.98 V |
+|---|---|---|
+| 1 uV | 0.3 ns | 0.8 ns |
+| 1 nV (about 26 uV on held_b at ss_cold) | 207 ns | 1.9 ns |
+| 1 pV | 441 and 474 ns | 3.0 ns |
+
+The time constant is about 36 ns at ss_cold and 0.17 ns at ff_hot, so an input of a few mV on held_b resolves in well under 100 ns. The trip point lies 357 and 396 uV of out above the threshold with strobe low, because the strobe edge couples into held_b. The latch draws nothing while idle (0.17 nA at ss_cold, 0.58 nA at ff_hot from both supplies), cmp stays low while cal is low and holds high while strobe is high and out falls through the threshold. In the first version of the check, the bisection ran with 1 ns steps and the timed runs with 0.1 ns steps, and out 1 pV either side of the trip point resolved the same way. The step sequence moves the trip point by a few nV of out, so every run of the check now takes the same steps. The decision is now taken at the strobe edge, one cycle before the sampling edge. The system bench at ss_cold (signoff sim, core extracted, commit df22672) gives code 32 and 0.193 mV without mismatch, and codes 38, 30 and 18 with 0.159, 0.127 and 0.256 mV for samples 1 to 3. At every strobe edge of those four runs out lay at least 70 mV below or above vdd/2, at least 29 mV beyond the sense threshold (41 mV below vdd/2), and on the same side of it as at the sampling edge, so the shorter decide changed no decision. The row cal_agreement at ss_cold (samples 1 and 2, same commit) gives clocked codes 38 and 30 against stepped codes 37 and 29, one apart as before the latch.
+
+## A planted fault that no longer applied
+The strobe line added to ticab_cal (commit 8d7572d) sits between the two lines that tests/faults/fault_logic.patch holds as context, so the patch no longer applied and the fault could not have run. It is rebased on the new lines, and on a copy it still fails the logic testbench (11031 failures).
 
 ## A supply dip that could not fail
 The first supply-dip row ran without mismatch at tt, where calibration finds code 32, the reset code, so a logic that kept its code through the dip would have passed. The row now runs two mismatch samples (codes 36 and 30 before the dip, core extracted, in the CI run of 60e5ed1), and a second row holds the code during the dip's reset at 32.
 
+## A larger NMOS input pair
+The offset left at a common-mode end after a mid-supply calibration is the offset of the pair that stays on, scaled by the pairs' gm ratio: about (gmN/gmP) sigmaN at the low end, where the NMOS pair is off, and (gmP/gmN) sigmaP at the high end. With MN1 and MN2 at 16 by 2 um (32 um2) the low end reached 4.53 mV against the stretch limit of 2 mV. The NMOS pair is now 20 fingers of 5 by 4 um a side (400 um2), in five cross-coupled rows (ABBA and BAAB) with substrate bars between them for the latch-up rules. The first try also raised the NMOS tail to 6 uA. In the kit's models the larger pair's gm then rose to 1.8 times the PMOS pair's, and the trim step fell to 0.348 mV at tt with a range of 10.96 mV, which would have left ss_cold below its 10 mV floor (trim bench, 2 samples, core extracted). With the tail back at 4 uA, gmN/gmP is 1.19 at tt, 1.25 at ss_cold and 1.18 at ff_hot, close to the square root of sigmaP over the new sigmaN (about 1.2), so both ends leave about the same offset. On the same runs offset_cm was 0.22 to 0.36 mV at tt, 0.16 to 0.43 mV at ss_cold and 0.37 to 0.50 mV at ff_hot, the step 0.44, 0.35 and 0.52 mV, and the range at ss_cold 10.9 to 11.1 mV.
+
+## Phase margin after the larger pair
+The larger pair raised the total input gm by about 12 %, and the phase margin at ff_hot and mid-supply fell from 50.8 to 47.1 degrees at 1.04 MHz (loop bench, core extracted). The Miller capacitors went from 55 to 58 um square (6.0 to 6.7 pF each). The margin is 50.0 degrees at 0.97 MHz, and the settling at ss_cold 5.08 us against 4.71 us before. The capacitors' bottom plates, 51 fF each from the kit's metal3 area and edge capacitance, are now in the output stage's schematic, on out.
+
+## The one-code lean of the clocked search at ss_cold
+At ss_cold the clocked calibration kept one bit more than the DC-step search in 7 of 10 samples. The cause is the sense threshold. ticab_sense trips where its 5 V inverter does, 2.209 V at ss_cold against a mid-supply of 2.25 V (2.517 V against 2.5 V at tt and 2.847 V against 2.75 V at ff_hot, DC sweep of the schematic). Each decide starts 16 to 41 mV below mid-supply at ss_cold, so out starts at or just above the threshold. A trial whose effective offset is slightly negative moves out down too slowly to cross the threshold within the decide phase, since the open-loop gain in time is lowest at ss_cold, and the bit is kept. The DC-step search and the slow stepped search drive out to a rail, where the threshold does not matter. The Miller switches also kick out up by about 0.1 V in the first microsecond of decide at ss_cold (note on the gate capacitance from the decide), which favours a high decision the same way. At ff_hot the threshold sits 97 mV above mid-supply, which would drop bits rather than keep them, and there the two codes were equal in 8 of 10 samples (CI run of commit ce9be6a). The error stays within one code, which the row cal_agreement allows. A comparator that references the mid-supply divider instead of an inverter threshold would remove it.
+
+## Input level during the search
+With the input switch closed in track, out followed inp and every decide started at the input's level. The design review's runs show ss_cold seed 9 ending at code 30 with inp at 0.75 V against 32 at 2.25 V. ticab_insw now takes the search line through a ninth level shifter. While search is high the input switch is open and inp_i sits on the divider, so track closes the loop through inn alone and out returns to vdd/2. The divider is enabled by cal or search, so neither internal input ever sits on an unpowered divider. The system bench takes the input level during calibration as inp_cal and moves inp to mid-supply at cal_done. At ss_cold without mismatch (core extracted, signoff sim of the bench as committed in 7d0f84c), inp at 0.5 V and at 4.0 V gave code 32 and 0.193 mV, the same as at mid-supply, and out settled to within 20 uV of its final value 7.5 to 7.8 us after cal_done, well before the offset is read from 20 us. The system post now refuses a record in which out or inp still moves inside that window. Over three mismatch samples at ss_cold and ff_hot (same run), every sample found the same code with inp at 0.5 V and at VDD - 0.5 V, and the worst offset was 0.318 mV (ff_hot sample 3).
+
+## Level shifters before dvdd
+With dvdd absent both pull-downs of each level shifter are off, so each latch woke at random, and with cal low and comp_off high the buffer oscillated. A static detector of dvdd in the 5 V domain needs a pull-up against a dvdd-driven pull-down, and the pull-up's current flows for as long as dvdd is present. A gate-grounded PMOS of W = 0.42 um and L = 20 um carries 3.8 to 5 uA from vdd, so 0.2 uA would need about 1 mm of channel. ticab_dvdd_ok therefore uses its replica pull-up (two copies of the latch pull-up against a copy of the pull-down) only until it releases, and then turns it off. What remains is a keeper, a PMOS with its gate on dvdd below two PMOS diodes. With dvdd present the keeper has less than three thresholds of headroom and carries 0.2 nA at ss_cold and 48 nA at ff_hot, and with dvdd gone it has the whole of vdd.
+
+The first keeper fed a second stage whose threshold sat near vdd minus one PMOS threshold, to copy the point at which a level shifter's latch turns over. The keeper's two diodes cannot lift sense that far, so at tt and ss_cold hold never came back when dvdd fell (scratch deck on the schematic). The second stage now switches near vdd/2. This makes the replica more conservative, since the pull-up copies then work at a larger drain voltage. The leaf check benches/leaf/dvdd_ok_check.sp (schematic) gives a write level of a level shifter of 0.86, 1.01 and 0.71 V and a release of 1.07, 1.16 and 1.00 V at tt, ss_cold and ff_hot. hold comes back at 0.67 V at ss_cold, within 0.92 us of a sudden loss of dvdd. The design review puts the write level at ss_cold near 1.2 V. The leaf check, with the level shifter's latch started in the other state and dvdd ramped over 1 ms, writes it at 1.01 V, and at 1.02 V with vdd at 5.5 V. Outside the locked corners the same check gives releases of 1.03 V (ss at 85 C), 1.12 V (ff at -40 C) and 1.21 V (ss_cold at 5.5 V), each 0.19 to 0.23 V above the write level and below the supervisor's 1.45 V, and 79 nA from vdd at ff_hot with dvdd at 1.62 V.
+
+## The late-dvdd bench
+The first late-dvdd bench started with vdd already at its final value and the latches set by .ic in the operating point. The operating point then put out at a rail, since it solves the buffer with the latches' wrong state while hold already pulls on them. At ss_cold with inp at 3.5 V, out needed more than the 10 us that the window allows to slew back from the rail (54.9 mV at 10.06 us, core extracted). That start is not one the chip can reach, because hold acts during the vdd ramp. The bench now starts vdd at 2 V, where the latches already hold a state, and ramps it to its final value in 10 us. With the chip's 1 MHz clock a 1 ms dvdd ramp took about 2 minutes of CPU, so the bench leaves the clock low, since the logic stays in reset for the whole run. With a 1 us maximum step a 1 ms case takes about 14 s. Over the 32 cases at ss_cold and ff_hot (core extracted, bench as committed in cb0dae2 with a 0.5 us maximum step), the worst distance of out from inp was 0.378 mV, and with the hold devices tied to vss it was 1.1 to 4.5 V in every case tried.
+
+
+## Offset over common mode after the larger NMOS pair
+The larger NMOS pair brought the stretch row offset_cm from 4.53 mV to 1.77 mV worst of 30 samples at tt and 2.21 mV at ss_cold, where 2 of 30 samples lie above 2 mV (trim bench, core extracted, working tree after the input switches were merged). Over those samples the offset left at each end is about 0.9 to 1.06 mV RMS, against the 0.57 mV that the pairs' offsets alone would leave. A look at the worst tt sample of an earlier run (sample 29, 2.92 mV at 0.5 V) shows why. The NMOS pair's current imbalance is 64 nA at mid-supply, 1.5 mV of its offset, and goes to zero below about 0.6 V as the pair turns off. The PMOS pair's imbalance must then take over, but the sum that the summing stage needs moves by about 36 nA, 1.0 mV at the PMOS pair's gm. The folded branches lose the NMOS pair's 2 uA a side as it turns off, so the summing stage's own mismatch is weighted by other currents at the ends than at mid-supply.
+
+Two more changes were tried on the schematic at ss_cold, 30 samples each, against the same configuration without them (RMS at the low and the high end, worst sample):
+
+| Circuit | Low end (mV RMS) | High end (mV RMS) | Worst (mV) |
+|---|---|---|---|
+| Committed input stage | 0.88 | 0.91 | 1.91 |
+| Tail steering: long devices on a reference 0.3 V above the tail's headroom take each tail current into the folded branches once its pair turns off | 0.81 | 0.84 | 1.76 |
+| PMOS pair doubled to 640 um2 a side | 0.72 | 0.75 | 1.80 |
+
+Neither is kept. The steering needs four devices, two replica diodes and two 150 kOhm resistors for less than a tenth of the spread. The larger PMOS pair cost 2.2 degrees of phase margin at ff_hot (47.8 against 50.0 degrees, loop bench, core extracted and redrawn), which the crossings cannot spare. With one code found at mid-supply, the offset left at an end is bounded by the pairs' and the summing stage's mismatch together. The next step is a code for each pair, found with the common mode near each end, which the trim DAC would apply as the common mode moves.
+
+The power-down devices added later changed the mismatch that each seed draws, since the kit draws per instance in netlist order. In the CI runs of commits 798055d and 1851ceb the same amplifier gives 2.45, 2.63 and 2.16 mV worst of 30 samples at tt, ss_cold and ff_hot, with 3, 4 and 2 samples above 2 mV. The worst of 30 samples of this row therefore moves by about 0.4 mV with the draw, and a margin of that size is needed before the row can be called met.
+
+## Trim step over temperature
+A display chip calibrates once at power-up and then warms up, so a code found at one temperature must still hold at another. The budget was written before the reference was designed. For a correction of C mV found at T1 and read at T2, the error is about |drift_offset - drift_step| * C plus half a step, where drift_offset is the relative change of the untrimmed offset from T1 to T2 and drift_step that of the input-referred step. The untrimmed offset drifted by about -8.5 % from -40 to 85 C in the design review (tt seed 8: -5.88, -5.57 and -5.39 mV), and C is taken as 6 mV, three sigma of the offset before trim.
+
+| Step from -40 to 85 C | Drift term at C = 6 mV | Half a step | Sum |
+|---|---|---|---|
+| PTAT, +40 % (MP5 from vbp) | 2.91 mV | 0.23 mV | 3.14 mV |
+| Flat | 0.51 mV | 0.23 mV | 0.74 mV |
+| -5 % | 0.21 mV | 0.23 mV | 0.44 mV |
+
+The step is therefore aimed at -5 %, between a flat step and the offset's drift. It leaves a drift term of 0.30 mV for an offset that does not drift and 0.21 mV for one that drifts like seed 8. The row dac_step_temp holds the change to 10 % in magnitude at each corner, which guards against the 40 % of a PTAT reference.
+
+ib_dac is now the sum of two currents made in ticab_bias. MR2 (W = 8 um, L = 8 um) is fed 1 uA by MR1 and MR1C, and the follower MR3 holds its Vgs across R2 (res_high_po, W = 1 um like R1, L = 1740 um, about 565 kOhm). R2's 1.6 uA flows through the diode MR4 (2 units of M3) and MP5 (1 unit) mirrors about 0.8 uA of it into ib_dac. Four units of M3 in series (MPT1 to MPT4) add a PTAT share of about 0.25 uA from vbp. The input pairs' gm follows the beta multiplier's current over n UT, which goes as 1/R1, so the step goes as Vgs(MR2) R1/R2 plus the PTAT share, and the resistors' corner and temperature coefficient cancel. MR2's Vgs falls by 0.8 mV/K (0.91 V at tt), and the number of PTAT units sets the slope of the sum. The loop of MR2 and MR3 has no start-up of its own: once vbp is up, MR1 charges vgs_drain until MR3 conducts. ib_dac is 1.04 uA at tt (0.95 uA at ss_cold, 1.18 uA at ff_hot) in the leaf check and holds within 2.9 % over its compliance range.
+
+The dacref deck (`signoff sim signoff/ticab.toml dacref --corner CORNER`, core extracted, other leaves schematic, with the enlarged NMOS input pair of 3d99653) gives:
+
+| Corner | Step at -40 C | Step at 27 C | Step at 85 C | Change from -40 to 85 C |
+|---|---|---|---|---|
+| tt | 0.472 mV | 0.458 mV | 0.450 mV | -4.75 % |
+| ss_cold | 0.482 mV | 0.466 mV | 0.457 mV | -5.43 % |
+| ff_hot | 0.463 mV | 0.452 mV | 0.447 mV | -3.52 % |
+
+With MP5 fed from vbp, as before (the planted fault tests/faults/fault_dacref.patch), the change is +38.3 %, +38.1 % and +38.8 %. On the first NMOS pair, with five PTAT units, the reference gave -4.97 %, -5.70 % and -3.65 %. The enlarged pair moved that to -6.65 %, -7.30 % and -5.45 % and its step at tt to 0.438 mV, and four PTAT units brought it back. Because the step no longer grows with temperature, it is 0.48 mV at ss_cold and 0.45 mV at ff_hot at their own temperatures, against 0.36 and 0.56 mV with the PTAT reference. Half a step of the residual budget therefore grows at ss_cold and shrinks at ff_hot. The trim range at ss_cold is 14.5 mV (trim bench, two samples).
+
+The trim bench over 30 tt samples (`signoff sim signoff/ticab.toml trim --corner tt --samples 30 -j 2`, core extracted) puts the step's change at -4.9 % on average (-7.4 to -2.6 %). A straight-line fit of each sample's untrimmed change from -40 to 85 C against its untrimmed offset gives a relative drift of -3.3 % (standard error 1.0 %) plus a common shift of +0.02 mV. The offset at the found code, read at -40, 27 and 85 C, is at most 0.328 mV (sample 29), and two samples at ss_cold and at ff_hot give at most 0.200 and 0.293 mV. Note that the kit's mismatch draws oxide thickness, voff and nfactor only, so the spread of the step's change may be optimistic.
+
+The reference adds 2.6 uA at tt (2.5 uA at ss_cold and 2.9 uA at ff_hot) to the bias block's supply current (leaf check benches/leaf/bias_check.sp, schematic). The bias start-up bench now holds ib_dac to the same 5 % band as the tail currents. For 1 us ramps the bias settles 1.23, 1.33 and 1.18 us after VDD reaches 4.5 V at tt, ss_cold and ff_hot (`signoff sim signoff/ticab.toml bias --corner CORNER`, schematic), against 1.14, 1.25 and 1.11 us before, and for 1 ms ramps it has settled before VDD reaches 4.5 V. The leaf check runs a short .noise from 10 Hz to 100 kHz at the gate of a diode sized like the DAC's reference units. At tt it reads 10.2 uV rms there, of which R2 makes 1.4 uV and R1 1.1 uV, so both poly resistors make noise. No device of ticab_bias is a fully-on switch. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so a .noise taken through the DAC's switches would read low.
+
+## Oscillation of the DAC reference's Vgs loop
+The first DAC reference had no capacitor on vgs_drain. Its loop gain, broken at MR3's gate in an .ac run of the bias leaf (schematic), crossed unity at 83 to 91 MHz at the three corners with the phase past -180 degrees, since the only pole below the follower's was that of the high-impedance vgs_drain node. A transient with trapezoidal integration and 0.1 ns steps after a 50 nA kick of 20 ns into vgs_drain left 3.1 V peak to peak at tt. The bias start-up bench did not show it, because Gear integration with 25 ns steps damps the oscillation. MR5, a 16 by 16 um gate of 0.73 pF on vgs_drain, moves the crossing to 1.9 MHz with 82 degrees of margin at every corner, and the same kick then dies out.
+
+## PTAT share into the mirror's diode
+A first prototype fed the PTAT share into the diode MR4, beside MR3's current. MR3 sinks the whole R2 current from that node, so the injected current came out of the diode and was subtracted from ib_dac. The step's change at tt was -32 % (prototype deck of the bias leaf, scaled by the deck's steps of the PTAT reference). The PTAT units now drive ib_dac directly.
+
+## A loop variable that option temp read
+The first dacref deck swept temperature with `foreach temp -40 27 85`. ngspice then stopped with "bad type given for option temp" at every step and signoff voided the run, because option temp read the loop's string variable named temp. The loop variable is named celsius, and the value passes through a vector (`option temp=$&level`).
+
+## Noise analysis without an AC value
+The first .noise of the bias leaf check stopped with "Too many iterations without convergence" and "noise simulation(s) aborted" while its input source had no AC value. The noise copy's supply now has `ac 1`.
+
+## Stack nodes of the bias in power-down
+The first power-down of ticab_bias held only the gates of its mirrors and cascodes and its outputs. At entry the nodes inside its PMOS stacks (ptat1 to ptat3, m4_drain, m5_drain and vgs_feed) rose 0.6 to 0.7 V above vdd at tt and were still 0.35 to 0.39 V above it 100 us later, and m2_drain fell to -0.34 V (pd bench, core extracted). Each device that turns off pushes its channel charge into the node that it shares with the next device of its stack, and only junction leakage brings that node back. Each such node now has a W=1 L=0.5 switch to its rail, and from 1 us after entry every node of the bias lies within 3 mV of the rails at all three corners.
+
+## An edge on out in power-down
+With out high-impedance, the copy of the pd bench whose out is forced from 0 V to vdd and back in 1 us pushed ntop_l of the summing stage to -0.23 V, because inn is tied to out and the NMOS pair's gate carried the edge into a node that has no path to a rail in power-down. The same edge lifted the sense's header to 5.11 V through the gate of M2, with M1 off. ticab_insw now opens both series switches in power-down and holds inp_i and inn_i at vss through a matched pair of switches, and ticab_sense holds header at vdd. What is left beyond a rail during the edges is the held Miller plates, 45 to 49 mV, and the row pd_nodes holds that below 100 mV.
+
+## The sense's footer in power-down
+The switch M20 that opens the sense's footer in power-down left footer_pd, between it and M4, with no path to a rail while cal is low. M20's channel charge took it to -0.23 V at entry, and it was still -0.05 V 20 us later. M23 now holds footer_pd at vdd in power-down.
+
+## The NMOS pair's tail node at entry into power-down
+With ib_ntail clamped to vss, the tail node tn of ticab_input had no path to a rail, and at entry the input pairs' gates fell from the input level to vss, so the pair's channel charge pushed tn below vss until its junction clamped it. On the pd bench it reached -0.45, -0.52 and -0.39 V at tt, ss_cold and ff_hot, and 90 us later it was still at -0.15, -0.28 and -0.04 V. The drawn core could not change. The clamp on ib_ntail was removed, so the core's diode runs down on its own and the NMOS tail stays on for some microseconds, and the clamps that take inp_i and inn_i to vss were made weak (W = 0.42 um, L = 20 um), so the gates fall over about a microsecond. The tail then pulls tn along with the gates. From 2 us after entry every internal node stays within 11, 7 and 23 mV of the rails at tt, ss_cold and ff_hot (tn is the furthest), and the row pd_entry_nodes holds that to 100 mV. The kicks of the switches themselves, printed as entry_peak_mv, reach 0.34 to 0.40 V beyond a rail for less than a microsecond (m2_source of the bias and the sense's footer), which is not enough to turn a junction on for long. Supply current in power-down and the wake time did not move.
+
+## Mismatch draws after power-down
+Adding the power-down devices changed the mismatch that each seed draws for the core, since the kit draws mismatch per instance in netlist order. The trim bench's two tt samples found codes 23 and 39 before and 28 and 29 after, and the iq bench's 30 samples at ss_cold moved from 91.0 to 109.2 uA to 87.0 to 105.0 uA. Without mismatch the trim bench and the iq bench give the same figures before and after to the fourth digit (offset 0.227 mV at code 31 and a step of 0.458 mV, 191.15 uA at tt and 95.67 uA at ss_cold), so the design did not move.
+
+## A planted fault that no longer applied, again
+The Miller switches of ticab_output now follow an internal NOR of comp_off and pd, which changed a comment line that tests/faults/fault_circuit_model.patch holds as context. The patch is rebased on the new line.
+
+## Placement of the larger logic
+With the modes, ticab_cal synthesised to 208 cells (1950 um2), 82 % of the 50 um core, and detailed placement failed during clock-tree synthesis (DPL-0036). The die is now 80 um on a side, with a 70 um core at about 40 % utilisation.
+
+## Clock tree current in power-down
+With the flow's stock buffer choice, clock-tree synthesis built the free-running clock's tree from nine clkbuf_16 for six sinks, three of them delay buffers that balance it against the gated branch. In power-down the logic then drew 2.89 uA from dvdd at ff, 100 C and 1.95 V. With CTS_BUF_LIST set to clkbuf_2 it draws 1.785 uA, with the same slack (796.3 ns setup, 0.146 ns hold). Most of what is left is the leakage of the 37 registers and of 22 hold-fix delay buffers.
+
+## Case analysis on the clock gate and the power report
+`set_case_analysis 0` on the clock gate's GATE pin made OpenSTA's report_power fail in its activity search, because the cell's GCLK function refers to its internal latch node. flow/power.tcl instead gives every pin of the gated tree zero activity and holds the five free-running registers at a duty of 1.
+
+## Reset and the reconnect cycle
+A reconnect cycle after an asynchronous reset needs a register that remembers the search across the reset, and at power-up that register is unknown, so the reset test would see an unknown cal. cal is therefore the OR of its register and comp_off, and cannot fall before comp_off's register does. The order at the pins rests on that gate's delay and is not constrained in the flow. Leaving a search for pd or a load passes a real reconnect cycle.
+
+## The same sequence after reset and after power-down
+pd passes two synchroniser stages. So that cal_done rises as many cycles after pd falls as after rst_n rises, the release of rst_n passes two stages as well, which moved cal_done from edge 144 to edge 146 and the calibration time at tt from 142.5 to 144.5 us.
+
+## power_down and the restarted clock
+power_down is a register on the free clock. It rises one cycle after the gated clock stops and falls at the edge where the second pd stage falls, a cycle before the gated clock runs again. A first form that fell one edge later shared that edge with the restarted clock, which the testbench flagged (28 failures).
+
+## Requests sampled on the gated clock
+The synchronisers of cal_req and trim_load run on the gated clock, so that only five registers run in power-down. A level still high when reset or power-down ends is therefore taken as an edge: a load is applied in the wait that follows, and a request is ignored there.
+
+## The model bench after the pd port
+Once ticab_analog had its pd port, the model bench no longer loaded. The fit deck, the wrapper subcircuit that the model card carries and the decide deck still had the old port list, and model/ticab.va had no pd. Each now has pd, held low through 2 kOhm or tied to ground, and the wrapper passes it to the model.
+
+## Saved vectors in the fit's session
+The first power-down operating point of the fit stopped with "no such vector: vdd#branch". The step's `save v(out) v(inp)` earlier in the same libngspice session limits every later analysis to those vectors, operating points too. The power-down part saves its own vectors before its first operating point.
+
+## The start of the bias after pd falls
+The fit first took the first rise of the supply current through half of its quiescent value as the bias start. At tt that gave 0.6 ns and a tau_wake of 0.9 ns, because vdd supplies a spike of up to 1 mA for about 2 ns (at ff_hot) while pd's level shifter switches and the pd lines swing. The fit now takes the last rise through that level, 0.49 us after pd falls at tt, which is where ib_ntail and ib_fn come up on the pd bench.
+
+## Ringing on inp in the wake
+The transistors' first wake time at tt was 4.00 us. After pd falls, inp alternated by 2.5 mV from one time step to the next until the source's breakpoint at 5 us, while out sat still. inp sees only the 1 kOhm source resistor and the input switches' capacitance, a time constant far below the 10 ns step, and the trapezoidal rule rings undamped on such a node. out is now compared with the source node, which gives 1.73 us at tt.
+
+## The model's wake
+With tau_wake fitted to the bias start, the model wakes 0.6 to 1.7 us later than the transistors (2.59 against 1.73 us at tt, 3.57 against 1.87 us at ss_cold and 2.14 against 1.52 us at ff_hot, out 0.5 V below the source at the start). On waking, the transistors' out rises 0.5 V in about 0.35 us, about 2.5 times their normal slew rate, while gate_p and gate_n return from the rails and vdd supplies a peak of 2.1 mA. The model has a single gate node and no common mode, so it slews at its fitted rate. Its plate is held at mid-supply in power-down, which carries the same charge as the two free plates held at vdd and vss. No parameter was added for the faster wake.
+
+
+## Operating points of the trim bench
+With the larger extracted input pair, CI took 2023 s, and the 90 trim searches were about half of it. Each operating point took about 1650 Newton iterations. Direct Newton from the initial guess never converges on this circuit, even with 400 iterations or from a solution 1 mV away in a DC sweep, so every point spent 100 iterations before dynamic gmin stepping found it. The bias block alone shows the same. The trim deck now sets `.options noopiter`, which gives the same figures to six digits and takes about 30 % off each point. The bench also measures the DAC's carries (about 30 of its 62 points) only with `--at carries=1`, since no row holds them and only the yield run's mismatch table reads them. CI then took 1763 s.
+
+## Two nodes named pd in the merged benches
+The power-down port of ticab_analog and the power-down request of ticab_cal were added apart, and both held a node named pd low through an element named rpd. In the merged system, dip and late-dvdd decks, and in the agreement bench's deck, that gave two rpd elements and tied the buffer's pd to the chip's request instead of to the logic's power_down. The chip's request now stays on pd, which only ticab_cal reads, and ticab_analog's pd is wired to power_down.
+
+## The datasheet and a second port table
+The table of ticab_cal's ports first stood under the README's heading for the ports of ticab_analog, and the datasheet writer, which reads four cells a line there, stopped with an unpacking error. The logic's ports now have a section of their own, which the datasheet shows under Pins, and a port line with the wrong number of cells is reported as such.
