@@ -8,7 +8,7 @@ CONFIG := signoff/ticab.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic layout pex png test typ cal psrr check crossings clean
+.PHONY: all netlists logic layout extract pex png test typ cal psrr check crossings clean
 
 all: netlists logic layout
 
@@ -23,21 +23,37 @@ build/cells/%.spice: cells/%.sch
 	  -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-# Drawn leaves of the core, one Magic script each
+# Drawn leaves, one Magic script each, and the top cell placed from them
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LEAVES := $(filter-out ticab_analog,$(DRAWN))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) build/netlist/ticab_analog.spice
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 
-# DRC, LVS and capacitance of the drawn leaves through signoff, then their netlists
-pex: netlists layout
+build/layout/ticab_analog.gds: $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
+
+# The top cell's LVS reference: every leaf, the core and the top, without the estimated wire loads
+# that the drawn wiring replaces
+build/netlist/ticab_analog.spice: $(NETLISTS) netlist/ticab_core.spice netlist/ticab_analog.spice
+	@mkdir -p build/netlist
+	cat $(NETLISTS) >$@.tmp
+	grep -hv '^cw_' netlist/ticab_core.spice netlist/ticab_analog.spice >>$@.tmp
+	mv $@.tmp $@
+
+# Netlists of the drawn leaves, which the wiring check of the top cell reads
+extract: netlists layout
+	signoff extract signoff/ticab_core.toml $(LEAVES)
+
+# DRC, LVS and capacitance of the drawn leaves and of the top cell through signoff, then their netlists
+pex: extract
 	signoff run signoff/ticab_core.toml --only drc,lvs,pex
-	signoff extract signoff/ticab_core.toml $(DRAWN)
+	signoff run signoff/ticab_analog.toml --only drc,lvs,pex,lef
+	signoff extract signoff/ticab_analog.toml ticab_analog
 
 # Layout pictures for the documents, with KLayout's Python
 PYTHON_EXE ?= python3
