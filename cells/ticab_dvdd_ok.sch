@@ -102,15 +102,3 @@ C {lab_pin.sym} 1580 200 0 0 {name=l38 lab=good}
 C {lab_pin.sym} 1620 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l40 lab=vss}
 T {W=1 drives the hold gates of every level shifter} 1740 190 0 0 0.2 0.2 {}
-C {capa.sym} -200 300 0 0 {name=Cw_sense value=3f}
-C {lab_pin.sym} -200 270 0 0 {name=l41 lab=sense}
-C {lab_pin.sym} -200 330 0 0 {name=l42 lab=vss}
-C {capa.sym} 0 300 0 0 {name=Cw_good value=3f}
-C {lab_pin.sym} 0 270 0 0 {name=l43 lab=good}
-C {lab_pin.sym} 0 330 0 0 {name=l44 lab=vss}
-C {capa.sym} 200 300 0 0 {name=Cw_keep_top value=2f}
-C {lab_pin.sym} 200 270 0 0 {name=l45 lab=keep_top}
-C {lab_pin.sym} 200 330 0 0 {name=l46 lab=vss}
-C {capa.sym} 400 300 0 0 {name=Cw_keep_bottom value=2f}
-C {lab_pin.sym} 400 270 0 0 {name=l47 lab=keep_bottom}
-C {lab_pin.sym} 400 330 0 0 {name=l48 lab=vss}

@@ -130,15 +130,6 @@ C {lab_pin.sym} 1180 350 0 0 {name=l44 lab=cal}
 C {lab_pin.sym} 1220 380 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1220 350 0 1 {name=l46 lab=vss}
 T {W=3 for 0.6 kOhm, close to M9; on while cal is high} 1340 340 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -150 0 0 {name=Cw_vmid value=5f}
-C {lab_pin.sym} 1800 -180 0 0 {name=l47 lab=vmid}
-C {lab_pin.sym} 1800 -120 0 0 {name=l48 lab=vss}
-C {capa.sym} 2000 -150 0 0 {name=Cw_divider_top value=2f}
-C {lab_pin.sym} 2000 -180 0 0 {name=l49 lab=divider_top}
-C {lab_pin.sym} 2000 -120 0 0 {name=l50 lab=vss}
-C {capa.sym} 2200 -150 0 0 {name=Cw_divider_bottom value=2f}
-C {lab_pin.sym} 2200 -180 0 0 {name=l51 lab=divider_bottom}
-C {lab_pin.sym} 2200 -120 0 0 {name=l52 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 600 0 0 {name=M11 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -286,15 +277,3 @@ C {lab_pin.sym} 480 1720 0 0 {name=l154 lab=pd}
 C {lab_pin.sym} 520 1750 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 520 1720 0 1 {name=l156 lab=vss}
 T {W=0.42 L=20, inn_i to vss in power-down, as MCIP} 560 1660 0 0 0.2 0.2 {}
-C {capa.sym} 2400 -150 0 0 {name=Cw_inp_on value=2f}
-C {lab_pin.sym} 2400 -180 0 0 {name=l61 lab=inp_on}
-C {lab_pin.sym} 2400 -120 0 0 {name=l62 lab=vss}
-C {capa.sym} 2600 -150 0 0 {name=Cw_inp_off value=2f}
-C {lab_pin.sym} 2600 -180 0 0 {name=l63 lab=inp_off}
-C {lab_pin.sym} 2600 -120 0 0 {name=l64 lab=vss}
-C {capa.sym} 2800 -150 0 0 {name=Cw_inn_on value=2f}
-C {lab_pin.sym} 2800 -180 0 0 {name=l65 lab=inn_on}
-C {lab_pin.sym} 2800 -120 0 0 {name=l66 lab=vss}
-C {capa.sym} 3000 -150 0 0 {name=Cw_inn_off value=2f}
-C {lab_pin.sym} 3000 -180 0 0 {name=l67 lab=inn_off}
-C {lab_pin.sym} 3000 -120 0 0 {name=l68 lab=vss}

@@ -103,15 +103,6 @@ C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=latch}
 C {lab_pin.sym} 1820 30 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l40 lab=vss}
 T {W=1 to drive the 100 fF load} 1940 -10 0 0 0.2 0.2 {}
-C {capa.sym} -200 250 0 0 {name=Cw_in_b value=2f}
-C {lab_pin.sym} -200 220 0 0 {name=l41 lab=in_b}
-C {lab_pin.sym} -200 280 0 0 {name=l42 lab=vss}
-C {capa.sym} 100 250 0 0 {name=Cw_latch value=3f}
-C {lab_pin.sym} 100 220 0 0 {name=l43 lab=latch}
-C {lab_pin.sym} 100 280 0 0 {name=l44 lab=vss}
-C {capa.sym} 400 250 0 0 {name=Cw_latch_b value=3f}
-C {lab_pin.sym} 400 220 0 0 {name=l45 lab=latch_b}
-C {lab_pin.sym} 400 280 0 0 {name=l46 lab=vss}
 T {Hold until dvdd is good} 300 340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 500 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

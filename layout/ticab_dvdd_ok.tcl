@@ -1,0 +1,332 @@
+# TICAB dvdd detector
+
+# Set the device and channel geometry (um)
+set sd 0.29
+set gap 0.6
+set ringwidth 0.41
+set pitch 0.8
+set channel 1.6
+
+set stubs {}
+set tracks {}
+set pins {}
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Label a port or net on metal
+proc pin {name layer x1 y1 x2 y2 {index 0}} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+# Draw a diffusion contact strip centred on x
+proc strip {type x y0 w} {
+    set contact [expr {$type eq "p" ? "mvpdc" : "mvndc"}]
+    rect li [expr {$x - 0.085}] [expr {$y0 - 0.02}] [expr {$x + 0.085}] [expr {$y0 + $w + 0.02}]
+    rect m1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] [expr {$y0 + $w}]
+    rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y0 + $w - 0.06}]
+    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y0 + $w - 0.06}]
+}
+
+# Place a via1 with its metal2 carried 0.03 um further up and down (met2.5)
+proc via1 {x1 y1 x2 y2} {
+    rect via1 $x1 $y1 $x2 $y2
+    rect m2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+}
+
+# Record a metal2 stub from a terminal at (x, top) down to its net
+proc stub {net x top} {
+    global stubs
+    lappend stubs [list $net $x $top]
+}
+
+# Draw one transistor with its gate contacted below the diffusion
+# A source or drain on the ring's net runs up to the ring in metal1, every other terminal
+# drops a metal2 stub to the channel. A gate on a diffusion net is tied to it in metal1.
+proc fet {type x y0 w l nets ringnet ringtop} {
+    global sd
+    lassign $nets left gate right
+    set diff [expr {$type eq "p" ? "mvpdiff" : "mvndiff"}]
+    set gx [expr {$x + $sd}]
+    set cx [expr {$gx + $l / 2.0}]
+    rect $diff $x $y0 [expr {$gx + $l + $sd}] [expr {$y0 + $w}]
+    rect poly $gx [expr {$y0 - 0.13}] [expr {$gx + $l}] [expr {$y0 + $w + 0.13}]
+
+    # Contact a long gate over 0.5 um only, at its middle or at the end tied to a strip
+    # A contact along the whole gate couples the gate's net into the well below it.
+    set c1 $gx
+    set c2 [expr {$gx + $l}]
+    if {$l > 1} {
+        if {$gate eq $left} {
+            set cx [expr {$gx + 0.45}]
+        } elseif {$gate eq $right} {
+            set cx [expr {$gx + $l - 0.45}]
+        }
+        set c1 [expr {$cx - 0.25}]
+        set c2 [expr {$cx + 0.25}]
+    }
+    rect poly $c1 [expr {$y0 - 0.485}] $c2 $y0
+    rect li $c1 [expr {$y0 - 0.405}] $c2 [expr {$y0 - 0.235}]
+    rect pc [expr {$c1 + 0.08}] [expr {$y0 - 0.405}] [expr {$c2 - 0.08}] [expr {$y0 - 0.235}]
+    rect mcon [expr {$c1 + 0.08}] [expr {$y0 - 0.405}] [expr {$c2 - 0.08}] [expr {$y0 - 0.235}]
+    rect m1 [expr {$c1 + 0.02}] [expr {$y0 - 0.85}] [expr {$c2 - 0.02}] [expr {$y0 - 0.19}]
+
+    set xs [dict create $left [expr {$x + $sd / 2}] $right [expr {$gx + $l + $sd / 2}]]
+    foreach side [list $left $right] {
+        set sx [dict get $xs $side]
+        strip $type $sx $y0 $w
+        if {$side eq $ringnet} {
+            rect m1 [expr {$sx - 0.145}] [expr {$y0 + $w}] [expr {$sx + 0.145}] $ringtop
+        } elseif {$side ne $gate} {
+            via1 [expr {$sx - 0.13}] [expr {$y0 + 0.08}] [expr {$sx + 0.13}] [expr {$y0 + 0.34}]
+            stub $side $sx [expr {$y0 + 0.34}]
+        }
+    }
+
+    if {[dict exists $xs $gate]} {
+        set sx [dict get $xs $gate]
+        rect m1 [expr {$sx - 0.145}] [expr {$y0 - 0.85}] [expr {$sx + 0.145}] [expr {$y0 + 0.2}]
+        rect m1 [expr {min($sx, $cx)}] [expr {$y0 - 0.85}] [expr {max($sx, $cx)}] [expr {$y0 - 0.19}]
+        if {$gate ne $ringnet} {
+            via1 [expr {$sx - 0.13}] [expr {$y0 + 0.08}] [expr {$sx + 0.13}] [expr {$y0 + 0.34}]
+            stub $gate $sx [expr {$y0 + 0.34}]
+        }
+    } else {
+        via1 [expr {$cx - 0.15}] [expr {$y0 - 0.76}] [expr {$cx + 0.15}] [expr {$y0 - 0.5}]
+        stub $gate $cx [expr {$y0 - 0.5}]
+    }
+    return [expr {$gx + $l + $sd}]
+}
+
+# Draw a tap ring around the inner box
+proc ring {type x1 y1 x2 y2} {
+    global ringwidth
+    set tap [expr {$type eq "p" ? "mvpsd" : "mvnsd"}]
+    set contact [expr {$type eq "p" ? "mvpsc" : "mvnsc"}]
+    set r $ringwidth
+    set sides [list \
+        [list [expr {$x1 - $r}] [expr {$y1 - $r}] [expr {$x2 + $r}] $y1] \
+        [list [expr {$x1 - $r}] $y2 [expr {$x2 + $r}] [expr {$y2 + $r}]] \
+        [list [expr {$x1 - $r}] $y1 $x1 $y2] \
+        [list $x2 $y1 [expr {$x2 + $r}] $y2]]
+    foreach side $sides {
+        rect $tap {*}$side
+        rect li {*}$side
+        rect m1 {*}$side
+    }
+    set inset 0.12
+    set corner 0.3
+    set cuts [list \
+        [list [expr {$x1 + $corner}] [expr {$y1 - $r + $inset}] [expr {$x2 - $corner}] [expr {$y1 - $inset}]] \
+        [list [expr {$x1 + $corner}] [expr {$y2 + $inset}] [expr {$x2 - $corner}] [expr {$y2 + $r - $inset}]] \
+        [list [expr {$x1 - $r + $inset}] [expr {$y1 + $corner}] [expr {$x1 - $inset}] [expr {$y2 - $corner}]] \
+        [list [expr {$x2 + $inset}] [expr {$y1 + $corner}] [expr {$x2 + $r - $inset}] [expr {$y2 - $corner}]]]
+    foreach cut $cuts {
+        rect $contact {*}$cut
+        rect mcon {*}$cut
+    }
+}
+
+# Draw a row of transistors inside one ring, from the inner left edge x
+# Returns the inner right edge.
+proc group {type x y0 ringbottom ringtop ringnet devices} {
+    global gap
+    set x [expr {$x + 0.5}]
+    foreach device $devices {
+        lassign $device w l nets
+        set x [expr {[fet $type $x $y0 $w $l $nets $ringnet $ringtop] + $gap}]
+    }
+    return [expr {$x - $gap + 0.5}]
+}
+
+# Tie a ring to a net through a stub at x on its bottom side
+proc tap {net x ringbottom} {
+    global ringwidth
+    set y [expr {$ringbottom - $ringwidth / 2}]
+    via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    stub $net $x [expr {$y + 0.13}]
+}
+
+# Draw the stubs, the channel tracks and the pins
+# A port's pin sits at the foot of one of its stubs (ports: net, then order, width and stub).
+# A net met only there gets no track.
+proc route {ports order} {
+    global stubs channel pitch tracks
+    set index 0
+    foreach net $order {
+        set y($net) [expr {$channel + $index * $pitch}]
+        incr index
+    }
+    foreach entry $stubs {
+        lassign $entry net x top
+        if {![info exists seen($net)]} {
+            set seen($net) 0
+        }
+        set has [info exists y($net)]
+        set bottom [expr {$has ? $y($net) + 0.01 : ""}]
+        if {[dict exists $ports $net]} {
+            lassign [dict get $ports $net] number width which
+            if {$which == $seen($net)} {
+                set bottom 0
+                pin $net m2 [expr {$x - $width / 2}] 0 [expr {$x + $width / 2}] 1.0 $number
+                puts [format "pin %s at x = %.3f to %.3f um" $net [expr {$x - $width / 2}] [expr {$x + $width / 2}]]
+            }
+        }
+        incr seen($net)
+        if {$bottom eq ""} {
+            error "no track for $net"
+        }
+        rect m2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
+        if {$has} {
+            set yc [expr {$y($net) + 0.2}]
+            rect via2 [expr {$x - 0.14}] [expr {$yc - 0.14}] [expr {$x + 0.14}] [expr {$yc + 0.14}]
+            rect m2 [expr {$x - 0.14}] [expr {$yc - 0.185}] [expr {$x + 0.14}] [expr {$yc + 0.185}]
+            lappend span($net) $x
+        }
+    }
+    foreach net $order {
+        set xs [lsort -real $span($net)]
+        set y1 $y($net)
+        rect m3 [expr {[lindex $xs 0] - 0.2}] $y1 [expr {[lindex $xs end] + 0.2}] [expr {$y1 + 0.4}]
+        dict set tracks $net [list [lindex $xs 0] $y1 [lindex $xs end] [expr {$y1 + 0.4}]]
+    }
+    return [array get y]
+}
+
+# Label an internal net on its track, over the track's first via
+proc name {net} {
+    global tracks
+    lassign [dict get $tracks $net] x1 y1 x2 y2
+    pin $net m3 [expr {$x1 - 0.14}] $y1 [expr {$x1 + 0.14}] $y2
+}
+
+# Bring a supply pin up to the bottom side of a ring, from x1 to x2
+proc rail {net index x1 x2 ringbottom ringx} {
+    global ringwidth
+    set y1 [expr {$ringbottom - $ringwidth}]
+    rect m2 $x1 0 $x2 $ringbottom
+    rect m1 [expr {min($x1, $ringx)}] $y1 [expr {max($x2, $ringx)}] $ringbottom
+    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.05}] [expr {$x2 - 0.1}] [expr {$ringbottom - 0.05}]
+    pin $net m2 $x1 0 $x2 1.0 $index
+    puts [format "pin %s at x = %.3f to %.3f um" $net $x1 $x2]
+}
+
+# Draw the leaf
+proc build {} {
+    global ringwidth channel pitch
+
+    # Stack the channel, the rings and the devices from the bottom
+    set order {hold dvdd good keep_top vdd keep_bottom sense}
+    set chtop [expr {$channel + [llength $order] * $pitch}]
+    set ringbottom [expr {$chtop + 0.4 + $ringwidth}]
+    set y0 [expr {$ringbottom + 1.1}]
+    set spread [expr {$ringwidth + 0.33 + 2.0 + 0.33 + $ringwidth}]
+
+    # Draw the keeper, a long PMOS in each of three wells
+    # Each well sits at its source's level, so the wells keep 2 um apart (nwell.8). The wells
+    # are kept low because their capacitance slows the keeper once dvdd is lost.
+    puts "ticab_dvdd_ok: keeper"
+    set keeptop [expr {$y0 + 0.42 + 0.6}]
+    set wells {}
+    set x 4.41
+    foreach {net nets} {
+        vdd {vdd keep_top keep_top}
+        keep_top {keep_top keep_bottom keep_bottom}
+        keep_bottom {keep_bottom dvdd sense}
+    } {
+        set right [group p $x $y0 $ringbottom $keeptop $net [list [list 0.42 20 $nets]]]
+        lappend wells $x $right $keeptop $net
+        set x [expr {$right + $spread}]
+    }
+
+    # Draw the replica pull-ups and the PMOS of both output stages
+    puts "ticab_dvdd_ok: vdd well"
+    set pleft [expr {$right + $spread}]
+    set ptop [expr {$y0 + 2.6}]
+    set pright [group p $pleft $y0 $ringbottom $ptop vdd {
+        {0.5 2 {sense good vdd}}
+        {0.5 2 {vdd good sense}}
+        {1 1 {vdd sense good}}
+        {2 0.5 {vdd good hold}}
+    }]
+    lappend wells $pleft $pright $ptop vdd
+    foreach {x1 x2 top net} $wells {
+        ring n $x1 $ringbottom $x2 $top
+        rect nwell [expr {$x1 - $ringwidth - 0.33}] [expr {$ringbottom - $ringwidth - 0.33}] \
+            [expr {$x2 + $ringwidth + 0.33}] [expr {$top + $ringwidth + 0.33}]
+        if {$x1 == 4.41} {
+            tap $net [expr {$x2 + $ringwidth / 2}] $ringbottom
+        } else {
+            tap $net [expr {$x1 - $ringwidth / 2}] $ringbottom
+        }
+    }
+
+    # Draw the replica pull-down and the NMOS of both output stages
+    puts "ticab_dvdd_ok: NMOS"
+    set left [expr {$pright + $ringwidth + 0.8 + $ringwidth}]
+    set ntop [expr {$y0 + 4.6}]
+    set right [group n $left $y0 $ringbottom $ntop vss {
+        {4 0.5 {sense dvdd vss}}
+        {0.42 1 {vss sense good}}
+        {1 0.5 {vss good hold}}
+    }]
+    ring p $left $ringbottom $right $ntop
+
+    # Route, and bring vdd and vss up to the first well and the NMOS ring
+    # sense takes the track nearest the devices, which keeps its stubs short and its tracks
+    # away from good and dvdd.
+    puts "ticab_dvdd_ok: channel"
+    set ports {dvdd {1 2.0 1} hold {2 0.6 0}}
+    route $ports $order
+    set nouter [expr {$right + $ringwidth}]
+    rail vss 4 [expr {$nouter + 0.5}] [expr {$nouter + 2.5}] $ringbottom $nouter
+    set wellouter [expr {4.41 - $ringwidth}]
+    rail vdd 3 [expr {$wellouter - 2.0}] $wellouter $ringbottom $wellouter
+
+    # Label the internal nodes
+    foreach net {sense good keep_top keep_bottom} {
+        name $net
+    }
+
+    # Mark thick oxide over the whole leaf
+    # Magic takes the hint corners in lambda (0.01 um) at this scale.
+    set hints {}
+    foreach value [list [expr {$wellouter - 0.8}] [expr {$ringbottom - $ringwidth - 0.8}] \
+        [expr {$nouter + 0.8}] [expr {$ntop + $ringwidth + 0.8}]] {
+        lappend hints [expr {round($value * 100)}]
+    }
+    property MASKHINTS_HVI {*}$hints
+}
+
+# Write the cell and its GDS
+proc finish {} {
+    select top cell
+    units microns
+    puts "ticab_dvdd_ok: bounding box [box values]"
+    save ticab_dvdd_ok
+    gds write ticab_dvdd_ok
+    puts "ticab_dvdd_ok: wrote build/layout/ticab_dvdd_ok.gds"
+}
+
+# Build the leaf from an empty cell
+# Magic ends a failed script with status 0, so errors are caught and turned into exit 1.
+if {[catch {
+    file mkdir build/layout
+    cd build/layout
+    file delete -force ticab_dvdd_ok.mag ticab_dvdd_ok.gds
+    load ticab_dvdd_ok
+    build
+    finish
+} message]} {
+    puts stderr "ticab_dvdd_ok: $message"
+    exit 1
+}
+quit -noprompt
