@@ -26,11 +26,23 @@ cal_done◄┤          │◄── cmp ──┐               └─▲──
                          └─────────────┘
 ```
 
-ticab_input and ticab_summing form ticab_core, the part of the amplifier that is drawn. ticab_analog holds every analog leaf with the estimated wire loads between blocks, and netlist/ticab_core.spice keeps estimated loads for the wiring between the two drawn leaves. Every bench of signoff/ticab.toml simulates the two drawn leaves from their extracted layout (capacitance only) and the other leaves from their schematics.
+ticab_input and ticab_summing form ticab_core, the part of the amplifier that is drawn. ticab_insw, ticab_ls and ticab_dvdd_ok are drawn too. ticab_analog holds every analog leaf with the estimated wire loads between blocks, and netlist/ticab_core.spice keeps estimated loads for the wiring between the two drawn core leaves. Every bench of signoff/ticab.toml simulates the five drawn leaves from their extracted layout (capacitance only) and the other leaves from their schematics.
 
 ## The drawn core
 
 layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic from the kit's g5v0d10v5 devices. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The NMOS pair has 20 fingers of 5 by 4 um a side (400 um2) in five rows, alternately ABBA and BAAB, and the PMOS pair 8 fingers of 10 by 4 um a side in two. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies, and the floating-source and class-AB rows are drawn ABBA so that each pair shares one centroid. Every port is labelled on metal in the top cell. signoff/ticab_core.toml runs KLayout's DRC deck, Magic's full rules and LVS on both leaves, extracts them and measures the core's gain into the gate nodes. Pictures: doc/ticab_input_layout.png and doc/ticab_summing_layout.png. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
+
+### Switches, level shifters and the dvdd detector
+
+layout/ticab_insw.tcl, layout/ticab_ls.tcl and layout/ticab_dvdd_ok.tcl draw each leaf as one row of single-finger g5v0d10v5 devices, NMOS inside a p-tap ring and PMOS inside an n-tap ring in their well, above a routing channel. Every gate, and every source or drain that is not on its ring's net, drops a metal2 stub to a metal3 track of its net. Each port is a metal2 pin on the leaf's bottom edge, at the foot of one of its stubs, so that the top cell can reach it from below. The level shifter's input inverter works from dvdd, and its PMOS well sits inside a p-tap guard ring on vss, apart from the 5 V latch. The detector's keeper PMOS sit in wells at their own sources. dvdd only drives gates there, so it has no guard ring. The mid-supply divider's resistors are snakes from the kit's res_high_po generator. The nets that benches probe (latch and latch_b, vmid, sense) are labelled in the top cell. Pictures: doc/ticab_insw_layout.png, doc/ticab_ls_layout.png and doc/ticab_dvdd_ok_layout.png.
+
+| Leaf | Area | Wiring | Row of signoff/ticab_core.toml | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| ticab_ls | 516 um2 | 49 fF | Delay from in to out or out_b, dvdd 1.62 and 1.98 V | 10 ns | 3.61 ns | 3.98 ns | 3.26 ns |
+| ticab_dvdd_ok | 1472 um2 | 88 fF | Release of hold above the level shifter's write level | 0.1 V | 0.205 V | 0.139 V | 0.284 V |
+| ticab_insw | 7291 um2 | 213 fF | Series resistance of the input and feedback switches | 4.2 kOhm | 2.99 kOhm | 2.87 kOhm | 2.97 kOhm |
+
+The figures come from `signoff run -j 2 signoff/ticab_core.toml` on the extracted leaves (SIGNOFF PASS), worst over both dvdd levels where the row has them. With the extracted detector, hold comes back 1.27 to 1.37 us after dvdd is lost at ss_cold, against 0.66 to 0.79 us for its schematic without wire loads (leaf check benches/leaf/dvdd_ok_check.sp, same run and `signoff sim --schematic`). The design notes say why.
 
 ## Results
 
@@ -98,7 +110,7 @@ Other targets:
 |---|---|
 | `make cal CORNER=ss SEED=7` | Powers up one mismatch seed at one corner, calibrates and prints the code, the residual offset and the calibration time. CORNER takes tt, ss and ff, or tt, ss_cold and ff_hot. The core is taken from its extracted netlists, so run `make pex` first. |
 | `make psrr CORNER=ff` | Supply rejection at one corner: the .ac bench, and the transient with a digital-like ripple on VDD (ticab/ripple.py writes its seeded PWL), which prints the output ripple, the rejection at 1 MHz and the shift of the output's mean |
-| `make layout` | Draws ticab_input and ticab_summing with their Magic scripts into build/layout |
+| `make layout` | Draws every leaf that has a Magic script in layout/ into build/layout |
 | `make pex` | DRC (KLayout and Magic), LVS and capacitance extraction of the drawn leaves through signoff, then their extracted netlists in build/extracted |
 | `make png` | The layout pictures in doc/, with KLayout |
 | `make crossings` | Runs the crossings of the ranges that CI does not (doc/crossings.md) |
@@ -176,7 +188,7 @@ cal_done rises 146 clock edges after rst_n is released, and as many after pd fal
 
 ## Power-up before dvdd
 
-Until dvdd can write the level shifters, ticab_dvdd_ok holds every one of them in its normal-buffer state: cal, comp_off and search low, and the trim at 32. Each level shifter has two hold inputs, hold_low and hold_high, which pull one side of its latch down. The detector's hold line goes to the input that gives the line's reset value, and the other input is tied to vss, so a further line is added the same way. The detector compares a copy of a level shifter's pull-down, driven by dvdd, with two copies of its latch pull-up, so it releases only once dvdd drives the pull-down harder than a write needs. Once released, the copies of the pull-up are switched off and a keeper of a few tens of nA is left, which asserts hold again within 1 us when dvdd is lost. ticab_cal is still in reset when the detector releases, so no line changes then.
+Until dvdd can write the level shifters, ticab_dvdd_ok holds every one of them in its normal-buffer state: cal, comp_off and search low, and the trim at 32. Each level shifter has two hold inputs, hold_low and hold_high, which pull one side of its latch down. The detector's hold line goes to the input that gives the line's reset value, and the other input is tied to vss, so a further line is added the same way. The detector compares a copy of a level shifter's pull-down, driven by dvdd, with two copies of its latch pull-up, so it releases only once dvdd drives the pull-down harder than a write needs. Once released, the copies of the pull-up are switched off and a keeper of a few tens of nA is left, which asserts hold again when dvdd is lost, within 1 us in the schematic and within 1.4 us in the drawn detector at ss_cold. ticab_cal is still in reset when the detector releases, so no line changes then.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -240,7 +252,7 @@ A rising edge of trim_load loads trim_in[5:0] in place of a search. In the done 
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf xschem schematics |
-| layout/ | One Magic Tcl script for each drawn leaf (ticab_input, ticab_summing) |
+| layout/ | One Magic Tcl script for each drawn leaf (ticab_input, ticab_summing, ticab_insw, ticab_ls, ticab_dvdd_ok) |
 | netlist/ | SPICE above the leaves: ticab_core and ticab_analog |
 | model/ | Verilog-A model of the buffer and the mismatch table of the yield run (generated by `python3 -m ticab.yield_run sigmas`) |
 | rtl/ | ticab_cal |

@@ -241,3 +241,12 @@ The power-down port of ticab_analog and the power-down request of ticab_cal were
 
 ## The datasheet and a second port table
 The table of ticab_cal's ports first stood under the README's heading for the ports of ticab_analog, and the datasheet writer, which reads four cells a line there, stopped with an unpacking error. The logic's ports now have a section of their own, which the datasheet shows under Pins, and a port line with the wrong number of cells is reported as such.
+
+## Layout of the level shifter
+The first drawing failed Magic's met2.5 and via2.4a, because each 0.2 um metal2 stub is narrower than the via1 and via2 that it lands on. Metal2 now covers each via and reaches 0.03 um (via1) and 0.045 um (via2) beyond it along the stub. The pins of two neighbouring gates then stood 1.08 um apart, less than the 1.5 um that the top cell needs, so the devices that carry a pin are kept at least two places apart in their row. The extracted leaf has a worst delay of 3.98 ns (ss_cold, dvdd at 1.62 V), against 2.35 ns for the schematic without its wire loads (benches/leaf/ls_check.sp through `signoff run -j 2 signoff/ticab_core.toml` and `signoff sim --schematic`).
+
+## Layout of the dvdd detector
+In the first drawing hold came back 2.74 us after dvdd was lost at ss_cold (benches/leaf/dvdd_ok_check.sp, extracted, dvdd at 1.8 V), against 0.83 us for the schematic without wire loads. Three things slowed the keeper. The sense track crossed the whole 95 um leaf and carried 23 fF. The keeper's wells were as tall as the NMOS row. The poly contact along the whole 20 um gate of M6 coupled 8.8 fF from dvdd into keep_bottom, so the fall of dvdd pulled the keeper's source down with it. The rows were reordered so that every device on sense lies within 25 um, the keeper's wells were cut to the height of their 0.42 um devices, and gates longer than 1 um are now contacted over 0.5 um only, with their poly end caps at 0.13 um. sense takes the track nearest the devices. The final drawing gives 1.27 to 1.37 us at ss_cold (dvdd at 1.98 and 1.62 V) against 0.66 to 0.79 us for the schematic without wire loads, and 0.36 us at tt and 0.15 to 0.17 us at ff_hot (`signoff run -j 2 signoff/ticab_core.toml`). sense still carries 7.5 fF of wiring against the 3 fF that the schematic had estimated, and each keeper well adds its own capacitance. The release level is unchanged within 4 mV. A Tcl integer division (l / 2 with l = 1) first put the contacts of the L = 1 gates at the gate's edge, which Magic reported as via enclosure errors, and the vdd well's tap stub first sat 0.1 um from the vdd pin's metal2, so the tap moved to the ring's far side.
+
+## Layout of the input switches
+The kit has res_high_po generators only for widths of 0.35 to 5.73 um. The 1.41 um generator, called with w = 1, draws the width as given, and a snake of 30 runs of 21.46 um extracts as one device of W = 1 um and L = 629.92 um, against 630 um in the schematic. The generator paints around the origin whatever the box, so the first drawing left both resistors on top of each other there. The script now draws each resistor first, into the still empty cell, and moves it into place. The extracted switches measure 2.99 kOhm at tt against 3.24 kOhm for the schematic (benches/leaf/insw_check.sp). The extracted devices carry no nrd or nrs, which add the diffusion's sheet resistance in the schematic's devices, and that is the likely cause of the difference.
