@@ -9,7 +9,6 @@ set channel 1.6
 
 set stubs {}
 set tracks {}
-set pins {}
 
 # Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
@@ -137,7 +136,7 @@ proc ring {type x1 y1 x2 y2} {
 
 # Draw a row of transistors inside one ring, from the inner left edge x
 # Returns the inner right edge.
-proc group {type x y0 ringbottom ringtop ringnet devices} {
+proc group {type x y0 ringtop ringnet devices} {
     global gap
     set x [expr {$x + 0.5}]
     foreach device $devices {
@@ -198,7 +197,6 @@ proc route {ports order} {
         rect m3 [expr {[lindex $xs 0] - 0.2}] $y1 [expr {[lindex $xs end] + 0.2}] [expr {$y1 + 0.4}]
         dict set tracks $net [list [lindex $xs 0] $y1 [lindex $xs end] [expr {$y1 + 0.4}]]
     }
-    return [array get y]
 }
 
 # Label an internal net on its track, over the track's first via
@@ -242,7 +240,7 @@ proc build {} {
         keep_top {keep_top keep_bottom keep_bottom}
         keep_bottom {keep_bottom dvdd sense}
     } {
-        set right [group p $x $y0 $ringbottom $keeptop $net [list [list 0.42 20 $nets]]]
+        set right [group p $x $y0 $keeptop $net [list [list 0.42 20 $nets]]]
         lappend wells $x $right $keeptop $net
         set x [expr {$right + $spread}]
     }
@@ -251,7 +249,7 @@ proc build {} {
     puts "ticab_dvdd_ok: vdd well"
     set pleft [expr {$right + $spread}]
     set ptop [expr {$y0 + 2.6}]
-    set pright [group p $pleft $y0 $ringbottom $ptop vdd {
+    set pright [group p $pleft $y0 $ptop vdd {
         {0.5 2 {sense good vdd}}
         {0.5 2 {vdd good sense}}
         {1 1 {vdd sense good}}
@@ -273,7 +271,7 @@ proc build {} {
     puts "ticab_dvdd_ok: NMOS"
     set left [expr {$pright + $ringwidth + 0.8 + $ringwidth}]
     set ntop [expr {$y0 + 4.6}]
-    set right [group n $left $y0 $ringbottom $ntop vss {
+    set right [group n $left $y0 $ntop vss {
         {4 0.5 {sense dvdd vss}}
         {0.42 1 {vss sense good}}
         {1 0.5 {vss good hold}}

@@ -9,7 +9,6 @@ set channel 1.6
 
 set stubs {}
 set tracks {}
-set pins {}
 
 # Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
@@ -137,7 +136,7 @@ proc ring {type x1 y1 x2 y2} {
 
 # Draw a row of transistors inside one ring, from the inner left edge x
 # Returns the inner right edge.
-proc group {type x y0 ringbottom ringtop ringnet devices} {
+proc group {type x y0 ringtop ringnet devices} {
     global gap
     set x [expr {$x + 0.5}]
     foreach device $devices {
@@ -200,7 +199,6 @@ proc route {ports order} {
         rect m3 [expr {[lindex $xs 0] - 0.2}] $y1 [expr {[lindex $xs end] + 0.2}] [expr {$y1 + 0.4}]
         dict set tracks $net [list [lindex $xs 0] $y1 [lindex $xs end] [expr {$y1 + 0.4}]]
     }
-    return [array get y]
 }
 
 # Label an internal net on its track, over the track's first via
@@ -272,7 +270,7 @@ proc build {} {
     puts "ticab_insw: NMOS"
     set left [expr {$x + 5.5}]
     set ntop [expr {$y0 + 3.6}]
-    set right [group n $left $y0 $ringbottom $ntop vss {
+    set right [group n $left $y0 $ntop vss {
         {1 0.5 {inp inp_on inp_i}}
         {0.42 20 {inp_i pd vss}}
         {1 0.5 {inp_i search vmid}}
@@ -294,7 +292,7 @@ proc build {} {
     puts "ticab_insw: PMOS"
     set pleft [expr {$right + $ringwidth + 0.8 + $ringwidth}]
     set ptop [expr {$y0 + 8.6}]
-    set pright [group p $pleft $y0 $ringbottom $ptop vdd {
+    set pright [group p $pleft $y0 $ptop vdd {
         {2 0.5 {inp inp_off inp_i}}
         {2 0.5 {inp_i search_b vmid}}
         {2 0.5 {vdd search inp_mid}}

@@ -9,7 +9,6 @@ set channel 1.6
 
 set stubs {}
 set tracks {}
-set pins {}
 
 # Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
@@ -137,7 +136,7 @@ proc ring {type x1 y1 x2 y2} {
 
 # Draw a row of transistors inside one ring, from the inner left edge x
 # Returns the inner right edge.
-proc group {type x y0 ringbottom ringtop ringnet devices} {
+proc group {type x y0 ringtop ringnet devices} {
     global gap
     set x [expr {$x + 0.5}]
     foreach device $devices {
@@ -198,7 +197,6 @@ proc route {ports order} {
         rect m3 [expr {[lindex $xs 0] - 0.2}] $y1 [expr {[lindex $xs end] + 0.2}] [expr {$y1 + 0.4}]
         dict set tracks $net [list [lindex $xs 0] $y1 [lindex $xs end] [expr {$y1 + 0.4}]]
     }
-    return [array get y]
 }
 
 # Label an internal net on its track, over the track's first via
@@ -239,7 +237,7 @@ proc build {} {
     puts "ticab_ls: input inverter"
     set guardleft 2.41
     set wellleft [expr {$guardleft + 0.8 + $ringwidth}]
-    set wellright [group p $wellleft $y0 $wellbottom $welltop dvdd {
+    set wellright [group p $wellleft $y0 $welltop dvdd {
         {2 0.5 {dvdd in in_b}}
     }]
     ring n $wellleft $wellbottom $wellright $welltop
@@ -247,7 +245,7 @@ proc build {} {
         [expr {$wellright + $ringwidth + 0.33}] [expr {$welltop + $ringwidth + 0.33}]
     tap dvdd [expr {$wellright + $ringwidth / 2}] $wellbottom
     set nleft [expr {$wellright + $ringwidth + 0.33 + 0.1}]
-    set guardright [group n $nleft $y0 $ringbottom $guardtop vss {
+    set guardright [group n $nleft $y0 $guardtop vss {
         {1 0.5 {in_b in vss}}
     }]
     ring p $guardleft $guardbottom $guardright $guardtop
@@ -255,7 +253,7 @@ proc build {} {
     # Draw the latch pull-downs, the hold devices and the output NMOS
     puts "ticab_ls: latch"
     set left [expr {$guardright + $ringwidth}]
-    set right [group n $left $y0 $ringbottom $ringtop vss {
+    set right [group n $left $y0 $ringtop vss {
         {4 0.5 {vss in latch_b}}
         {4 0.5 {latch in_b vss}}
         {1 0.5 {vss hold_high latch_b}}
@@ -267,7 +265,7 @@ proc build {} {
 
     # Draw the latch pull-ups and the output PMOS in one well
     set pleft [expr {$right + $ringwidth + 0.8 + $ringwidth}]
-    set pright [group p $pleft $y0 $ringbottom $ringtop vdd {
+    set pright [group p $pleft $y0 $ringtop vdd {
         {2 0.5 {vdd latch_b out}}
         {0.5 2 {vdd latch latch_b}}
         {0.5 2 {latch latch_b vdd}}
