@@ -44,6 +44,8 @@ layout/ticab_insw.tcl, layout/ticab_ls.tcl and layout/ticab_dvdd_ok.tcl draw eac
 
 The figures come from `signoff run -j 2 signoff/ticab_core.toml` on the extracted leaves (SIGNOFF PASS), worst over both dvdd levels where the row has them. With the extracted detector, hold comes back 1.27 to 1.37 us after dvdd is lost at ss_cold, against 0.66 to 0.79 us for its schematic without wire loads (leaf check benches/leaf/dvdd_ok_check.sp, same run and `signoff sim --schematic`). The design notes say why.
 
+With the three leaves extracted, the benches late_dvdd, system, pd and modes at tt meet every row with the same figures as with their schematics (commit a197732), within 3 uV on late_dvdd_tracking (0.358 against 0.356 mV), 0.1 mV on pd_nodes and 0.7 mV on pd_entry_nodes (`signoff sim -j 2 signoff/ticab.toml BENCH --corner tt`).
+
 ## Results
 
 All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml and signoff/ticab_core.toml) in a clean clone of commit 1851ceb, with an empty HOME and the locked limits beside it. It took 1772 s on 8 cores, and both configurations ended with SIGNOFF PASS. An earlier run, of commit 798055d with the same circuits, gave the same figures in every row. In every bench ticab_input and ticab_summing are simulated from their extracted layout (capacitance only) and the other leaves from their schematics. signoff's own table calls such a run "on the schematic", since not every leaf is drawn. Each figure is the worst at its corner, over every common-mode point, edge, temperature and mismatch sample of its row. doc/datasheet.md holds the same run with its curves and the table of modes.
