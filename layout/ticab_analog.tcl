@@ -102,17 +102,46 @@ proc stack {from to x y {size 0.6}} {
 }
 
 # Read the pins on a leaf's bottom edge from its saved cell, in the leaf's own um
-proc edge_pins {cell} {
+# A pin is the metal2 shape on the bottom edge under a metal2 label, widened over the tiles that
+# Magic split it into. The stub below a narrower pin is widened to the stub width, so a via fits.
+proc edge_pins {cell bottom} {
     set file [open $cell.mag]
     set text [read $file]
     close $file
-    set pins {}
-    set bottom {}
-    foreach {line layer x1 y1 x2 y2 name} [regexp -all -inline -line \
-            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-        if {$layer eq "metal2"} {
-            lappend pins [list $name [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}]]
+    set shapes {}
+    set layer ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
         }
+        if {[lsearch {metal2 via1 via2} $layer] >= 0 && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            if {abs($y1 / 200.0 - $bottom) < 0.001} {
+                lappend shapes [list [expr {$x1 / 200.0}] [expr {$x2 / 200.0}]]
+            }
+        }
+    }
+    set shapes [lsort -real -index 0 $shapes]
+    set pins {}
+    foreach {line x1 y1 x2 y2 name} [regexp -all -inline -line \
+            {^rlabel metal2 (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        if {abs($y1 / 200.0 - $bottom) > 0.001} {
+            continue
+        }
+        set left [expr {$x1 / 200.0}]
+        set right [expr {$x2 / 200.0}]
+        set grown 1
+        while {$grown} {
+            set grown 0
+            foreach shape $shapes {
+                lassign $shape sx1 sx2
+                if {$sx1 <= $right + 0.001 && $sx2 >= $left - 0.001 && ($sx1 < $left || $sx2 > $right)} {
+                    set left [expr {min($left, $sx1)}]
+                    set right [expr {max($right, $sx2)}]
+                    set grown 1
+                }
+            }
+        }
+        lappend pins [list $name $left $right]
     }
     return $pins
 }
@@ -195,10 +224,12 @@ proc build {} {
                 lappend used $net
             }
         } else {
-            foreach pin [edge_pins $cell] {
-                lassign $pin port px1 py px2
-                if {abs($py - $by1) > 0.001} {
-                    continue
+            foreach pin [edge_pins $cell $by1] {
+                lassign $pin port px1 px2
+                if {$px2 - $px1 < $stub} {
+                    set middle [expr {($px1 + $px2) / 2}]
+                    set px1 [expr {$middle - $stub / 2}]
+                    set px2 [expr {$middle + $stub / 2}]
                 }
                 if {![dict exists $nets $port]} {
                     error "$name: pin $port has no net"
@@ -238,7 +269,8 @@ proc build {} {
         }
         lassign $level($net) ty1 ty2
         rect m2 $px1 $ty1 $px2 0
-        rect via2 $px1 $ty1 $px2 $ty2
+        set inset [expr {$ty2 - $ty1 > 1.0 ? 0.15 : 0.0}]
+        rect via2 $px1 [expr {$ty1 + $inset}] $px2 [expr {$ty2 - $inset}]
         lappend ends($net) $px1 $px2
     }
 
