@@ -64,10 +64,10 @@ set escapes {
         ib_ptail m2 6.0 59.26 down ntop_l m3 14.5 9.5 down pbot_l m3 25.0 63.0 down inn_i m3 26.5 8.0 down
     }
     ticab_summing {
-        ib_top m2 -23.5 108.45 left ib_pcas m2 -23.5 94.32 left ntop_r m3 5.0 93.0 left
+        ib_top m2 20.0 108.45 left ib_pcas m2 10.3 94.32 left ntop_r m3 5.0 93.0 left
         ntop_l m3 -5.0 90.9 left vdd m1 -24.13 73.6 left ib_abp m3 1.0 65.29 left gate_p m3 3.0 53.05 left
-        ib_abn m3 1.0 28.05 left gate_n m3 4.0 25.9 left ib_fn m2 -23.5 22.29 left vss m1 -24.13 17.3 left
-        ib_ncas m2 -23.5 15.18 left pbot_r m3 5.0 7.27 left pbot_l m3 -5.0 6.07 left
+        ib_abn m3 1.0 28.05 left gate_n m3 4.0 25.9 left ib_fn m2 12.4 22.29 left vss m1 -24.13 17.3 left
+        ib_ncas m2 10.8 15.18 left pbot_r m3 5.0 7.27 left pbot_l m3 -5.0 6.07 left
     }
 }
 
@@ -171,6 +171,20 @@ proc leaf_box {cell} {
 # Draw the block
 proc build {} {
     global row ports tracks width escapes gap pitch track stub ringwidth ringspace
+
+    # Read every leaf from the GDS that its own checks judged, and write it back unchanged
+    gds readonly true
+    set cells {}
+    foreach {name cell nets} $row {
+        lappend cells $cell
+    }
+    foreach cell [lsort -unique $cells] {
+        if {![file exists $cell.gds]} {
+            error "no layout of $cell; draw the leaves first"
+        }
+        gds read $cell.gds
+    }
+    load ticab_analog
 
     # Place the leaves along the row, bottoms at y = 0
     # A leaf of the drawn core sits 3 um higher, with its escape lanes beside it.
@@ -358,6 +372,9 @@ if {[catch {
     puts "ticab_analog: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
     save ticab_analog
     gds write ticab_analog
+    if {![file exists ticab_analog.gds] || [file size ticab_analog.gds] == 0} {
+        error "the GDS was not written"
+    }
     select top cell
     lef write -hide
     puts "ticab_analog: wrote build/layout/ticab_analog.gds and ticab_analog.lef"
