@@ -78,15 +78,6 @@ C {lab_pin.sym} 880 0 0 0 {name=l26 lab=decision_b}
 C {lab_pin.sym} 920 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l28 lab=vss}
 T {W=1 drives the latch's input} 1040 -10 0 0 0.2 0.2 {}
-C {capa.sym} 400 250 0 0 {name=Cw_header value=2f}
-C {lab_pin.sym} 400 220 0 0 {name=l29 lab=header}
-C {lab_pin.sym} 400 280 0 0 {name=l30 lab=vss}
-C {capa.sym} 600 250 0 0 {name=Cw_footer value=2f}
-C {lab_pin.sym} 600 220 0 0 {name=l31 lab=footer}
-C {lab_pin.sym} 600 280 0 0 {name=l32 lab=vss}
-C {capa.sym} 800 250 0 0 {name=Cw_decision_b value=3f}
-C {lab_pin.sym} 800 220 0 0 {name=l33 lab=decision_b}
-C {lab_pin.sym} 800 280 0 0 {name=l34 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -400 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -195,15 +186,6 @@ C {lab_pin.sym} 3280 200 0 0 {name=l80 lab=cmp}
 C {lab_pin.sym} 3320 230 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 3320 200 0 1 {name=l82 lab=vss}
 T {as M15, for a symmetric loop} 3440 190 0 0 0.2 0.2 {}
-C {capa.sym} 1000 250 0 0 {name=Cw_sensed value=2f}
-C {lab_pin.sym} 1000 220 0 0 {name=l83 lab=sensed}
-C {lab_pin.sym} 1000 280 0 0 {name=l84 lab=vss}
-C {capa.sym} 1200 250 0 0 {name=Cw_strobe_b value=2f}
-C {lab_pin.sym} 1200 220 0 0 {name=l85 lab=strobe_b}
-C {lab_pin.sym} 1200 280 0 0 {name=l86 lab=vss}
-C {capa.sym} 1400 250 0 0 {name=Cw_held_b value=2f}
-C {lab_pin.sym} 1400 220 0 0 {name=l87 lab=held_b}
-C {lab_pin.sym} 1400 280 0 0 {name=l88 lab=vss}
 
 T {Power-down} -600 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 700 0 0 {name=M20 L=0.5 W=2 nf=1 mult=1
@@ -224,9 +206,6 @@ C {lab_pin.sym} 420 700 0 0 {name=l206 lab=pd_b}
 C {lab_pin.sym} 460 730 0 1 {name=l207 lab=decision_b}
 C {lab_pin.sym} 460 700 0 1 {name=l208 lab=vdd}
 T {minimum size as M5, holds decision_b at vdd in power-down, so sensed is low and cmp reads low while strobe is low} 500 640 0 0 0.2 0.2 {}
-C {capa.sym} 1600 250 0 0 {name=Cw_footer_pd value=2f}
-C {lab_pin.sym} 1600 220 0 0 {name=l190 lab=footer_pd}
-C {lab_pin.sym} 1600 280 0 0 {name=l191 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 700 0 0 {name=M22 L=0.5 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,404 @@
+# TICAB sense comparator
+
+# Set the finger and routing geometry (um)
+set sd 0.4
+set ringwidth 0.41
+set margin 1.2
+set pitch 0.8
+set trunkpitch 1.0
+
+set terminals {}
+set tracks {}
+set trunks {}
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Label a port or net on metal
+proc pin {name layer x1 y1 x2 y2 {index 0}} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+# Paint a square contact centred on x, y
+proc cut {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Draw a gate with its poly contact above the diffusion
+proc gate {net x1 y0 w l} {
+    global terminals
+    set top [expr {$y0 + $w}]
+    rect poly $x1 [expr {$y0 - 0.485}] [expr {$x1 + $l}] [expr {$top + 0.485}]
+    rect li $x1 [expr {$top + 0.235}] [expr {$x1 + $l}] [expr {$top + 0.405}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$top + 0.19}] [expr {$x1 + $l - 0.02}] [expr {$top + 0.85}]
+    rect pc [expr {$x1 + 0.08}] [expr {$top + 0.235}] [expr {$x1 + $l - 0.08}] [expr {$top + 0.405}]
+    rect mcon [expr {$x1 + 0.08}] [expr {$top + 0.235}] [expr {$x1 + $l - 0.08}] [expr {$top + 0.405}]
+    set x [expr {$x1 + $l / 2.0}]
+    set y [expr {$top + 0.63}]
+    cut via1 $x $y 0.26
+    lappend terminals [list $net $x $y]
+}
+
+# Draw a diffusion contact strip centred on x
+proc strip {net type x y0 w} {
+    global terminals
+    set contact [expr {$type eq "p" ? "mvpdc" : "mvndc"}]
+    rect li [expr {$x - 0.085}] [expr {$y0 - 0.02}] [expr {$x + 0.085}] [expr {$y0 + $w + 0.02}]
+    rect m1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] [expr {$y0 + $w}]
+    rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y0 + $w - 0.06}]
+    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y0 + $w - 0.06}]
+    if {$net ne ""} {
+        set y [expr {$y0 + $w / 2.0}]
+        cut via1 $x $y 0.26
+        lappend terminals [list $net $x $y]
+    }
+}
+
+# Draw one diffusion island from x; nets alternate strip and gate nets
+proc island {type x y0 w l nets} {
+    global sd
+    set count [expr {([llength $nets] - 1) / 2}]
+    set right [expr {$x + $count * ($l + $sd) + $sd}]
+    rect [expr {$type eq "p" ? "mvpdiff" : "mvndiff"}] $x $y0 $right [expr {$y0 + $w}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set xs [expr {$x + $sd / 2 + $i * ($l + $sd)}]
+        strip [lindex $nets [expr {2 * $i}]] $type $xs $y0 $w
+        if {$i < $count} {
+            gate [lindex $nets [expr {2 * $i + 1}]] [expr {$xs + $sd / 2}] $y0 $w $l
+        }
+    }
+    return $right
+}
+
+# Draw a dummy island tied to the ring side at ringx
+proc dummy {type x y0 w l ringx} {
+    global sd
+    set right [expr {$x + 2 * $sd + $l}]
+    rect [expr {$type eq "p" ? "mvpdiff" : "mvndiff"}] $x $y0 $right [expr {$y0 + $w}]
+    strip "" $type [expr {$x + $sd / 2}] $y0 $w
+    strip "" $type [expr {$right - $sd / 2}] $y0 $w
+    rect poly [expr {$x + $sd}] [expr {$y0 - 0.485}] [expr {$x + $sd + $l}] [expr {$y0 + $w + 0.485}]
+    set top [expr {$y0 + $w}]
+    rect li [expr {$x + $sd}] [expr {$top + 0.235}] [expr {$x + $sd + $l}] [expr {$top + 0.405}]
+    rect pc [expr {$x + $sd + 0.08}] [expr {$top + 0.235}] [expr {$x + $sd + $l - 0.08}] [expr {$top + 0.405}]
+    rect mcon [expr {$x + $sd + 0.08}] [expr {$top + 0.235}] [expr {$x + $sd + $l - 0.08}] [expr {$top + 0.405}]
+    rect m1 [expr {min($x, $ringx)}] [expr {$y0 - 0.3}] [expr {max($right, $ringx)}] [expr {$top + 0.85}]
+    return $right
+}
+
+# Draw a tap ring around the inner box
+proc ring {type x1 y1 x2 y2} {
+    global ringwidth
+    set tap [expr {$type eq "p" ? "mvpsd" : "mvnsd"}]
+    set contact [expr {$type eq "p" ? "mvpsc" : "mvnsc"}]
+    set r $ringwidth
+    set sides [list \
+        [list [expr {$x1 - $r}] [expr {$y1 - $r}] [expr {$x2 + $r}] $y1] \
+        [list [expr {$x1 - $r}] $y2 [expr {$x2 + $r}] [expr {$y2 + $r}]] \
+        [list [expr {$x1 - $r}] $y1 $x1 $y2] \
+        [list $x2 $y1 [expr {$x2 + $r}] $y2]]
+    foreach side $sides {
+        rect $tap {*}$side
+        rect li {*}$side
+        rect m1 {*}$side
+    }
+    set inset 0.12
+    set corner 0.3
+    set cuts [list \
+        [list [expr {$x1 + $corner}] [expr {$y1 - $r + $inset}] [expr {$x2 - $corner}] [expr {$y1 - $inset}]] \
+        [list [expr {$x1 + $corner}] [expr {$y2 + $inset}] [expr {$x2 - $corner}] [expr {$y2 + $r - $inset}]] \
+        [list [expr {$x1 - $r + $inset}] [expr {$y1 + $corner}] [expr {$x1 - $inset}] [expr {$y2 - $corner}]] \
+        [list [expr {$x2 + $inset}] [expr {$y1 + $corner}] [expr {$x2 + $r - $inset}] [expr {$y2 - $corner}]]]
+    foreach cut $cuts {
+        rect $contact {*}$cut
+        rect mcon {*}$cut
+    }
+}
+
+# Collect the nets of a row and of its ring
+proc rownets {spec} {
+    lassign $spec type ringnet dummies islands
+    set nets [list $ringnet]
+    foreach island $islands {
+        lassign $island w l names
+        foreach name $names {
+            if {$name ne "" && [lsearch -exact $nets $name] < 0} {
+                lappend nets $name
+            }
+        }
+    }
+    return $nets
+}
+
+# Draw one row of islands in its ring from x0, y; return the ring's outer box
+proc row {spec x0 y} {
+    global margin ringwidth sd terminals
+    lassign $spec type ringnet dummies islands
+    set r $ringwidth
+    set wmax 0
+    set lmax 0
+    foreach island $islands {
+        lassign $island w l
+        set wmax [expr {max($wmax, $w)}]
+        set lmax [expr {max($lmax, $l)}]
+    }
+    set inner1 [expr {$y + $r}]
+    set y0 [expr {$inner1 + $margin}]
+    set inner2 [expr {$y0 + $wmax + 0.85 + 0.6}]
+    set left [expr {$x0 + $r}]
+    set x [expr {$left + $margin}]
+
+    # Place the islands, with a dummy at each end of a matched row
+    if {$dummies} {
+        lassign [lindex $islands 0] w l
+        set x [expr {[dummy $type $x $y0 $w $l $left] + 1.0}]
+    }
+    foreach island $islands {
+        lassign $island w l nets
+        set x [expr {[island $type $x $y0 $w $l $nets] + 1.0}]
+    }
+    set right [expr {$x - 1.0 + $margin}]
+    if {$dummies} {
+        lassign [lindex $islands end] w l
+        set right [expr {[dummy $type $x $y0 $w $l [expr {$x + 2 * $sd + $l + $margin}]] + $margin}]
+    }
+    ring [expr {$type eq "p" ? "n" : "p"}] $left $inner1 $right $inner2
+
+    # Tie the ring from its top side
+    set tx [expr {$right - 0.4}]
+    set ty [expr {$inner2 + $r / 2}]
+    cut via1 $tx $ty 0.26
+    lappend terminals [list $ringnet $tx $ty]
+
+    # Put the PMOS in their own well
+    set outer [list $x0 $y [expr {$right + $r}] [expr {$inner2 + $r}]]
+    if {$type eq "p"} {
+        lassign $outer a b c d
+        rect nwell [expr {$a - 0.4}] [expr {$b - 0.4}] [expr {$c + 0.4}] [expr {$d + 0.4}]
+    }
+    return $outer
+}
+
+# Route the terminals collected so far to tracks from y upward; return the channel top
+# Each terminal rises in metal2 to its net's metal3 track, and a track with a trunk runs out to it.
+proc channel {nets y} {
+    global terminals pitch trunks tracks
+    set ys {}
+    set i 0
+    foreach net $nets {
+        dict set ys $net [expr {$y + 0.4 + $i * $pitch}]
+        incr i
+    }
+    set low {}
+    set high {}
+    foreach terminal $terminals {
+        lassign $terminal net x ty
+        set yt [dict get $ys $net]
+        rect m2 [expr {$x - 0.13}] [expr {min($ty, $yt) - 0.25}] [expr {$x + 0.13}] [expr {max($ty, $yt) + 0.25}]
+        rect m2 [expr {$x - 0.16}] [expr {$yt - 0.25}] [expr {$x + 0.16}] [expr {$yt + 0.25}]
+        cut via2 $x $yt 0.32
+        if {![dict exists $low $net] || $x < [dict get $low $net]} {
+            dict set low $net $x
+        }
+        if {![dict exists $high $net] || $x > [dict get $high $net]} {
+            dict set high $net $x
+        }
+    }
+    foreach net $nets {
+        set yt [dict get $ys $net]
+        if {![dict exists $low $net]} {
+            error "no terminal on $net"
+        }
+        set x1 [expr {[dict get $low $net] - 0.2}]
+        set x2 [expr {max([dict get $high $net] + 0.2, $x1 + 0.8)}]
+        if {[dict exists $trunks $net]} {
+            set xt [dict get $trunks $net]
+            set x1 [expr {min($x1, $xt - 0.25)}]
+            cut via3 $xt $yt 0.4
+        }
+        rect m3 $x1 [expr {$yt - 0.2}] $x2 [expr {$yt + 0.2}]
+        lappend tracks [list $net $x1 $yt $x2]
+    }
+    set terminals {}
+    return [expr {$y + [llength $nets] * $pitch + 0.4}]
+}
+
+# Draw the trunks, and the pins of the ports at the bottom edge
+proc trunks {ports} {
+    global tracks trunks
+    dict for {net xt} $trunks {
+        set low {}
+        set high {}
+        foreach track $tracks {
+            lassign $track name x1 yt x2
+            if {$name eq $net} {
+                if {$low eq "" || $yt < $low} {
+                    set low $yt
+                }
+                if {$high eq "" || $yt > $high} {
+                    set high $yt
+                }
+            }
+        }
+        set index [lsearch -exact $ports $net]
+        if {$index >= 0} {
+            set low 1.65
+            cut via2 $xt 0.6 0.32
+            rect m3 [expr {$xt - 0.3}] 0.3 [expr {$xt + 0.3}] 1.95
+            cut via3 $xt 1.65 0.4
+            if {$high eq ""} {
+                set high [expr {$low + 0.4}]
+            }
+        }
+        rect m4 [expr {$xt - 0.25}] [expr {$low - 0.2}] [expr {$xt + 0.25}] [expr {$high + 0.2}]
+    }
+}
+
+# Place the pins and trunks: ports from the left, then nets shared by channels
+proc plan {ports wide specs} {
+    global trunks trunkpitch
+    set x 0.0
+    set pins {}
+    foreach port $ports {
+        set w [expr {[lsearch -exact $wide $port] >= 0 ? 2.0 : 0.6}]
+        lappend pins [list $port $x [expr {$x + $w}]]
+        dict set trunks $port [expr {$x + $w / 2}]
+        set x [expr {$x + $w + 1.6}]
+    }
+    set count {}
+    foreach spec $specs {
+        foreach net $spec {
+            dict incr count $net
+        }
+    }
+    set x [expr {$x - 1.6 + 0.75}]
+    dict for {net n} $count {
+        if {$n > 1 && ![dict exists $trunks $net]} {
+            dict set trunks $net $x
+            set x [expr {$x + $trunkpitch}]
+        }
+    }
+    return [list $pins [expr {$x + 1.0}]]
+}
+
+# Draw the leaf
+proc build {} {
+    global tracks pitch
+
+    # List the rows: 5 V NMOS, 5 V PMOS, then the dvdd domain
+    set rows [list \
+        {n vss 0 {{0.5 4 {decision_b out footer}} {2 0.5 {footer cal footer_pd pd_b vss}}}} \
+        {p vdd 0 {{4 0.5 {header cal_b vdd}} {1.5 4 {decision_b out header}}
+                  {0.5 0.5 {footer_pd pd_b vdd cal decision_b pd_b vdd pd_b header}}}} \
+        {n vss 0 {{1 0.5 {sensed decision_b vss}}
+                  {0.5 0.5 {strobe_b strobe vss sensed pass_n strobe_b held_b strobe keep_n cmp vss held_b cmp}}}} \
+        {p dvdd 0 {{2 0.5 {sensed decision_b dvdd}}
+                   {1 0.5 {strobe_b strobe dvdd sensed pass_p strobe held_b strobe_b keep_p cmp dvdd held_b cmp}}}}]
+    set ports {out cmp cal cal_b strobe pd pd_b dvdd vdd vss}
+    set wide {dvdd vdd vss}
+
+    # Plan the trunks from the nets of each channel
+    # The guard ring round the dvdd domain is tied in the second channel, below it.
+    set specs {}
+    foreach spec $rows {
+        lappend specs [rownets $spec]
+    }
+    lset specs 1 [concat [lindex $specs 1] vss]
+    lassign [plan $ports $wide $specs] pins x0
+
+    # Draw the 5 V rows
+    puts "ticab_sense: 5 V rows"
+    set y 3.0
+    set guard 0.41
+    set outer [row [lindex $rows 0] $x0 $y]
+    set xmax [lindex $outer 2]
+    set y [channel [lindex $specs 0] [expr {[lindex $outer 3] + 0.6}]]
+    set outer [row [lindex $rows 1] $x0 [expr {$y + 0.6}]]
+    set top [expr {[lindex $outer 3] + 0.4}]
+    set xmax [expr {max($xmax, [lindex $outer 2])}]
+
+    # Draw the dvdd rows inside a p-tap guard ring
+    # The ring sits between the vdd and dvdd wells, so the 1.8 V devices are fenced from the 5 V ones.
+    puts "ticab_sense: dvdd rows"
+    set gy1 [expr {$top + 0.5 + [llength [lindex $specs 1]] * $pitch + 1.0}]
+    set gx [expr {$x0 + 0.5}]
+    cut via1 [expr {$gx + 0.6}] [expr {$gy1 + $guard / 2}] 0.26
+    global terminals
+    lappend terminals [list vss [expr {$gx + 0.6}] [expr {$gy1 + $guard / 2}]]
+    set y [channel [lindex $specs 1] [expr {$top + 0.5}]]
+    if {$y + 0.6 > $gy1} {
+        error "channel runs into the guard ring"
+    }
+    set outer [row [lindex $rows 2] [expr {$x0 + 2.5}] [expr {$gy1 + $guard + 1.2}]]
+    set xmax [expr {max($xmax, [lindex $outer 2])}]
+    set y [channel [lindex $specs 2] [expr {[lindex $outer 3] + 0.6}]]
+    set outer [row [lindex $rows 3] [expr {$x0 + 2.5}] [expr {$y + 0.6}]]
+    set xmax [expr {max($xmax, [lindex $outer 2])}]
+    set y [channel [lindex $specs 3] [expr {[lindex $outer 3] + 1.0}]]
+    set gx2 [expr {$xmax + 1.5}]
+    set gy2 [expr {$y + 0.6}]
+    ring p [expr {$gx + $guard}] [expr {$gy1 + $guard}] $gx2 $gy2
+
+    # Join the channels and draw the pins
+    trunks $ports
+    set index 0
+    foreach pin $pins {
+        lassign $pin net x1 x2
+        incr index
+        rect m2 $x1 0 $x2 1.2
+        pin $net m2 $x1 0 $x2 1.2 $index
+    }
+
+    # Label the internal nets that benches probe
+    foreach track $tracks {
+        lassign $track net x1 yt x2
+        if {$net eq "held_b"} {
+            pin held_b m3 $x1 [expr {$yt - 0.2}] $x2 [expr {$yt + 0.2}]
+            break
+        }
+    }
+
+    # Mark thick oxide over the whole leaf
+    # Magic takes the hint corners in lambda (0.01 um) at this scale.
+    select top cell
+    set bbox [box values]
+    set hints {}
+    foreach value [list [expr {$x0 - 1.0}] 2.0 [expr {$gx2 + 1.0}] [expr {$gy2 + 1.0}]] {
+        lappend hints [expr {round($value * 100)}]
+    }
+    property MASKHINTS_HVI {*}$hints
+}
+
+# Write the cell and its GDS
+proc finish {} {
+    select top cell
+    units microns
+    puts "ticab_sense: bounding box [box values]"
+    save ticab_sense
+    gds write ticab_sense
+    puts "ticab_sense: wrote build/layout/ticab_sense.gds"
+}
+
+# Build the leaf from an empty cell
+# Magic ends a failed script with status 0, so errors are caught and turned into exit 1.
+if {[catch {
+    file mkdir build/layout
+    cd build/layout
+    file delete -force ticab_sense.mag ticab_sense.gds
+    load ticab_sense
+    build
+    finish
+} message]} {
+    puts stderr "ticab_sense: $message"
+    exit 1
+}
+quit -noprompt
