@@ -90,16 +90,16 @@ C {lab_pin.sym} 1260 260 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 1300 290 0 1 {name=l31 lab=m2_source}
 C {lab_pin.sym} 1300 260 0 1 {name=l32 lab=vss}
 T {32 units, K=8 against M1} 1340 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1920 260 0 0 {name=R1
+C {sky130_fd_pr/res_high_po.sym} 1920 260 0 0 {name=R1[4:0]
 W=1
-L=53
+L=9.65
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1920 230 0 0 {name=l33 lab=m2_source}
-C {lab_pin.sym} 1920 290 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 1920 230 0 0 {name=l33 lab=m2_source,r1_tap[3:0]}
+C {lab_pin.sym} 1920 290 0 0 {name=l34 lab=r1_tap[3:0],vss}
 C {lab_pin.sym} 1900 260 0 0 {name=l35 lab=vss}
-T {W=1 L=53, about 17.6 kOhm sets 5 uA with K=8} 1980 200 0 0 0.2 0.2 {}
+T {5 segments of W=1 L=9.65 in series, about 17.2 kOhm, the value of one W=1 L=53, sets 5 uA with K=8. Drawn as segments among R2's to match it, each a little shorter to make up for the head resistance that each segment adds} 1980 200 0 0 0.2 0.2 {}
 T {Sink bias} -40 590 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 700 0 0 {name=M5 L=8 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -348,16 +348,16 @@ C {lab_pin.sym} 2540 2660 0 0 {name=l169 lab=vgs_drain}
 C {lab_pin.sym} 2580 2690 0 1 {name=l170 lab=vss}
 C {lab_pin.sym} 2580 2660 0 1 {name=l171 lab=vss}
 T {Gate capacitor, 0.73 pF: the loop crosses at 1.9 MHz with 82 deg; without it, at 85 MHz with no margin} 2620 2600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2920 0 0 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 0 2920 0 0 {name=R2[160:0]
 W=1
-L=1740
+L=9.65
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 2890 0 0 {name=l172 lab=vgs}
-C {lab_pin.sym} 0 2950 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 0 2890 0 0 {name=l172 lab=vgs,r2_tap[159:0]}
+C {lab_pin.sym} 0 2950 0 0 {name=l173 lab=r2_tap[159:0],vss}
 C {lab_pin.sym} -20 2920 0 0 {name=l174 lab=vss}
-T {W=1 as R1, so the resistors' spread and temperature coefficient cancel in the step; about 565 kOhm, 1.6 uA} 60 2860 0 0 0.2 0.2 {}
+T {161 segments as R1's, so the resistors' spread and temperature coefficient cancel in the step; about 554 kOhm, 1.6 uA} 60 2860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 2920 0 0 {name=MR4 L=8 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -403,77 +403,6 @@ C {lab_pin.sym} -20 3180 0 0 {name=l192 lab=vbp}
 C {lab_pin.sym} 20 3210 0 1 {name=l193 lab=ib_dac}
 C {lab_pin.sym} 20 3180 0 1 {name=l194 lab=vdd}
 T {One of the 4 in series} 60 3120 0 0 0.2 0.2 {}
-T {Estimated wire loads} -40 3270 0 0 0.3 0.3 {}
-C {capa.sym} 0 3380 0 0 {name=Cw_vbp
-m=1
-value=10f}
-C {lab_pin.sym} 0 3350 0 0 {name=l132 lab=vbp}
-C {lab_pin.sym} 0 3410 0 0 {name=l133 lab=vss}
-C {capa.sym} 640 3380 0 0 {name=Cw_vbpc
-m=1
-value=5f}
-C {lab_pin.sym} 640 3350 0 0 {name=l134 lab=vbpc}
-C {lab_pin.sym} 640 3410 0 0 {name=l135 lab=vss}
-C {capa.sym} 1280 3380 0 0 {name=Cw_m4_drain
-m=1
-value=2f}
-C {lab_pin.sym} 1280 3350 0 0 {name=l136 lab=m4_drain}
-C {lab_pin.sym} 1280 3410 0 0 {name=l137 lab=vss}
-C {capa.sym} 1920 3380 0 0 {name=Cw_vbnc
-m=1
-value=5f}
-C {lab_pin.sym} 1920 3350 0 0 {name=l138 lab=vbnc}
-C {lab_pin.sym} 1920 3410 0 0 {name=l139 lab=vss}
-C {capa.sym} 2560 3380 0 0 {name=Cw_vbn
-m=1
-value=5f}
-C {lab_pin.sym} 2560 3350 0 0 {name=l140 lab=vbn}
-C {lab_pin.sym} 2560 3410 0 0 {name=l141 lab=vss}
-C {capa.sym} 0 3640 0 0 {name=Cw_m2_drain
-m=1
-value=3f}
-C {lab_pin.sym} 0 3610 0 0 {name=l142 lab=m2_drain}
-C {lab_pin.sym} 0 3670 0 0 {name=l143 lab=vss}
-C {capa.sym} 640 3640 0 0 {name=Cw_m2_source
-m=1
-value=3f}
-C {lab_pin.sym} 640 3610 0 0 {name=l144 lab=m2_source}
-C {lab_pin.sym} 640 3670 0 0 {name=l145 lab=vss}
-C {capa.sym} 1280 3640 0 0 {name=Cw_m5_drain
-m=1
-value=2f}
-C {lab_pin.sym} 1280 3610 0 0 {name=l146 lab=m5_drain}
-C {lab_pin.sym} 1280 3670 0 0 {name=l147 lab=vss}
-C {capa.sym} 1920 3640 0 0 {name=Cw_vbn_sink
-m=1
-value=8f}
-C {lab_pin.sym} 1920 3610 0 0 {name=l148 lab=vbn_sink}
-C {lab_pin.sym} 1920 3670 0 0 {name=l149 lab=vss}
-C {capa.sym} 2560 3640 0 0 {name=Cw_kick
-m=1
-value=3f}
-C {lab_pin.sym} 2560 3610 0 0 {name=l150 lab=kick}
-C {lab_pin.sym} 2560 3670 0 0 {name=l151 lab=vss}
-C {capa.sym} 0 3900 0 0 {name=Cw_vgs_feed
-m=1
-value=2f}
-C {lab_pin.sym} 0 3870 0 0 {name=l195 lab=vgs_feed}
-C {lab_pin.sym} 0 3930 0 0 {name=l196 lab=vss}
-C {capa.sym} 640 3900 0 0 {name=Cw_vgs_drain
-m=1
-value=3f}
-C {lab_pin.sym} 640 3870 0 0 {name=l197 lab=vgs_drain}
-C {lab_pin.sym} 640 3930 0 0 {name=l198 lab=vss}
-C {capa.sym} 1280 3900 0 0 {name=Cw_vgs
-m=1
-value=5f}
-C {lab_pin.sym} 1280 3870 0 0 {name=l199 lab=vgs}
-C {lab_pin.sym} 1280 3930 0 0 {name=l200 lab=vss}
-C {capa.sym} 1920 3900 0 0 {name=Cw_vref_p
-m=1
-value=3f}
-C {lab_pin.sym} 1920 3870 0 0 {name=l201 lab=vref_p}
-C {lab_pin.sym} 1920 3930 0 0 {name=l202 lab=vss}
 T {Power-down} -40 4190 0 0 0.3 0.3 {}
 T {pd high turns the beta multiplier, its start-up and the DAC reference off and drives every output to the rail that leaves the diode it feeds in the core without current. Each switch is a short device, because it only has to hold its node against leakage and to discharge the node's own capacitance within a few us.} -40 4230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4400 0 0 {name=MUE L=0.5 W=1 nf=1 mult=1
