@@ -10,6 +10,7 @@ set trunkpitch 1.0
 set terminals {}
 set tracks {}
 set trunks {}
+set seen {}
 
 # Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
@@ -191,7 +192,7 @@ proc row {spec x0 y} {
 # Route the terminals collected so far to tracks from y upward; return the channel top
 # Each terminal rises in metal2 to its net's metal3 track, and a track with a trunk runs out to it.
 proc channel {nets y} {
-    global terminals pitch trunks tracks
+    global terminals pitch trunks tracks seen
     set ys {}
     set i 0
     foreach net $nets {
@@ -206,6 +207,7 @@ proc channel {nets y} {
         rect m2 [expr {$x - 0.13}] [expr {min($ty, $yt) - 0.25}] [expr {$x + 0.13}] [expr {max($ty, $yt) + 0.25}]
         rect m2 [expr {$x - 0.16}] [expr {$yt - 0.25}] [expr {$x + 0.16}] [expr {$yt + 0.25}]
         cut via2 $x $yt 0.32
+        dict lappend seen $net $x
         if {![dict exists $low $net] || $x < [dict get $low $net]} {
             dict set low $net $x
         }
@@ -223,6 +225,7 @@ proc channel {nets y} {
         if {[dict exists $trunks $net]} {
             set xt [dict get $trunks $net]
             set x1 [expr {min($x1, $xt - 0.25)}]
+            set x2 [expr {max($x2, $xt + 0.25)}]
             cut via3 $xt $yt 0.4
         }
         rect m3 $x1 [expr {$yt - 0.2}] $x2 [expr {$yt + 0.2}]
@@ -263,31 +266,63 @@ proc trunks {ports} {
     }
 }
 
-# Place the pins and trunks: ports from the left, then nets shared by channels
-proc plan {ports wide specs} {
-    global trunks trunkpitch
-    set x 0.0
-    set pins {}
-    foreach port $ports {
-        set w [expr {[lsearch -exact $wide $port] >= 0 ? 2.0 : 0.6}]
-        lappend pins [list $port $x [expr {$x + $w}]]
-        dict set trunks $port [expr {$x + $w / 2}]
-        set x [expr {$x + $w + 1.6}]
-    }
+# Give a trunk to every port and to every net shared by channels
+proc plan {ports specs} {
+    global trunks
+    set trunks {}
     set count {}
     foreach spec $specs {
         foreach net $spec {
             dict incr count $net
         }
     }
-    set x [expr {$x - 1.6 + 0.75}]
     dict for {net n} $count {
-        if {$n > 1 && ![dict exists $trunks $net]} {
-            dict set trunks $net $x
-            set x [expr {$x + $trunkpitch}]
+        if {$n > 1 || [lsearch -exact $ports $net] >= 0} {
+            dict set trunks $net 0.0
         }
     }
-    return [list $pins [expr {$x + 1.0}]]
+    foreach port $ports {
+        dict set trunks $port 0.0
+    }
+}
+
+# Move each trunk over the middle of its net's terminals, in order, keeping them and the pins apart
+# Returns the pins, each below its port's trunk.
+proc place {ports wide} {
+    global trunks seen trunkpitch
+    set order {}
+    dict for {net xt} $trunks {
+        set want 0.0
+        if {[dict exists $seen $net]} {
+            set xs [lsort -real [dict get $seen $net]]
+            set want [lindex $xs [expr {[llength $xs] / 2}]]
+        }
+        lappend order [list $want $net]
+    }
+    set last -100.0
+    set lastpin -100.0
+    set pins {}
+    foreach item [lsort -real -index 0 $order] {
+        lassign $item want net
+        set x [expr {max($want, $last + $trunkpitch)}]
+        if {[lsearch -exact $ports $net] >= 0} {
+            set w [expr {[lsearch -exact $wide $net] >= 0 ? 2.0 : 0.6}]
+            set x [expr {max($x, $lastpin + 1.6 + $w / 2, $w / 2)}]
+            lappend pins [list $net [expr {$x - $w / 2}] [expr {$x + $w / 2}]]
+            set lastpin [expr {$x + $w / 2}]
+        }
+        dict set trunks $net $x
+        set last $x
+    }
+    set sorted {}
+    foreach port $ports {
+        foreach pin $pins {
+            if {[lindex $pin 0] eq $port} {
+                lappend sorted $pin
+            }
+        }
+    }
+    return $sorted
 }
 
 # Set the resistor segments (um)
@@ -389,9 +424,40 @@ proc height {nets} {
     return [expr {[llength $nets] * $pitch + 0.4}]
 }
 
+# Draw the resistors and the transistor rows, each with its channel; return the rows' extent
+proc draw {rows specs x0} {
+    global terminals
+
+    # Draw the resistors between their two channels
+    puts "ticab_bias: resistors"
+    set ybase 2.6
+    set yrow [expr {$ybase + [height [lindex $specs 0]] + 0.6}]
+    lassign [resistors $x0 $yrow] down up outer
+    set terminals $down
+    channel [lindex $specs 0] $ybase
+    set terminals $up
+    set y [channel [lindex $specs 1] [expr {[lindex $outer 3] + 0.6}]]
+    set xmax [lindex $outer 2]
+
+    # Draw the transistor rows, each followed by its channel
+    set index 2
+    set hint1 {}
+    foreach spec $rows {
+        puts "ticab_bias: row [expr {$index - 1}]"
+        set outer [row $spec $x0 [expr {$y + 0.6}]]
+        if {$hint1 eq ""} {
+            set hint1 [expr {[lindex $outer 1] - 0.6}]
+        }
+        set xmax [expr {max($xmax, [lindex $outer 2])}]
+        set y [channel [lindex $specs $index] [expr {[lindex $outer 3] + 1.0}]]
+        incr index
+    }
+    return [list $hint1 $xmax $y]
+}
+
 # Draw the leaf
 proc build {} {
-    global tracks terminals
+    global tracks terminals seen
 
     # List the transistor rows from the bottom
     # M1 and the start-up's MS1 sit between the two halves of M2, so M1 and M2 share a centroid.
@@ -429,37 +495,22 @@ proc build {} {
     set ports {vdd vss ib_ntail ib_ptail ib_top ib_pcas ib_ncas ib_abp ib_abn ib_fn ib_dac pd pd_b}
     set wide {vdd vss}
 
-    # Plan the trunks from the nets of each channel: below and above the resistors, then one above each row
+    # Collect the nets of each channel: below and above the resistors, then one above each row
     set specs [list {vss} {vss m2_source vgs}]
     foreach spec $rows {
         lappend specs [rownets $spec]
     }
-    lassign [plan $ports $wide $specs] pins x0
+    plan $ports $specs
 
-    # Draw the resistors between their two channels
-    puts "ticab_bias: resistors"
-    set ybase 2.6
-    set yrow [expr {$ybase + [height [lindex $specs 0]] + 0.6}]
-    lassign [resistors $x0 $yrow] down up outer
-    set terminals $down
-    channel [lindex $specs 0] $ybase
-    set terminals $up
-    set y [channel [lindex $specs 1] [expr {[lindex $outer 3] + 0.6}]]
-    set xmax [lindex $outer 2]
-
-    # Draw the transistor rows, each followed by its channel
-    set index 2
-    set hint1 {}
-    foreach spec $rows {
-        puts "ticab_bias: row [expr {$index - 1}]"
-        set outer [row $spec $x0 [expr {$y + 0.6}]]
-        if {$hint1 eq ""} {
-            set hint1 [expr {[lindex $outer 1] - 0.6}]
-        }
-        set xmax [expr {max($xmax, [lindex $outer 2])}]
-        set y [channel [lindex $specs $index] [expr {[lindex $outer 3] + 1.0}]]
-        incr index
-    }
+    # Draw once in a scratch cell to find where each net's terminals lie, then place the trunks there
+    set x0 1.0
+    load ticab_bias_plan
+    draw $rows $specs $x0
+    set pins [place $ports $wide]
+    load ticab_bias
+    set tracks {}
+    set terminals {}
+    lassign [draw $rows $specs $x0] hint1 xmax y
 
     # Join the channels and draw the pins
     trunks $ports

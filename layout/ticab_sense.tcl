@@ -10,6 +10,7 @@ set trunkpitch 1.0
 set terminals {}
 set tracks {}
 set trunks {}
+set seen {}
 
 # Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
@@ -191,7 +192,7 @@ proc row {spec x0 y} {
 # Route the terminals collected so far to tracks from y upward; return the channel top
 # Each terminal rises in metal2 to its net's metal3 track, and a track with a trunk runs out to it.
 proc channel {nets y} {
-    global terminals pitch trunks tracks
+    global terminals pitch trunks tracks seen
     set ys {}
     set i 0
     foreach net $nets {
@@ -206,6 +207,7 @@ proc channel {nets y} {
         rect m2 [expr {$x - 0.13}] [expr {min($ty, $yt) - 0.25}] [expr {$x + 0.13}] [expr {max($ty, $yt) + 0.25}]
         rect m2 [expr {$x - 0.16}] [expr {$yt - 0.25}] [expr {$x + 0.16}] [expr {$yt + 0.25}]
         cut via2 $x $yt 0.32
+        dict lappend seen $net $x
         if {![dict exists $low $net] || $x < [dict get $low $net]} {
             dict set low $net $x
         }
@@ -223,6 +225,7 @@ proc channel {nets y} {
         if {[dict exists $trunks $net]} {
             set xt [dict get $trunks $net]
             set x1 [expr {min($x1, $xt - 0.25)}]
+            set x2 [expr {max($x2, $xt + 0.25)}]
             cut via3 $xt $yt 0.4
         }
         rect m3 $x1 [expr {$yt - 0.2}] $x2 [expr {$yt + 0.2}]
@@ -263,36 +266,102 @@ proc trunks {ports} {
     }
 }
 
-# Place the pins and trunks: ports from the left, then nets shared by channels
-proc plan {ports wide specs} {
-    global trunks trunkpitch
-    set x 0.0
-    set pins {}
-    foreach port $ports {
-        set w [expr {[lsearch -exact $wide $port] >= 0 ? 2.0 : 0.6}]
-        lappend pins [list $port $x [expr {$x + $w}]]
-        dict set trunks $port [expr {$x + $w / 2}]
-        set x [expr {$x + $w + 1.6}]
-    }
+# Give a trunk to every port and to every net shared by channels
+proc plan {ports specs} {
+    global trunks
+    set trunks {}
     set count {}
     foreach spec $specs {
         foreach net $spec {
             dict incr count $net
         }
     }
-    set x [expr {$x - 1.6 + 0.75}]
     dict for {net n} $count {
-        if {$n > 1 && ![dict exists $trunks $net]} {
-            dict set trunks $net $x
-            set x [expr {$x + $trunkpitch}]
+        if {$n > 1 || [lsearch -exact $ports $net] >= 0} {
+            dict set trunks $net 0.0
         }
     }
-    return [list $pins [expr {$x + 1.0}]]
+    foreach port $ports {
+        dict set trunks $port 0.0
+    }
+}
+
+# Move each trunk over the middle of its net's terminals, in order, keeping them and the pins apart
+# Returns the pins, each below its port's trunk.
+proc place {ports wide} {
+    global trunks seen trunkpitch
+    set order {}
+    dict for {net xt} $trunks {
+        set want 0.0
+        if {[dict exists $seen $net]} {
+            set xs [lsort -real [dict get $seen $net]]
+            set want [lindex $xs [expr {[llength $xs] / 2}]]
+        }
+        lappend order [list $want $net]
+    }
+    set last -100.0
+    set lastpin -100.0
+    set pins {}
+    foreach item [lsort -real -index 0 $order] {
+        lassign $item want net
+        set x [expr {max($want, $last + $trunkpitch)}]
+        if {[lsearch -exact $ports $net] >= 0} {
+            set w [expr {[lsearch -exact $wide $net] >= 0 ? 2.0 : 0.6}]
+            set x [expr {max($x, $lastpin + 1.6 + $w / 2, $w / 2)}]
+            lappend pins [list $net [expr {$x - $w / 2}] [expr {$x + $w / 2}]]
+            set lastpin [expr {$x + $w / 2}]
+        }
+        dict set trunks $net $x
+        set last $x
+    }
+    set sorted {}
+    foreach port $ports {
+        foreach pin $pins {
+            if {[lindex $pin 0] eq $port} {
+                lappend sorted $pin
+            }
+        }
+    }
+    return $sorted
+}
+
+# Draw the rows and channels from x0; return the guard ring's far corner
+proc draw {rows specs x0} {
+    global pitch terminals
+
+    # Draw the 5 V rows
+    puts "ticab_sense: 5 V rows"
+    set guard 0.41
+    set outer [row [lindex $rows 0] $x0 3.0]
+    set xmax [lindex $outer 2]
+    set y [channel [lindex $specs 0] [expr {[lindex $outer 3] + 0.6}]]
+    set outer [row [lindex $rows 1] $x0 [expr {$y + 0.6}]]
+    set top [expr {[lindex $outer 3] + 0.4}]
+    set xmax [expr {max($xmax, [lindex $outer 2])}]
+
+    # Draw the dvdd rows inside a p-tap guard ring
+    # The ring sits between the vdd and dvdd wells, so the 1.8 V devices are fenced from the 5 V ones.
+    puts "ticab_sense: dvdd rows"
+    set gy1 [expr {$top + 0.5 + [llength [lindex $specs 1]] * $pitch + 1.0}]
+    set gx [expr {$x0 + 0.5}]
+    cut via1 [expr {$gx + 0.6}] [expr {$gy1 + $guard / 2}] 0.26
+    lappend terminals [list vss [expr {$gx + 0.6}] [expr {$gy1 + $guard / 2}]]
+    set y [channel [lindex $specs 1] [expr {$top + 0.5}]]
+    set outer [row [lindex $rows 2] [expr {$x0 + 2.5}] [expr {$gy1 + $guard + 1.2}]]
+    set xmax [expr {max($xmax, [lindex $outer 2])}]
+    set y [channel [lindex $specs 2] [expr {[lindex $outer 3] + 0.6}]]
+    set outer [row [lindex $rows 3] [expr {$x0 + 2.5}] [expr {$y + 0.6}]]
+    set xmax [expr {max($xmax, [lindex $outer 2])}]
+    set y [channel [lindex $specs 3] [expr {[lindex $outer 3] + 1.0}]]
+    set gx2 [expr {$xmax + 1.5}]
+    set gy2 [expr {$y + 0.6}]
+    ring p [expr {$gx + $guard}] [expr {$gy1 + $guard}] $gx2 $gy2
+    return [list $gx2 $gy2]
 }
 
 # Draw the leaf
 proc build {} {
-    global tracks pitch
+    global tracks terminals seen
 
     # List the rows: 5 V NMOS, 5 V PMOS, then the dvdd domain
     set rows [list \
@@ -306,47 +375,25 @@ proc build {} {
     set ports {out cmp cal cal_b strobe pd pd_b dvdd vdd vss}
     set wide {dvdd vdd vss}
 
-    # Plan the trunks from the nets of each channel
+    # Collect the nets of each channel
     # The guard ring round the dvdd domain is tied in the second channel, below it.
     set specs {}
     foreach spec $rows {
         lappend specs [rownets $spec]
     }
     lset specs 1 [concat [lindex $specs 1] vss]
-    lassign [plan $ports $wide $specs] pins x0
+    plan $ports $specs
 
-    # Draw the 5 V rows
-    puts "ticab_sense: 5 V rows"
-    set y 3.0
-    set guard 0.41
-    set outer [row [lindex $rows 0] $x0 $y]
-    set xmax [lindex $outer 2]
-    set y [channel [lindex $specs 0] [expr {[lindex $outer 3] + 0.6}]]
-    set outer [row [lindex $rows 1] $x0 [expr {$y + 0.6}]]
-    set top [expr {[lindex $outer 3] + 0.4}]
-    set xmax [expr {max($xmax, [lindex $outer 2])}]
-
-    # Draw the dvdd rows inside a p-tap guard ring
-    # The ring sits between the vdd and dvdd wells, so the 1.8 V devices are fenced from the 5 V ones.
-    puts "ticab_sense: dvdd rows"
-    set gy1 [expr {$top + 0.5 + [llength [lindex $specs 1]] * $pitch + 1.0}]
-    set gx [expr {$x0 + 0.5}]
-    cut via1 [expr {$gx + 0.6}] [expr {$gy1 + $guard / 2}] 0.26
-    global terminals
-    lappend terminals [list vss [expr {$gx + 0.6}] [expr {$gy1 + $guard / 2}]]
-    set y [channel [lindex $specs 1] [expr {$top + 0.5}]]
-    if {$y + 0.6 > $gy1} {
-        error "channel runs into the guard ring"
-    }
-    set outer [row [lindex $rows 2] [expr {$x0 + 2.5}] [expr {$gy1 + $guard + 1.2}]]
-    set xmax [expr {max($xmax, [lindex $outer 2])}]
-    set y [channel [lindex $specs 2] [expr {[lindex $outer 3] + 0.6}]]
-    set outer [row [lindex $rows 3] [expr {$x0 + 2.5}] [expr {$y + 0.6}]]
-    set xmax [expr {max($xmax, [lindex $outer 2])}]
-    set y [channel [lindex $specs 3] [expr {[lindex $outer 3] + 1.0}]]
-    set gx2 [expr {$xmax + 1.5}]
-    set gy2 [expr {$y + 0.6}]
-    ring p [expr {$gx + $guard}] [expr {$gy1 + $guard}] $gx2 $gy2
+    # Draw once in a scratch cell to find where each net's terminals lie, then place the trunks there
+    # The trunks run in metal4 over the rows, so short tracks keep the latch's nodes light.
+    set x0 1.0
+    load ticab_sense_plan
+    draw $rows $specs $x0
+    set pins [place $ports $wide]
+    load ticab_sense
+    set tracks {}
+    set terminals {}
+    lassign [draw $rows $specs $x0] gx2 gy2
 
     # Join the channels and draw the pins
     trunks $ports
@@ -369,8 +416,6 @@ proc build {} {
 
     # Mark thick oxide over the whole leaf
     # Magic takes the hint corners in lambda (0.01 um) at this scale.
-    select top cell
-    set bbox [box values]
     set hints {}
     foreach value [list [expr {$x0 - 1.0}] 2.0 [expr {$gx2 + 1.0}] [expr {$gy2 + 1.0}]] {
         lappend hints [expr {round($value * 100)}]

@@ -1,6 +1,7 @@
 """Figures of the TICAB benches from the vectors that each deck writes."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -542,7 +543,76 @@ def pd(folder):
     return figures
 
 
-BENCHES = {"gain": gain, "loop": loop, "step": step, "psrr": psrr, "psrr_ripple": psrr_ripple, "system": system,
+def read_raw(path):
+    """Real vectors of a one-point ASCII raw file, by lower-case name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read: {error}") from error
+    try:
+        start = lines.index("Variables:")
+        stop = lines.index("Values:")
+    except ValueError as error:
+        raise ValueError(f"{path}: not an ASCII raw file") from error
+    names = [line.split()[1].lower() for line in lines[start + 1:stop] if line.strip()]
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+    values = " ".join(lines[stop + 1:]).split()
+    if len(values) < len(names) + 1:
+        raise ValueError(f"{path}: {len(values)} values for {len(names)} vectors")
+    return {name: float(value.split(",")[0]) for name, value in zip(names, values[1:len(names) + 1])}
+
+
+def resistor_chains(netlist, cell, ends):
+    """Segments of each series resistor in a cell, traced from the net that ends it; dummies belong to none."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    body = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise ValueError(f"{netlist}: no subcircuit {cell}")
+    segments = []
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if len(fields) > 4 and fields[4].lower() == "sky130_fd_pr__res_high_po":
+            segments.append((fields[0].lower(), fields[1].lower(), fields[2].lower()))
+    chains = {}
+    for name, end in ends.items():
+        chain, net, left = [], end, list(segments)
+        while True:
+            found = [segment for segment in left if net in segment[1:]]
+            if len(found) != 1:
+                break
+            segment = found[0]
+            left.remove(segment)
+            chain.append(segment[0])
+            net = segment[2] if segment[1] == net else segment[1]
+            if net == "vss":
+                break
+        if net != "vss" or not chain:
+            raise ValueError(f"{netlist}: {name} does not run from {end} to vss in {cell}")
+        chains[name] = chain
+    return chains
+
+
+def bias_check(folder):
+    """Noise share of R1 and R2 at the DAC's gate, summed over their segments; both must make noise."""
+    shares = read_raw(folder / "bias_noise.raw")
+    chains = resistor_chains(folder / "cells.spice", "ticab_bias", {"r1": "m2_source", "r2": "vgs"})
+    figures = {}
+    for name, chain in chains.items():
+        square = 0.0
+        for segment in chain:
+            vector = f"onoise_total_r.x2.{segment}.rbody"
+            if vector not in shares:
+                raise ValueError(f"{folder}: no noise share {vector}")
+            square += shares[vector] ** 2
+        if square <= 0:
+            raise ValueError(f"{folder}: {name.upper()} makes no noise")
+        figures[f"{name}_noise_uv"] = np.sqrt(square) * 1e6
+        print(f"bias_check: {name.upper()} is {len(chain)} segments")
+    return figures
+
+
+BENCHES = {"bias_check": bias_check, "gain": gain, "loop": loop, "step": step, "psrr": psrr, "psrr_ripple": psrr_ripple, "system": system,
            "dip": dip, "late_dvdd": late_dvdd, "pd": pd, "modes": modes}
 
 

@@ -87,17 +87,15 @@ print i_ptail_ua i_top_ua i_pcas_ua i_abp_ua
 print i_ntail_ua i_ncas_ua i_abn_ua i_fn_ua i_dac_ua
 print compliance_pct idd_ua
 
-* Noise of the DAC's gate from 10 Hz to 100 kHz, with the share of each poly resistor
+* Noise of the DAC's gate from 10 Hz to 100 kHz
 * The noise source needs an AC value, or the analysis stops without converging.
 noise v(dac_gate) vsupply_noise dec 10 10 100k 1
 setplot noise2
-let r2_noise_uv = onoise_total_r.x2.xr2.rbody * 1e6
-let r1_noise_uv = onoise_total_r.x2.xr1.rbody * 1e6
 let dac_noise_uv = onoise_total * 1e6
-if r2_noise_uv <= 0 or r1_noise_uv <= 0
-  echo "ERROR: a poly resistor makes no noise (R1 $&r1_noise_uv uV, R2 $&r2_noise_uv uV)"
-  quit 1
-end
-print dac_noise_uv r2_noise_uv r1_noise_uv
+print dac_noise_uv
+
+* Write every device's share; the resistors are segments, so their shares are summed after the run
+set filetype=ascii
+write bias_noise.raw
 .endc
 .end
