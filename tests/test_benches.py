@@ -659,3 +659,46 @@ def test_pd_without_an_exit_fails(tmp_path):
     write_raw(tmp_path / "pd.raw", columns)
     with pytest.raises(ValueError, match="pd falling has 0 edges"):
         benches.pd(tmp_path)
+
+
+# bias_check
+BIAS_CELLS = """* cells
+.subckt ticab_bias vdd vss m2_source vgs
+X3 m2_source a vss sky130_fd_pr__res_high_po w=1 l=9.65
+X7 a vss vss sky130_fd_pr__res_high_po w=1 l=9.65
+X1 vgs b vss sky130_fd_pr__res_high_po w=1 l=9.65
+X2 c b vss sky130_fd_pr__res_high_po w=1 l=9.65
+X4 c vss vss sky130_fd_pr__res_high_po w=1 l=9.65
+X9 vss vss vss sky130_fd_pr__res_high_po w=1 l=9.65
+.ends
+"""
+
+
+def write_noise(folder, shares):
+    """A one-point ASCII raw file of noise shares, and the cells that the run read."""
+    names = ["frequency"] + [f"v(onoise_total_r.x2.{name}.rbody)" for name in shares]
+    lines = ["Title: noise", "Plotname: Integrated Noise", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    lines += ["Values:", " 0\t0.000000e+00"] + [f"\t{value:.12e}" for value in shares.values()]
+    (folder / "bias_noise.raw").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text(BIAS_CELLS)
+
+
+def test_bias_check_sums_each_chain(tmp_path):
+    write_noise(tmp_path, {"x3": 3e-7, "x7": 4e-7, "x1": 1e-7, "x2": 2e-7, "x4": 2e-7, "x9": 5e-7})
+    figures = benches.bias_check(tmp_path)
+    assert figures["r1_noise_uv"] == pytest.approx(0.5)
+    assert figures["r2_noise_uv"] == pytest.approx(0.3)
+
+
+def test_bias_check_silent_resistor_fails(tmp_path):
+    write_noise(tmp_path, {"x3": 0.0, "x7": 0.0, "x1": 1e-7, "x2": 2e-7, "x4": 2e-7, "x9": 5e-7})
+    with pytest.raises(ValueError, match="R1 makes no noise"):
+        benches.bias_check(tmp_path)
+
+
+def test_bias_check_missing_share_fails(tmp_path):
+    write_noise(tmp_path, {"x3": 3e-7, "x1": 1e-7, "x2": 2e-7, "x4": 2e-7})
+    with pytest.raises(ValueError, match="no noise share"):
+        benches.bias_check(tmp_path)
