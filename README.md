@@ -26,11 +26,13 @@ cal_done◄┤          │◄── cmp ──┐               └─▲──
                          └─────────────┘
 ```
 
-ticab_input and ticab_summing form ticab_core, the part of the amplifier that is drawn. ticab_analog holds every analog leaf with the estimated wire loads between blocks, and netlist/ticab_core.spice keeps estimated loads for the wiring between the two drawn leaves. Every bench of signoff/ticab.toml simulates the two drawn leaves from their extracted layout (capacitance only) and the other leaves from their schematics.
+ticab_input and ticab_summing form ticab_core, the part of the amplifier that is drawn. ticab_analog holds every analog leaf with the estimated wire loads between blocks, and netlist/ticab_core.spice keeps estimated loads for the wiring between the two drawn leaves. ticab_bias and ticab_sense are drawn as well. Every bench of signoff/ticab.toml simulates the four drawn leaves from their extracted layout (capacitance only) and the other leaves from their schematics.
 
 ## The drawn core
 
-layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic from the kit's g5v0d10v5 devices. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The NMOS pair has 20 fingers of 5 by 4 um a side (400 um2) in five rows, alternately ABBA and BAAB, and the PMOS pair 8 fingers of 10 by 4 um a side in two. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies, and the floating-source and class-AB rows are drawn ABBA so that each pair shares one centroid. Every port is labelled on metal in the top cell. signoff/ticab_core.toml runs KLayout's DRC deck, Magic's full rules and LVS on both leaves, extracts them and measures the core's gain into the gate nodes. Pictures: doc/ticab_input_layout.png and doc/ticab_summing_layout.png. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
+layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic from the kit's g5v0d10v5 devices. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The NMOS pair has 20 fingers of 5 by 4 um a side (400 um2) in five rows, alternately ABBA and BAAB, and the PMOS pair 8 fingers of 10 by 4 um a side in two. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies, and the floating-source and class-AB rows are drawn ABBA so that each pair shares one centroid. Every port is labelled on metal in the top cell. signoff/ticab_core.toml runs KLayout's DRC deck, Magic's full rules and LVS on both leaves, extracts them and measures the core's gain into the gate nodes. Pictures: doc/ticab_input_layout.png and doc/ticab_summing_layout.png.
+
+layout/ticab_bias.tcl and layout/ticab_sense.tcl draw the bias and the sense stage in rows of fingers, each row inside its own tap ring. Every source, drain and gate rises in metal2 to a metal3 track of its net in the channel above its row, and a metal4 trunk over the middle of a net's terminals joins its tracks in different channels. The bias's R1 and R2 are one row of W = 1 um res_high_po segments, R1's five spread among R2's 161 at mirrored places, with two dummy segments at each end. The beta multiplier's mirror interleaves M3, M4 and M5 in one island, and every mirror row has a dummy finger at each end. In the sense stage, the 5 V rows sit below the dvdd rows, and a p-tap guard ring encloses the whole dvdd domain. Every port of these two leaves is a metal2 pin on the leaf's lower edge, and signoff/ticab_core.toml gives each leaf a row of its own from its leaf check. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
 
 ## Results
 
@@ -98,7 +100,7 @@ Other targets:
 |---|---|
 | `make cal CORNER=ss SEED=7` | Powers up one mismatch seed at one corner, calibrates and prints the code, the residual offset and the calibration time. CORNER takes tt, ss and ff, or tt, ss_cold and ff_hot. The core is taken from its extracted netlists, so run `make pex` first. |
 | `make psrr CORNER=ff` | Supply rejection at one corner: the .ac bench, and the transient with a digital-like ripple on VDD (ticab/ripple.py writes its seeded PWL), which prints the output ripple, the rejection at 1 MHz and the shift of the output's mean |
-| `make layout` | Draws ticab_input and ticab_summing with their Magic scripts into build/layout |
+| `make layout` | Draws ticab_input, ticab_summing, ticab_bias and ticab_sense with their Magic scripts into build/layout |
 | `make pex` | DRC (KLayout and Magic), LVS and capacitance extraction of the drawn leaves through signoff, then their extracted netlists in build/extracted |
 | `make png` | The layout pictures in doc/, with KLayout |
 | `make crossings` | Runs the crossings of the ranges that CI does not (doc/crossings.md) |
@@ -240,7 +242,7 @@ A rising edge of trim_load loads trim_in[5:0] in place of a search. In the done 
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf xschem schematics |
-| layout/ | One Magic Tcl script for each drawn leaf (ticab_input, ticab_summing) |
+| layout/ | One Magic Tcl script for each drawn leaf (ticab_input, ticab_summing, ticab_bias, ticab_sense) |
 | netlist/ | SPICE above the leaves: ticab_core and ticab_analog |
 | model/ | Verilog-A model of the buffer and the mismatch table of the yield run (generated by `python3 -m ticab.yield_run sigmas`) |
 | rtl/ | ticab_cal |

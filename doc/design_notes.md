@@ -241,3 +241,15 @@ The power-down port of ticab_analog and the power-down request of ticab_cal were
 
 ## The datasheet and a second port table
 The table of ticab_cal's ports first stood under the README's heading for the ports of ticab_analog, and the datasheet writer, which reads four cells a line there, stopped with an unpacking error. The logic's ports now have a section of their own, which the datasheet shows under Pins, and a port line with the wrong number of cells is reported as such.
+
+## Layout of the bias
+LVS compares a chain of series resistors by its summed length. R1 and R2 are drawn as segments of one length, interleaved with dummies at the ends, so a schematic that held one W = 1, L = 53 um R1 against five drawn segments failed on length (53 against 48.25 um). The schematic now holds the segments as arrays, R1[4:0] and R2[160:0], each W = 1, L = 9.65 um. Every res_high_po instance carries one contact head of about 300 Ohm, so the segments are shorter than a fifth of 53 um by enough that five of them equal the single R1 (17.22 kOhm), and R2, 161 of them, lies 0.2 % above its single 1740 um device. On the leaf check at tt (benches/leaf/bias_check.sp, `signoff sim`), the 2 uA sink outputs read 1.973 uA against 1.970 uA for the single resistors and ib_dac 1.039 uA in both, on the segmented schematic and on the extraction alike. The head is noiseless in the kit's model, so R2's noise share at the DAC's gate fell from 1.42 to 1.36 uV and R1's from 1.12 to 1.08 uV.
+
+The leaf check read each resistor's noise share by instance name (onoise_total_r.x2.xr2.rbody), which neither the arrays nor Magic's device names keep. The check now writes the noise shares to a raw file, and its post step traces each resistor from the net that ends it (m2_source for R1, vgs for R2) to vss through the netlist that the run read, and sums the shares of its segments.
+
+The first drawing had one device of each output mirror where the schematic has two or eight in parallel (MN1 to MN4, MP1 to MP4, MR4), and LVS reported the widths. The schematic's mult values are on continuation lines of the netlist, which a listing by first lines hides. MR5, the 16 by 16 um gate capacitor, is drawn as four fingers of W = 4 um, which LVS merges into one device.
+
+## Layout of the sense stage
+The first drawing of ticab_sense put a p-tap ring round the PMOS rows and an n-tap ring round the NMOS rows, since the ring took the row's own type, and Magic reported untied wells (nwell.4) and the latch-up distances LU.2 and LU.3. A ring now takes the opposite type of its row. A 0.26 um metal2 column under a 0.32 um via2 failed the via's metal2 enclosure (via2.4a), so each via2 sits on a metal2 pad of its own size. An island written with one gate too many gave a second copy of M22 (W = 1 against 0.5 um in LVS).
+
+The extracted sense stage is slower than the schematic, because its wires load nodes that the schematic's estimates put at 2 to 3 fF. In the first drawing, with every trunk to the left of the rows, decision_b carried 23 fF, held_b 15 fF and cmp 23 fF. Trunks over the middle of their nets' terminals, with each pin below its trunk, took decision_b to 15 fF and held_b to 14 fF. Wider track pitches added length and made them worse. On the leaf check (`signoff sim signoff/ticab_core.toml sense_check`), the delay from out crossing the threshold to cmp is 50 ns at tt and 93 ns at ss_cold with dvdd at 1.62 V, against 20 ns and about 66 ns on the schematic. The latch's regeneration is about three times slower: at ss_cold with dvdd at 1.62 V, out 1 nV from the trip point reaches a full level in 692 ns against 207 ns, and out 1 pV from it is still undecided after 800 ns. Out 1 uV from the trip point still resolves in 1.4 ns, and out lies tens of millivolts from the threshold at every strobe edge of the system bench.
