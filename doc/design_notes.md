@@ -254,4 +254,4 @@ With the drawn bias and sense stage extracted, the start-up bench at tt settles 
 ## Layout of the sense stage
 The first drawing of ticab_sense put a p-tap ring round the PMOS rows and an n-tap ring round the NMOS rows, since the ring took the row's own type, and Magic reported untied wells (nwell.4) and the latch-up distances LU.2 and LU.3. A ring now takes the opposite type of its row. A 0.26 um metal2 column under a 0.32 um via2 failed the via's metal2 enclosure (via2.4a), so each via2 sits on a metal2 pad of its own size. An island written with one gate too many gave a second copy of M22 (W = 1 against 0.5 um in LVS).
 
-The extracted sense stage is slower than the schematic, because its wires load nodes that the schematic's estimates put at 2 to 3 fF. In the first drawing, with every trunk to the left of the rows, decision_b carried 23 fF, held_b 15 fF and cmp 23 fF. Trunks over the middle of their nets' terminals, with each pin below its trunk, took decision_b to 15 fF and held_b to 14 fF. Wider track pitches added length and made them worse. In the signoff run of the core configuration (extracted), the delay from out crossing the threshold to cmp is 43 ns at tt and 93 ns at ss_cold with dvdd at 1.62 V, against 20 ns at tt on the schematic (`signoff sim ... --schematic`). The latch's regeneration is about three times slower at ss_cold with dvdd at 1.62 V: out 1 nV from the trip point reaches a full level in 692 ns against 207 ns, and out 1 pV from it is still undecided after 800 ns. Out 1 uV from the trip point resolves in 1.4 ns. At tt the extracted system bench (`signoff sim signoff/ticab.toml system --corner tt`, bias and sense drawn) calibrates to the same code (31) and residual (0.227 mV) as with both leaves from their schematics.
+The extracted sense stage is slower than the schematic, because its wires load nodes that the schematic's estimates put at 2 to 3 fF. In the first drawing, with every trunk to the left of the rows, decision_b carried 23 fF, held_b 15 fF and cmp 23 fF. Trunks over the middle of their nets' terminals, with each pin below its trunk, took decision_b to 15 fF and held_b to 14 fF. Wider track pitches added length and made them worse. In the signoff run of the core configuration (extracted), the delay from out crossing the threshold to cmp is 43 ns at tt and 93 ns at ss_cold with dvdd at 1.62 V, against 20 and 59 ns on the schematic (`signoff sim signoff/ticab_core.toml sense_check --schematic`). The latch's regeneration is about four times slower at ss_cold with dvdd at 1.62 V: out 1 nV from the trip point reaches a full level in 692 ns against 172 ns on the schematic, and out 1 pV from it is still undecided after 800 ns. Out 1 uV from the trip point resolves in 1.4 ns. At tt the extracted system bench (`signoff sim signoff/ticab.toml system --corner tt`, bias and sense drawn) calibrates to the same code (31) and residual (0.227 mV) as with both leaves from their schematics.
