@@ -250,3 +250,17 @@ In the first drawing hold came back 2.74 us after dvdd was lost at ss_cold (benc
 
 ## Layout of the input switches
 The kit has res_high_po generators only for widths of 0.35 to 5.73 um. The 1.41 um generator, called with w = 1, draws the width as given, and a snake of 30 runs of 21.46 um extracts as one device of W = 1 um and L = 629.92 um, against 630 um in the schematic. The generator paints around the origin whatever the box, so the first drawing left both resistors on top of each other there. The script now draws each resistor first, into the still empty cell, and moves it into place. The extracted switches measure 2.99 kOhm at tt against 3.24 kOhm for the schematic (benches/leaf/insw_check.sp). The extracted devices carry no nrd or nrs, which add the diffusion's sheet resistance in the schematic's devices, and that is the likely cause of the difference.
+
+## Layout of the bias
+LVS compares a chain of series resistors by its summed length. R1 and R2 are drawn as segments of one length, interleaved with dummies at the ends, so a schematic that held one W = 1, L = 53 um R1 against five drawn segments failed on length (53 against 48.25 um). The schematic now holds the segments as arrays, R1[4:0] and R2[160:0], each W = 1, L = 9.65 um. Every res_high_po instance carries one contact head of about 300 Ohm, so the segments are shorter than a fifth of 53 um by enough that five of them equal the single R1 (17.22 kOhm), and R2, 161 of them, lies 0.2 % above its single 1740 um device. On the leaf check at tt (benches/leaf/bias_check.sp, `signoff sim`), the 2 uA sink outputs read 1.973 uA against 1.970 uA for the single resistors and ib_dac 1.039 uA in both, on the segmented schematic and on the extraction alike. The head is noiseless in the kit's model, so R2's noise share at the DAC's gate fell from 1.42 to 1.36 uV and R1's from 1.12 to 1.08 uV.
+
+The leaf check read each resistor's noise share by instance name (onoise_total_r.x2.xr2.rbody), which neither the arrays nor Magic's device names keep. The check now writes the noise shares to a raw file, and its post step traces each resistor from the net that ends it (m2_source for R1, vgs for R2) to vss through the netlist that the run read, and sums the shares of its segments.
+
+The first drawing had one device of each output mirror where the schematic has two or eight in parallel (MN1 to MN4, MP1 to MP4, MR4), and LVS reported the widths. The schematic's mult values are on continuation lines of the netlist, which a listing by first lines hides. MR5, the 16 by 16 um gate capacitor, is drawn as four fingers of W = 4 um, which LVS merges into one device.
+
+With the drawn bias and sense stage extracted, the start-up bench at tt settles 1.48 us after VDD reaches 4.5 V for a 1 us ramp, against 1.22 us with both leaves from their schematics, since the wiring loads the mirrors' gates (`signoff sim signoff/ticab.toml bias --corner tt`). The trim step changes by 4.62 % from -40 to 85 C (dacref, against 4.75 %), and power-down draws 0.011 uA with the same node excursions (pd). The mismatch samples of the system bench calibrate to other codes than before (20 to 41 against 17 to 34 at tt), because the extracted leaves hold other devices in another order and so draw other mismatch. Their residuals lie between 0.040 and 0.204 mV.
+
+## Layout of the sense stage
+The first drawing of ticab_sense put a p-tap ring round the PMOS rows and an n-tap ring round the NMOS rows, since the ring took the row's own type, and Magic reported untied wells (nwell.4) and the latch-up distances LU.2 and LU.3. A ring now takes the opposite type of its row. A 0.26 um metal2 column under a 0.32 um via2 failed the via's metal2 enclosure (via2.4a), so each via2 sits on a metal2 pad of its own size. An island written with one gate too many gave a second copy of M22 (W = 1 against 0.5 um in LVS).
+
+The extracted sense stage is slower than the schematic, because its wires load nodes that the schematic's estimates put at 2 to 3 fF. In the first drawing, with every trunk to the left of the rows, decision_b carried 23 fF, held_b 15 fF and cmp 23 fF. Trunks over the middle of their nets' terminals, with each pin below its trunk, took decision_b to 15 fF and held_b to 14 fF. Wider track pitches added length and made them worse. In the signoff run of the core configuration (extracted), the delay from out crossing the threshold to cmp is 43 ns at tt and 93 ns at ss_cold with dvdd at 1.62 V, against 20 and 59 ns on the schematic (`signoff sim signoff/ticab_core.toml sense_check --schematic`). The latch's regeneration is about four times slower at ss_cold with dvdd at 1.62 V: out 1 nV from the trip point reaches a full level in 692 ns against 172 ns on the schematic, and out 1 pV from it is still undecided after 800 ns. Out 1 uV from the trip point resolves in 1.4 ns. At tt the extracted system bench (`signoff sim signoff/ticab.toml system --corner tt`, bias and sense drawn) calibrates to the same code (31) and residual (0.227 mV) as with both leaves from their schematics.
