@@ -28,10 +28,10 @@ C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=vss}
 T {120 uA quiescent, about 1.3 mS, sinks the 20 kOhm load at 0.5 V} 40 -120 0 0 0.2 0.2 {}
 
 T {Miller capacitor, PMOS side} 300 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 0 0 {name=CCP model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 0 0 {name=CCP model=cap_mim_m3_1 W=29 L=29 MF=4 spiceprefix=X}
 C {lab_pin.sym} 400 -430 0 0 {name=l9 lab=plate_p}
 C {lab_pin.sym} 400 -370 0 0 {name=l10 lab=out}
-T {6.7 pF with CCN keeps the unity gain near 0.95 MHz at ff_hot with the larger NMOS pair, for 45 deg or more} 420 -420 0 0 0.2 0.2 {}
+T {Four 29 by 29 um units, since the kit's MIM is at most 30 um a side. 6.8 pF with CCN keeps the unity gain near 0.95 MHz at ff_hot with the larger NMOS pair, for 45 deg or more} 420 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -450 0 0 {name=MSPP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -480 0 1 {name=l11 lab=gate_p}
 C {lab_pin.sym} 580 -450 0 0 {name=l12 lab=sw_off}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 620 -300 0 1 {name=l22 lab=vdd}
 T {holds the free plate at vdd while the switches are open; it conducts both ways, so the plate stays inside the rails} 640 -320 0 0 0.2 0.2 {}
 
 T {Miller capacitor, NMOS side} 300 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CCN model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CCN model=cap_mim_m3_1 W=29 L=29 MF=4 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l31 lab=plate_n}
 C {lab_pin.sym} 400 30 0 0 {name=l32 lab=out}
 T {matched to CCP} 420 -20 0 0 0.2 0.2 {}
@@ -75,20 +75,6 @@ C {lab_pin.sym} 620 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l44 lab=vss}
 T {holds the free plate at vss while the switches are open; it conducts both ways, so the plate stays inside the rails} 640 80 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 1200 -420 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -350 0 0 {name=Cw_plate_p value=5f}
-C {lab_pin.sym} 1200 -380 0 0 {name=l53 lab=plate_p}
-C {lab_pin.sym} 1200 -320 0 0 {name=l54 lab=vss}
-C {capa.sym} 1300 -350 0 0 {name=Cw_plate_n value=5f}
-C {lab_pin.sym} 1300 -380 0 0 {name=l55 lab=plate_n}
-C {lab_pin.sym} 1300 -320 0 0 {name=l56 lab=vss}
-T {bottom plates (metal3, 58 by 58 um) to substrate: 12.4 aF/um2 and 41 aF/um of edge from the kit's extraction rules, 51 fF each; both sit on out} 1200 -220 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -150 0 0 {name=Cb_ccp value=51f}
-C {lab_pin.sym} 1200 -180 0 0 {name=l57 lab=out}
-C {lab_pin.sym} 1200 -120 0 0 {name=l58 lab=vss}
-C {capa.sym} 1300 -150 0 0 {name=Cb_ccn value=51f}
-C {lab_pin.sym} 1300 -180 0 0 {name=l59 lab=out}
-C {lab_pin.sym} 1300 -120 0 0 {name=l60 lab=vss}
 
 T {Switch control and power-down} -200 300 0 0 0.3 0.3 {}
 T {The Miller switches open while comp_off or pd is high. In power-down the gates are held at the rails that turn the output devices off, so out is high-impedance and an edge on it reaches only the held free plates.} -200 340 0 0 0.2 0.2 {}
@@ -164,9 +150,3 @@ C {lab_pin.sym} 1700 760 0 0 {name=l130 lab=pd}
 C {lab_pin.sym} 1740 790 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 1740 760 0 1 {name=l132 lab=vss}
 T {W=1 L=0.5, gate_n to vss in power-down, as MCGP} 1780 700 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -350 0 0 {name=Cw_sw_on value=3f}
-C {lab_pin.sym} 1400 -380 0 0 {name=l61 lab=sw_on}
-C {lab_pin.sym} 1400 -320 0 0 {name=l62 lab=vss}
-C {capa.sym} 1500 -350 0 0 {name=Cw_sw_off value=3f}
-C {lab_pin.sym} 1500 -380 0 0 {name=l63 lab=sw_off}
-C {lab_pin.sym} 1500 -320 0 0 {name=l64 lab=vss}
