@@ -29,9 +29,7 @@ foreach k 0 1 2 3 4 5 6 7 8
   alterparam vcm = $&cm
   reset
   op
-  let iq_out = @m.x1.xoutput.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]*1e6
   let idd = -i(vdd)*1e6
-  echo "iq_out_ua_$k = $&iq_out"
   echo "idd_ua_$k = $&idd"
   dc vslope -5m 5m 10m
   let vdiff = v(inp) - v(inn)

@@ -20,12 +20,10 @@ cl out 0 300p
 * turns into a transient one and can leave the level shifters' latches undecided.
 .control
 set num_threads=1
-save i(vdd) @m.x1.xoutput.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(vdd)
 tran 20n 20u
 let last = length(time) - 1
 let idd_ua = -i(vdd)[last] * 1e6
-let iq_out = @m.x1.xoutput.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]
-let iq_out_ua = iq_out[last] * 1e6
-print idd_ua iq_out_ua
+print idd_ua
 .endc
 .end

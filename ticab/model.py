@@ -21,6 +21,7 @@ CM_POINTS = 9
 CM_MARGIN_V = 0.5
 SLOPE_V = 5e-3
 LOAD_OHM = 20e3
+OUTPUT_PMOS = "@m.x1.xoutput.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]"
 LOAD_F = 300e-12
 LOOP_BAND_HZ = (1e3, 3e6)
 SLEW_SPAN = (0.2, 0.8)
@@ -111,7 +112,7 @@ def cm_levels(vdd, points=CM_POINTS, margin=CM_MARGIN_V):
     return [margin + k * (vdd - 2 * margin) / (points - 1) for k in range(points)]
 
 
-def transistors(spice, vdd, dvdd, folder, codes=(0, 32, TOP)):
+def transistors(spice, vdd, dvdd, folder, codes=(0, 32, TOP), pmos=OUTPUT_PMOS):
     """Every block simulation that the fit reads, on one loaded circuit."""
     mid = vdd / 2
     blocks = trim.Trim(spice, vdd, dvdd)
@@ -127,7 +128,7 @@ def transistors(spice, vdd, dvdd, folder, codes=(0, 32, TOP)):
     gains, pmos, supply = [], [], []
     for level in levels:
         blocks.operate(32, cal=False, vcm=level)
-        spice.command("let iq_p = @m.x1.xoutput.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]")
+        spice.command(f"let iq_p = {pmos}")
         pmos.append(spice.value("iq_p"))
         supply.append(-spice.value("vdd#branch"))
         spice.command(f"dc vtest {-SLOPE_V} {SLOPE_V} {2 * SLOPE_V}")
@@ -863,7 +864,8 @@ def fit_corner(folder, header, netlist, vdd, dvdd, title, codes=(0, 32, TOP)):
     spice = NgSpice()
     spice.source(deck)
     print(f"model: {deck} loaded", flush=True)
-    data = transistors(spice, vdd, dvdd, folder, codes)
+    pmos = measure.output_pmos(Path(netlist).read_text())
+    data = transistors(spice, vdd, dvdd, folder, codes, pmos)
     c1, source = fit_decide(folder, data, osdi, title)
     params, sources = fit(data, c1)
     sources["c1"] = source
