@@ -1,0 +1,378 @@
+# TICAB trim DAC
+
+set sd 0.29
+set ringwidth 0.41
+set unitl 16.0
+set pitch [expr {$unitl + $sd}]
+
+# Channel tracks in metal2, from the bottom
+set nets {vss vdd ib_dac pbot_l pbot_r t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b cal cal_b
+    d0 d1 d2 s0 s1 s2 s3 s4 s5 s6 dh s0_10 s0_11 s1_15 s2_18 s2_r s4_l s4_29 s5_31 s6_35 s6_36}
+set y 3.0
+foreach net $nets {
+    set height [expr {$net in {vss vdd} ? 2.0 : 0.8}]
+    set track($net) [list $y [expr {$y + $height}]]
+    set y [expr {$y + $height + 0.8}]
+}
+set channel $y
+
+# Drain net of each unit group, and the buses of a row
+array set drains {r ib_dac b0 d0 b1 d1 b2 d2 s0 s0 s1 s1 s2 s2 s3 s3 s4 s4 s5 s5 s6 s6 h dh x vss}
+set steered {d0 d1 d2 s0 s1 s2 s3 s4 s5 s6 dh}
+set trunks [concat ib_dac $steered]
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Label a port or net on metal
+proc pin {name layer x1 y1 x2 y2 {index 0}} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+# Drop a metal3 line from metal2 at y1..y2 to the net's track, with a via at each end
+proc link {net x1 x2 y1 y2} {
+    global track
+    lassign $track($net) t1 t2
+    rect m3 $x1 [expr {min($t1, $y1)}] $x2 [expr {max($t2, $y2)}]
+    rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.06}] [expr {$x2 - 0.1}] [expr {$y2 - 0.06}]
+    rect via2 [expr {$x1 + 0.1}] [expr {$t1 + 0.1}] [expr {$x2 - 0.1}] [expr {$t2 - 0.1}]
+}
+
+# Draw a gate with its poly contact and metal1 pad above the diffusion
+proc gate {x1 y0 w l} {
+    set edge [expr {$y0 + $w}]
+    rect poly $x1 [expr {$y0 - 0.485}] [expr {$x1 + $l}] [expr {$edge + 0.485}]
+    rect li $x1 [expr {$edge + 0.235}] [expr {$x1 + $l}] [expr {$edge + 0.405}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$edge + 0.19}] [expr {$x1 + $l - 0.02}] [expr {$edge + 0.85}]
+    rect pc [expr {$x1 + 0.08}] [expr {$edge + 0.235}] [expr {$x1 + $l - 0.08}] [expr {$edge + 0.405}]
+    rect mcon [expr {$x1 + 0.08}] [expr {$edge + 0.235}] [expr {$x1 + $l - 0.08}] [expr {$edge + 0.405}]
+    rect via1 [expr {$x1 + 0.1}] [expr {$edge + 0.5}] [expr {$x1 + $l - 0.1}] [expr {$edge + 0.76}]
+}
+
+# Draw a diffusion contact strip centred on x
+proc strip {type x y0 w} {
+    set contact [expr {$type eq "p" ? "mvpdc" : "mvndc"}]
+    rect li [expr {$x - 0.085}] [expr {$y0 - 0.02}] [expr {$x + 0.085}] [expr {$y0 + $w + 0.02}]
+    rect m1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] [expr {$y0 + $w}]
+    rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y0 + $w - 0.06}]
+    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y0 + $w - 0.06}]
+}
+
+# Draw a tap ring around the inner box
+proc ring {type x1 y1 x2 y2} {
+    global ringwidth
+    set tap [expr {$type eq "p" ? "mvpsd" : "mvnsd"}]
+    set contact [expr {$type eq "p" ? "mvpsc" : "mvnsc"}]
+    set r $ringwidth
+    set sides [list \
+        [list [expr {$x1 - $r}] [expr {$y1 - $r}] [expr {$x2 + $r}] $y1] \
+        [list [expr {$x1 - $r}] $y2 [expr {$x2 + $r}] [expr {$y2 + $r}]] \
+        [list [expr {$x1 - $r}] $y1 $x1 $y2] \
+        [list $x2 $y1 [expr {$x2 + $r}] $y2]]
+    foreach side $sides {
+        rect $tap {*}$side
+        rect li {*}$side
+        rect m1 {*}$side
+    }
+    set inset 0.12
+    set corner 0.3
+    set cuts [list \
+        [list [expr {$x1 + $corner}] [expr {$y1 - $r + $inset}] [expr {$x2 - $corner}] [expr {$y1 - $inset}]] \
+        [list [expr {$x1 + $corner}] [expr {$y2 + $inset}] [expr {$x2 - $corner}] [expr {$y2 + $r - $inset}]] \
+        [list [expr {$x1 - $r + $inset}] [expr {$y1 + $corner}] [expr {$x1 - $inset}] [expr {$y2 - $corner}]] \
+        [list [expr {$x2 + $inset}] [expr {$y1 + $corner}] [expr {$x2 + $r - $inset}] [expr {$y2 - $corner}]]]
+    foreach cut $cuts {
+        rect $contact {*}$cut
+        rect mcon {*}$cut
+    }
+    if {$type eq "n"} {
+        rect nwell [expr {$x1 - 0.82}] [expr {$y1 - 0.82}] [expr {$x2 + 0.82}] [expr {$y2 + 0.82}]
+    }
+}
+
+# Tie a ring's lower side to its rail through a pad below it
+proc tie {net x y} {
+    rect m1 [expr {$x - 0.5}] [expr {$y - 2.2}] [expr {$x + 0.5}] $y
+    rect via1 [expr {$x - 0.3}] [expr {$y - 0.9}] [expr {$x + 0.3}] [expr {$y - 0.3}]
+    rect m2 [expr {$x - 0.5}] [expr {$y - 2.2}] [expr {$x + 0.5}] [expr {$y - 0.2}]
+    link $net [expr {$x - 0.4}] [expr {$x + 0.4}] [expr {$y - 2.2}] [expr {$y - 1.3}]
+}
+
+# Draw a single-finger device of length 0.5: source out to the left, drain to the right, gate above
+proc single {type xl y0 w source gate drain} {
+    global sd
+    set l 0.5
+    set diff [expr {$type eq "p" ? "mvpdiff" : "mvndiff"}]
+    set xr [expr {$xl + 2 * $sd + $l}]
+    set x1 [expr {$xl + $sd}]
+    set ym [expr {$y0 + $w / 2.0}]
+    set edge [expr {$y0 + $w}]
+    rect $diff $xl $y0 $xr $edge
+    gate $x1 $y0 $w $l
+    strip $type [expr {$xl + $sd / 2}] $y0 $w
+    strip $type [expr {$xr - $sd / 2}] $y0 $w
+
+    # Source
+    rect m1 [expr {$xl - 2.5}] [expr {$ym - 0.5}] [expr {$xl + $sd}] [expr {$ym + 0.5}]
+    rect via1 [expr {$xl - 2.4}] [expr {$ym - 0.2}] [expr {$xl - 2.0}] [expr {$ym + 0.2}]
+    rect m2 [expr {$xl - 2.5}] [expr {$ym - 0.4}] [expr {$xl - 0.8}] [expr {$ym + 0.4}]
+    link $source [expr {$xl - 1.6}] [expr {$xl - 0.8}] [expr {$ym - 0.4}] [expr {$ym + 0.4}]
+
+    # Drain
+    rect m1 [expr {$xr - $sd}] [expr {$ym - 0.5}] [expr {$xr + 2.5}] [expr {$ym + 0.5}]
+    rect via1 [expr {$xr + 2.0}] [expr {$ym - 0.2}] [expr {$xr + 2.4}] [expr {$ym + 0.2}]
+    rect m2 [expr {$xr + 0.8}] [expr {$ym - 0.4}] [expr {$xr + 2.5}] [expr {$ym + 0.4}]
+    link $drain [expr {$xr + 0.8}] [expr {$xr + 1.6}] [expr {$ym - 0.4}] [expr {$ym + 0.4}]
+
+    # Gate
+    set xc [expr {$x1 + $l / 2}]
+    rect m2 [expr {$x1 - 0.3}] [expr {$edge + 0.4}] [expr {$x1 + $l + 0.3}] [expr {$edge + 2.0}]
+    link $gate [expr {$xc - 0.4}] [expr {$xc + 0.4}] [expr {$edge + 1.2}] [expr {$edge + 2.0}]
+}
+
+# Draw a p-tap bar across the ring from x1 to x2, lower edge at y
+proc tapbar {x1 x2 y} {
+    foreach layer {mvpsd li m1} {
+        rect $layer $x1 $y $x2 [expr {$y + 0.8}]
+    }
+    foreach layer {mvpsc mcon} {
+        rect $layer [expr {$x1 + 0.3}] [expr {$y + 0.12}] [expr {$x2 - 0.3}] [expr {$y + 0.68}]
+    }
+}
+
+# Draw one row of half units on a tap bar at base
+# Each half unit is two 2 by 16 um fingers on one drain strip between source strips on vss; a dummy
+# finger closes each end. Active gates meet on a poly bar below the diffusion, contacted once a half
+# unit to the ib_dac gate bus; dummy gates are tied to the tap bar.
+proc row {base slots buses} {
+    global sd unitl pitch drains xa inner trunkx top
+    set gates [list x]
+    set strips [list vss vss]
+    foreach slot $slots {
+        lappend gates $slot $slot
+        lappend strips $drains($slot) vss
+    }
+    lappend gates x
+    lappend strips vss
+    set count [llength $gates]
+    set xr [expr {$xa + $count * $pitch + $sd}]
+    set west [expr {[lindex $trunkx end] - 0.6}]
+
+    tapbar [lindex $inner 0] [lindex $inner 1] $base
+    rect mvndiff $xa [expr {$base + 2.6}] $xr [expr {$base + 4.6}]
+
+    # Gates, the poly bar and the gate contacts
+    set first ""
+    set last ""
+    for {set j 0} {$j < $count} {incr j} {
+        set x1 [expr {$xa + $sd + $j * $pitch}]
+        set xm [expr {$x1 + $unitl / 2}]
+        rect poly $x1 [expr {$base + 1.6}] [expr {$x1 + $unitl}] [expr {$base + 4.9}]
+        set kind [lindex $gates $j]
+        rect pc [expr {$xm - 0.3}] [expr {$base + 1.765}] [expr {$xm + 0.3}] [expr {$base + 1.935}]
+        rect mcon [expr {$xm - 0.3}] [expr {$base + 1.765}] [expr {$xm + 0.3}] [expr {$base + 1.935}]
+        rect li [expr {$xm - 0.38}] [expr {$base + 1.765}] [expr {$xm + 0.38}] [expr {$base + 1.935}]
+        if {$kind eq "x"} {
+            rect m1 [expr {$xm - 0.4}] $base [expr {$xm + 0.4}] [expr {$base + 2.2}]
+        } else {
+            if {$first eq ""} {
+                set first $x1
+            }
+            set last [expr {$x1 + $unitl}]
+            rect m1 [expr {$xm - 0.4}] [expr {$base + 1.5}] [expr {$xm + 1.1}] [expr {$base + 2.2}]
+            rect via1 [expr {$xm + 0.6}] [expr {$base + 1.66}] [expr {$xm + 1.0}] [expr {$base + 2.04}]
+        }
+    }
+    if {$first ne ""} {
+        rect poly $first [expr {$base + 1.6}] $last [expr {$base + 2.1}]
+        rect m2 $west [expr {$base + 1.45}] $xr [expr {$base + 2.25}]
+        set tx [lindex $trunkx 0]
+        rect via2 [expr {$tx - 0.3}] [expr {$base + 1.55}] [expr {$tx + 0.3}] [expr {$base + 2.15}]
+        set top(ib_dac) [expr {max($top(ib_dac), $base + 2.25)}]
+    }
+
+    # Drain buses
+    set index 0
+    foreach net $buses {
+        set b1 [expr {$base + 5.4 + $index * 1.0}]
+        set level($net) $b1
+        rect m2 $west $b1 $xr [expr {$b1 + 0.6}]
+        set tx [lindex $trunkx [lsearch -exact $::trunks $net]]
+        rect via2 [expr {$tx - 0.3}] [expr {$b1 + 0.06}] [expr {$tx + 0.3}] [expr {$b1 + 0.54}]
+        set top($net) [expr {max($top($net), $b1 + 0.6)}]
+        incr index
+    }
+
+    # Strips: sources down to the tap bar, drains up to their bus
+    for {set i 0} {$i < [llength $strips]} {incr i} {
+        set x [expr {$xa + $sd / 2 + $i * $pitch}]
+        set net [lindex $strips $i]
+        strip n $x [expr {$base + 2.6}] 2.0
+        if {$net eq "vss"} {
+            rect m1 [expr {$x - 0.145}] $base [expr {$x + 0.145}] [expr {$base + 2.6}]
+        } else {
+            set b1 $level($net)
+            rect m1 [expr {$x - 0.145}] [expr {$base + 4.6}] [expr {$x + 0.145}] [expr {$b1 + 0.6}]
+            rect via1 [expr {$x - 0.13}] [expr {$b1 + 0.17}] [expr {$x + 0.13}] [expr {$b1 + 0.43}]
+        }
+    }
+    return [expr {$base + 5.4 + [llength $buses] * 1.0 + 0.4}]
+}
+
+# Slot labels of the 16 by 16 half-unit array, bottom row first
+# Every group's half units come in pairs mirrored through the centre, so each group shares the
+# array's centroid. The steered groups fill the middle eight rows, each segment twice a row with the
+# order turned from row to row, and the binary bits and the half step take the two centre columns.
+# The reference fills the outer rows, whose end slots of the outermost two rows are dummies.
+proc layout_slots {} {
+    set segments {s0 s1 s2 s3 s4 s5 s6}
+    set bits {{b2 b1} {b0 b2} {b2 h} {b1 b2}}
+    set rows {}
+    for {set r 0} {$r < 16} {incr r} {
+        lappend rows [lrepeat 16 r]
+    }
+    foreach r {0 1} {
+        foreach c {0 15} {
+            lset rows $r $c x
+            lset rows [expr {15 - $r}] [expr {15 - $c}] x
+        }
+    }
+    for {set r 4} {$r < 8} {incr r} {
+        set turn [expr {2 * ($r - 4)}]
+        set order [concat [lrange $segments $turn end] [lrange $segments 0 [expr {$turn - 1}]]]
+        set labels [concat $order [lindex $bits [expr {$r - 4}]] [lreverse $order]]
+        for {set c 0} {$c < 16} {incr c} {
+            lset rows $r $c [lindex $labels $c]
+            lset rows [expr {15 - $r}] [expr {15 - $c}] [lindex $labels $c]
+        }
+    }
+    return $rows
+}
+
+# Draw the leaf
+proc build {} {
+    global sd pitch track channel trunks steered xa inner trunkx top
+    units microns
+
+    # Place the switch row above the channel, and the array above it
+    set left 2.0
+    set trunkx {}
+    for {set i 0} {$i < [llength $trunks]} {incr i} {
+        lappend trunkx [expr {$left + 0.4 + 2.0 * ([llength $trunks] - 1 - $i)}]
+    }
+    set xa [expr {[lindex $trunkx 0] + 6.0}]
+    set right [expr {$xa + 34 * $pitch + $sd}]
+    set inner [list [expr {$xa - 2.0}] [expr {$right + 2.0}]]
+    foreach net $trunks {
+        set top($net) 0
+    }
+
+    # Steering switches
+    puts "ticab_trimdac: switches"
+    set base [expr {$channel + 2.6}]
+    set ring0 [expr {$base + 0.41}]
+    set y0 [expr {$ring0 + 1.5}]
+    set start [lindex $inner 0]
+    set x [expr {$start + 3.5}]
+    foreach {source gate drain} {
+        d0 t0 pbot_l  d0 t0_b pbot_r  d1 t1 pbot_l  d1 t1_b pbot_r  d2 t2 pbot_l  d2 t2_b pbot_r
+        s0 t3 pbot_l  s0 t4 pbot_l  s0 t5 pbot_l  s0 t3_b s0_10  s0_10 t4_b s0_11  s0_11 t5_b pbot_r
+        s1 t4 pbot_l  s1 t5 pbot_l  s1 t4_b s1_15  s1_15 t5_b pbot_r
+        s2 t5 pbot_l  s2 t3 s2_18  s2_18 t4 pbot_l  s2 t3_b s2_r  s2 t4_b s2_r  s2_r t5_b pbot_r
+        s3 t5 pbot_l  s3 t5_b pbot_r
+        s4 t3 s4_l  s4 t4 s4_l  s4_l t5 pbot_l  s4 t5_b pbot_r  s4 t3_b s4_29  s4_29 t4_b pbot_r
+        s5 t4 s5_31  s5_31 t5 pbot_l  s5 t4_b pbot_r  s5 t5_b pbot_r
+        s6 t3 s6_35  s6_35 t4 s6_36  s6_36 t5 pbot_l  s6 t3_b pbot_r  s6 t4_b pbot_r  s6 t5_b pbot_r
+        dh cal pbot_r  dh cal_b vdd
+    } {
+        single n $x $y0 1 $source $gate $drain
+        set x [expr {$x + 7.5}]
+    }
+    set x [expr {$x - 7.5 + 1.08 + 3.5}]
+    set switches $x
+    ring p $start $ring0 $x [expr {$y0 + 1 + 2.5}]
+    tie vss [expr {$x - 1.0}] $base
+
+    # Unit array inside its own ring
+    puts "ticab_trimdac: unit array"
+    set base [expr {$y0 + 3.5 + 0.41 + 3.0}]
+    set ring1 [expr {$base + 0.41}]
+    set y [expr {$ring1 + 1.0}]
+    set y [row $y [lrepeat 16 x] {}]
+    foreach slots [layout_slots] {
+        set buses [expr {"r" in $slots && [llength [lsearch -all -exact $slots r]] > 8 ? {ib_dac} : $steered}]
+        set y [row $y $slots $buses]
+    }
+    set y [row $y [lrepeat 16 x] {}]
+    ring p {*}[lindex $inner 0] $ring1 [lindex $inner 1] [expr {$y + 0.5}]
+    tie vss [expr {[lindex $inner 1] - 1.0}] $base
+    set roof [expr {$y + 0.91}]
+
+    # Trunks from the row buses down to the channel
+    foreach net $trunks tx $trunkx {
+        lassign $track($net) t1 t2
+        rect m3 [expr {$tx - 0.4}] $t1 [expr {$tx + 0.4}] $top($net)
+        rect via2 [expr {$tx - 0.3}] [expr {$t1 + 0.1}] [expr {$tx + 0.3}] [expr {$t2 - 0.1}]
+    }
+
+    # Mark thick oxide over the switches and the array
+    set hints {}
+    foreach value [list [expr {[lindex $inner 0] - 1.0}] [expr {$channel + 2.0}] [expr {[lindex $inner 1] + 1.0}] [expr {$roof + 0.5}]] {
+        lappend hints [expr {round($value * 100)}]
+    }
+    property MASKHINTS_HVI {*}$hints
+
+    # Channel tracks, labelled with their nets
+    set east [expr {[lindex $inner 1] + 1.0}]
+    foreach net $::nets {
+        lassign $track($net) t1 t2
+        rect m2 [expr {$left - 0.5}] $t1 $east $t2
+        pin $net m2 [expr {$left - 0.5}] $t1 $east $t2
+    }
+
+    # Ports: metal2 pins on the lower edge, each joined to its track by metal3
+    puts "ticab_trimdac: pins"
+    set x [expr {$switches + 8.0}]
+    set index 1
+    foreach net {pbot_l pbot_r t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b cal cal_b ib_dac vdd vss} {
+        set width [expr {$net in {vdd vss} ? 2.5 : 1.0}]
+        rect m2 $x 0 [expr {$x + $width}] 1.5
+        link $net $x [expr {$x + $width}] 0 1.5
+        pin $net m2 $x 0 [expr {$x + $width}] 1.5 $index
+        set x [expr {$x + $width + 4.0}]
+        incr index
+    }
+}
+
+# Write the cell and its GDS
+proc finish {} {
+    select top cell
+    units microns
+    puts "ticab_trimdac: bounding box [box values]"
+    save ticab_trimdac
+    gds write ticab_trimdac
+    puts "ticab_trimdac: wrote build/layout/ticab_trimdac.gds"
+}
+
+# Build the leaf from an empty cell
+# Magic ends a failed script with status 0, so errors are caught and turned into exit 1.
+if {[catch {
+    file mkdir build/layout
+    cd build/layout
+    file delete -force ticab_trimdac.mag ticab_trimdac.gds
+    load ticab_trimdac
+    build
+    finish
+} message]} {
+    puts stderr "ticab_trimdac: $message"
+    exit 1
+}
+quit -noprompt
