@@ -26,11 +26,15 @@ cal_done◄┤          │◄── cmp ──┐               └─▲──
                          └─────────────┘
 ```
 
-ticab_input and ticab_summing form ticab_core, the part of the amplifier that is drawn. ticab_analog holds every analog leaf with the estimated wire loads between blocks, and netlist/ticab_core.spice keeps estimated loads for the wiring between the two drawn leaves. Every bench of signoff/ticab.toml simulates the two drawn leaves from their extracted layout (capacitance only) and the other leaves from their schematics.
+ticab_input and ticab_summing form ticab_core. They, the output stage and the trim DAC are the leaves that are drawn. ticab_analog holds every analog leaf with the estimated wire loads between blocks, and netlist/ticab_core.spice keeps estimated loads for the wiring between the input pairs and the summing stage. Every bench of signoff/ticab.toml simulates the drawn leaves from their extracted layout (capacitance only) and the other leaves from their schematics.
 
 ## The drawn core
 
-layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic from the kit's g5v0d10v5 devices. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The NMOS pair has 20 fingers of 5 by 4 um a side (400 um2) in five rows, alternately ABBA and BAAB, and the PMOS pair 8 fingers of 10 by 4 um a side in two. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies, and the floating-source and class-AB rows are drawn ABBA so that each pair shares one centroid. Every port is labelled on metal in the top cell. signoff/ticab_core.toml runs KLayout's DRC deck, Magic's full rules and LVS on both leaves, extracts them and measures the core's gain into the gate nodes. Pictures: doc/ticab_input_layout.png and doc/ticab_summing_layout.png. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
+layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic from the kit's g5v0d10v5 devices. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The NMOS pair has 20 fingers of 5 by 4 um a side (400 um2) in five rows, alternately ABBA and BAAB, and the PMOS pair 8 fingers of 10 by 4 um a side in two. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies, and the floating-source and class-AB rows are drawn ABBA so that each pair shares one centroid. Every port is labelled on metal in the top cell. signoff/ticab_core.toml runs KLayout's DRC deck, Magic's full rules and LVS on both leaves, extracts them and measures the core's gain into the gate nodes. Pictures: doc/ticab_input_layout.png and doc/ticab_summing_layout.png.
+
+layout/ticab_output.tcl draws the output stage: the output PMOS (8 fingers of 30 by 1 um) and NMOS (4 fingers of 15 by 1 um), each in its own guard ring, the Miller switches, hold devices and power-down devices in two rings beside them, and the two Miller capacitors. The kit's MIM capacitor is at most 30 um a side, so each Miller capacitor is four 29 by 29 um units in parallel, in the schematic as in the layout. Their bottom plates (metal3) sit on out, the low-impedance node, and their top plates carry plate_p and plate_n. layout/ticab_trimdac.tcl draws the trim DAC as a 16 by 16 array of half units (two 2 by 16 um fingers on one drain), with a row of dummies above and below and a dummy finger at each end of every row. Every unit group is placed in pairs mirrored through the array's centre, so each group shares the array's centroid. The segments and binary bits fill the middle eight rows, each segment twice a row in an order that turns from row to row, and the reference fills the outer rows. The 42 steering switches sit in one row below the array. Both leaves have their ports as metal2 pins on the lower edge and their internal nets labelled on metal2 tracks, so plate_p and plate_n keep their names in the extraction. signoff/ticab_core.toml checks each on its own: out's leakage in power-down (output_pd_leakage) and the DAC's worst carry error over mismatch (trimdac_carry). Pictures: doc/ticab_output_layout.png and doc/ticab_trimdac_layout.png.
+
+The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
 
 ## Results
 
@@ -98,7 +102,7 @@ Other targets:
 |---|---|
 | `make cal CORNER=ss SEED=7` | Powers up one mismatch seed at one corner, calibrates and prints the code, the residual offset and the calibration time. CORNER takes tt, ss and ff, or tt, ss_cold and ff_hot. The core is taken from its extracted netlists, so run `make pex` first. |
 | `make psrr CORNER=ff` | Supply rejection at one corner: the .ac bench, and the transient with a digital-like ripple on VDD (ticab/ripple.py writes its seeded PWL), which prints the output ripple, the rejection at 1 MHz and the shift of the output's mean |
-| `make layout` | Draws ticab_input and ticab_summing with their Magic scripts into build/layout |
+| `make layout` | Draws ticab_input, ticab_summing, ticab_output and ticab_trimdac with their Magic scripts into build/layout |
 | `make pex` | DRC (KLayout and Magic), LVS and capacitance extraction of the drawn leaves through signoff, then their extracted netlists in build/extracted |
 | `make png` | The layout pictures in doc/, with KLayout |
 | `make crossings` | Runs the crossings of the ranges that CI does not (doc/crossings.md) |
@@ -240,7 +244,7 @@ A rising edge of trim_load loads trim_in[5:0] in place of a search. In the done 
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf xschem schematics |
-| layout/ | One Magic Tcl script for each drawn leaf (ticab_input, ticab_summing) |
+| layout/ | One Magic Tcl script for each drawn leaf (ticab_input, ticab_summing, ticab_output, ticab_trimdac) |
 | netlist/ | SPICE above the leaves: ticab_core and ticab_analog |
 | model/ | Verilog-A model of the buffer and the mismatch table of the yield run (generated by `python3 -m ticab.yield_run sigmas`) |
 | rtl/ | ticab_cal |
@@ -252,4 +256,4 @@ A rising edge of trim_load loads trim_in[5:0] in place of a search. In the done 
 | signoff/ | Configurations of the whole buffer (ticab.toml) and of the drawn core (ticab_core.toml), the copies of the locked limits and the pending list |
 | doc/ | Datasheet and its curves (generated by make datasheet), design review table, design notes, crossing and yield results, and the layout pictures with their script |
 
-cells/ticab_trimdac.sch is generated by cells/ticab_trimdac.sh, which types out its unit array and decoding switches, so change the script and not the schematic. benches/include/ticab_ripple.spice is generated by ticab/ripple.py from its fixed seed. doc/ticab_input_layout.png and doc/ticab_summing_layout.png are made by doc/layout_png.py. The first drafts of ticab_bias, ticab_insw, ticab_sense and ticab_ls were typed out from device tables by scripts that are not kept. Those schematics are now edited directly. The other schematics, the layout scripts and every netlist in netlist/ are hand-written. GDS, Magic output and extracted netlists stay in build/ and are not committed.
+cells/ticab_trimdac.sch is generated by cells/ticab_trimdac.sh, which types out its unit array and decoding switches, so change the script and not the schematic. benches/include/ticab_ripple.spice is generated by ticab/ripple.py from its fixed seed. The layout pictures (doc/*_layout.png) are made by doc/layout_png.py. The first drafts of ticab_bias, ticab_insw, ticab_sense and ticab_ls were typed out from device tables by scripts that are not kept. Those schematics are now edited directly. The other schematics, the layout scripts and every netlist in netlist/ are hand-written. GDS, Magic output and extracted netlists stay in build/ and are not committed.
