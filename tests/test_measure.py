@@ -324,3 +324,36 @@ def test_settle_from_unsettled_record_fails():
     t = np.linspace(0.0, 1e-6, 101)
     with pytest.raises(ValueError, match="not settled"):
         measure.settle_from(t, np.full_like(t, 0.01), 0.5e-6, 2e-3)
+
+
+# Output PMOS current from a netlist
+
+OUTPUT_SCHEMATIC = """.subckt ticab_output gate_p gate_n out comp_off pd pd_b vdd vss
+XMPO out gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=240 nf=8
++ sa=0 sb=0 sd=0 mult=1 m=1
+XMSPP plate_p sw_off gate_p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1
+.ends
+"""
+
+OUTPUT_EXTRACTED = """.subckt ticab_output gate_p gate_n out comp_off pd pd_b vdd vss
+X3 vdd gate_p out vdd sky130_fd_pr__pfet_g5v0d10v5 ad=4.35 pd=30.29 as=4.35 ps=30.29 w=30 l=1
+X4 out gate_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=4.35 pd=30.29 as=8.7 ps=60.58 w=30 l=1
+X5 out gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=4.35 pd=30.29 as=8.7 ps=60.58 w=15 l=1
+X6 gate_p pd_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+.ends
+"""
+
+
+def test_output_pmos_of_the_schematic():
+    assert measure.output_pmos(OUTPUT_SCHEMATIC) == "0 + @m.x1.xoutput.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]"
+
+
+def test_output_pmos_of_the_extraction_signs_each_finger():
+    assert measure.output_pmos(OUTPUT_EXTRACTED) == (
+        "0 - @m.x1.xoutput.x3.msky130_fd_pr__pfet_g5v0d10v5[id]"
+        " + @m.x1.xoutput.x4.msky130_fd_pr__pfet_g5v0d10v5[id]")
+
+
+def test_output_pmos_missing_fails():
+    with pytest.raises(ValueError, match="no PMOS from vdd to out"):
+        measure.output_pmos(OUTPUT_SCHEMATIC.replace("ticab_output", "ticab_elsewhere"))
