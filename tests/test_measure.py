@@ -345,12 +345,12 @@ X6 gate_p pd_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2
 
 
 def test_output_pmos_of_the_schematic():
-    assert measure.output_pmos(OUTPUT_SCHEMATIC) == "0 + @m.x1.xoutput.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]"
+    assert measure.output_pmos(OUTPUT_SCHEMATIC) == "@m.x1.xoutput.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]"
 
 
-def test_output_pmos_of_the_extraction_signs_each_finger():
+def test_output_pmos_of_the_extraction_sums_the_fingers():
     assert measure.output_pmos(OUTPUT_EXTRACTED) == (
-        "0 - @m.x1.xoutput.x3.msky130_fd_pr__pfet_g5v0d10v5[id]"
+        "@m.x1.xoutput.x3.msky130_fd_pr__pfet_g5v0d10v5[id]"
         " + @m.x1.xoutput.x4.msky130_fd_pr__pfet_g5v0d10v5[id]")
 
 

@@ -31,8 +31,8 @@ def output_pmos(text):
     """Current of ticab_output's output PMOS as an ngspice expression, from the text of a netlist.
 
     The schematic has one device, xmpo; an extracted layout has one device a finger, each named by
-    the extraction and drawn with its drain on out or on vdd. Each finger is signed so that the sum
-    reads as xmpo's drain current.
+    the extraction, and their sum reads as xmpo's current. A finger drawn with its drain on vdd
+    reports its current with the same sign as one with its drain on out, so no finger is negated.
     """
     terms = []
     inside = False
@@ -47,11 +47,10 @@ def output_pmos(text):
             inside = False
         elif (inside and head.startswith("x") and len(words) >= 6 and words[5] == "sky130_fd_pr__pfet_g5v0d10v5"
               and words[2] == "gate_p" and {words[1], words[3]} == {"out", "vdd"}):
-            sign = "+" if words[1] == "out" else "-"
-            terms.append(f"{sign} @m.x1.xoutput.{head}.msky130_fd_pr__pfet_g5v0d10v5[id]")
+            terms.append(f"@m.x1.xoutput.{head}.msky130_fd_pr__pfet_g5v0d10v5[id]")
     if not terms:
         raise ValueError("no PMOS from vdd to out with its gate on gate_p in ticab_output")
-    return "0 " + " ".join(terms)
+    return " + ".join(terms)
 
 
 def read_wrdata(path):
