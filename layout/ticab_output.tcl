@@ -3,24 +3,14 @@
 set sd 0.29
 set ringwidth 0.41
 
-# Channel tracks in metal2, from the bottom: net, lower edge, upper edge
-set tracks {
-    vss 3.0 6.0
-    vdd 7.0 10.0
-    out 11.0 14.0
-    gate_p 15.0 15.8
-    gate_n 16.8 17.6
-    plate_p 18.6 19.4
-    plate_n 20.4 21.2
-    sw_on 22.2 23.0
-    sw_off 24.0 24.8
-    nor_mid 25.8 26.6
-    comp_off 27.6 28.4
-    pd 29.4 30.2
-    pd_b 31.2 32.0
-}
-foreach {net low high} $tracks {
-    set track($net) [list $low $high]
+# Channel tracks in metal2, from the bottom: net and height
+# The gate and plate nets are high-impedance nodes of the loop, so they take the top tracks, nearest the devices.
+set tracks {vss 3.0 vdd 3.0 out 3.0 comp_off 0.8 pd 0.8 pd_b 0.8 sw_on 0.8 sw_off 0.8 nor_mid 0.8
+    plate_p 0.8 plate_n 0.8 gate_p 0.8 gate_n 0.8}
+set y 3.0
+foreach {net height} $tracks {
+    set track($net) [list $y [expr {$y + $height}]]
+    set y [expr {$y + $height + 1.0}]
 }
 
 # Paint one rectangle
@@ -41,7 +31,8 @@ proc pin {name layer x1 y1 x2 y2 {index 0}} {
 
 # Drop a metal3 line from metal2 at y1..y2 to the net's track, with a via at each end
 proc link {net x1 x2 y1 y2} {
-    global track
+    global track span
+    lappend span($net) $x1 $x2
     lassign $track($net) t1 t2
     rect m3 $x1 [expr {min($t1, $y1)}] $x2 [expr {max($t2, $y2)}]
     rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.06}] [expr {$x2 - 0.1}] [expr {$y2 - 0.06}]
@@ -212,6 +203,7 @@ proc miller {name plate w x y} {
     # Bottom plates of the lower units to out
     set stub [expr {$cx - 2.26 - $w / 2}]
     foreach {x1 x2} [list [expr {$cx - 2.16 - $w}] [expr {$stub - 1.5}] [expr {$cx + 1.0}] [expr {$cx + 1.0 + min(8.0, $w)}]] {
+        lappend ::span(out) $x1 $x2
         rect m3 $x1 [lindex $track(out) 0] $x2 [expr {$plates + 1.0}]
         rect via2 [expr {$x1 + 0.1}] [expr {[lindex $track(out) 0] + 0.1}] \
             [expr {$x2 - 0.1}] [expr {[lindex $track(out) 1] - 0.1}]
@@ -306,13 +298,6 @@ proc build {} {
     set x [expr {$devices + 6.0 + $side}]
     set cpx [miller CCP plate_p $side $x 68.0]
     set cnx [miller CCN plate_n $side [expr {$cpx + 2 * $side + 8.0}] 68.0]
-    set right [expr {$cnx + $side + 12.0}]
-
-    # Channel tracks, labelled with their nets
-    foreach {net low high} $::tracks {
-        rect m2 0.5 $low $right $high
-        pin $net m2 0.5 $low $right $high
-    }
 
     # Ports: metal2 pins on the lower edge, each joined to its track by metal3
     puts "ticab_output: pins"
@@ -326,6 +311,16 @@ proc build {} {
         link $net $x1 $x2 0 1.5
         pin $net m2 $x1 0 $x2 1.5 $index
         incr index
+    }
+
+    # Channel tracks, each as long as its connections need, labelled with their nets
+    foreach {net height} $::tracks {
+        lassign $::track($net) low high
+        set ends [lsort -real $::span($net)]
+        set x1 [expr {[lindex $ends 0] - 0.5}]
+        set x2 [expr {[lindex $ends end] + 0.5}]
+        rect m2 $x1 $low $x2 $high
+        pin $net m2 $x1 $low $x2 $high
     }
 }
 

@@ -6,8 +6,9 @@ set unitl 16.0
 set pitch [expr {$unitl + $sd}]
 
 # Channel tracks in metal2, from the bottom
-set nets {vss vdd ib_dac pbot_l pbot_r t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b cal cal_b
-    d0 d1 d2 s0 s1 s2 s3 s4 s5 s6 dh s0_10 s0_11 s1_15 s2_18 s2_r s4_l s4_29 s5_31 s6_35 s6_36}
+# pbot_l and pbot_r load the summing stage's folding nodes, so they take the top tracks, nearest the switches
+set nets {vss vdd ib_dac t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b cal cal_b
+    d0 d1 d2 s0 s1 s2 s3 s4 s5 s6 dh s0_10 s0_11 s1_15 s2_18 s2_r s4_l s4_29 s5_31 s6_35 s6_36 pbot_l pbot_r}
 set y 3.0
 foreach net $nets {
     set height [expr {$net in {vss vdd} ? 2.0 : 0.8}]
@@ -39,7 +40,8 @@ proc pin {name layer x1 y1 x2 y2 {index 0}} {
 
 # Drop a metal3 line from metal2 at y1..y2 to the net's track, with a via at each end
 proc link {net x1 x2 y1 y2} {
-    global track
+    global track span
+    lappend span($net) $x1 $x2
     lassign $track($net) t1 t2
     rect m3 $x1 [expr {min($t1, $y1)}] $x2 [expr {max($t2, $y2)}]
     rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.06}] [expr {$x2 - 0.1}] [expr {$y2 - 0.06}]
@@ -319,6 +321,7 @@ proc build {} {
     # Trunks from the row buses down to the channel
     foreach net $trunks tx $trunkx {
         lassign $track($net) t1 t2
+        lappend ::span($net) [expr {$tx - 0.4}] [expr {$tx + 0.4}]
         rect m3 [expr {$tx - 0.4}] $t1 [expr {$tx + 0.4}] $top($net)
         rect via2 [expr {$tx - 0.3}] [expr {$t1 + 0.1}] [expr {$tx + 0.3}] [expr {$t2 - 0.1}]
     }
@@ -329,14 +332,6 @@ proc build {} {
         lappend hints [expr {round($value * 100)}]
     }
     property MASKHINTS_HVI {*}$hints
-
-    # Channel tracks, labelled with their nets
-    set east [expr {[lindex $inner 1] + 1.0}]
-    foreach net $::nets {
-        lassign $track($net) t1 t2
-        rect m2 [expr {$left - 0.5}] $t1 $east $t2
-        pin $net m2 [expr {$left - 0.5}] $t1 $east $t2
-    }
 
     # Ports: metal2 pins on the lower edge, each joined to its track by metal3
     puts "ticab_trimdac: pins"
@@ -349,6 +344,16 @@ proc build {} {
         pin $net m2 $x 0 [expr {$x + $width}] 1.5 $index
         set x [expr {$x + $width + 4.0}]
         incr index
+    }
+
+    # Channel tracks, each as long as its connections need, labelled with their nets
+    foreach net $::nets {
+        lassign $track($net) t1 t2
+        set ends [lsort -real $::span($net)]
+        set x1 [expr {[lindex $ends 0] - 0.5}]
+        set x2 [expr {[lindex $ends end] + 0.5}]
+        rect m2 $x1 $t1 $x2 $t2
+        pin $net m2 $x1 $t1 $x2 $t2
     }
 }
 

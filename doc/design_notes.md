@@ -241,3 +241,15 @@ The power-down port of ticab_analog and the power-down request of ticab_cal were
 
 ## The datasheet and a second port table
 The table of ticab_cal's ports first stood under the README's heading for the ports of ticab_analog, and the datasheet writer, which reads four cells a line there, stopped with an unpacking error. The logic's ports now have a section of their own, which the datasheet shows under Pins, and a port line with the wrong number of cells is reported as such.
+
+## Output stage layout
+The kit's MIM generator draws a 2 by 2 array with its bottom plates joined in metal4 and its top plates joined only down each column, so the first extraction had two top-plate nets per Miller capacitor and LVS failed. A metal4 strap below the array now joins both columns' top-plate stubs before the via down to the plate net.
+
+Magic rescales its internal grid when the first MIM cell (magscale 1 2) is placed, and `box values` then reported internal units, so the first capacitor's offsets were read 200 times too large and the cell came out 37 mm wide. The script sets `units microns` before it reads any box. The generator also centres its instance on the box, not at the box's corner.
+
+The extraction names each finger of the output PMOS on its own (X5, X7 and so on), so the probe of xmpo's drain current no longer exists, and a label on the gate does not name the device. The model bench reads the same current as the sum over every PMOS of ticab_output from vdd to out with its gate on gate_p, found in the simulated netlist. A finger drawn with its drain on vdd reports its current with the same sign as one with its drain on out, and a first sum that negated those fingers read 0.08 uA instead of 131.7 uA. The iq and gain decks no longer print the output devices' current, since a plain deck cannot find the fingers' names.
+
+The planted Miller capacitor fault changed the schematic only. With the output stage simulated from its layout, the fault now shrinks CCN's units in the layout and in the schematic alike, and is built with `make -B netlists layout`.
+
+## Trim DAC layout
+The units are drawn as half units, two 2 by 16 um fingers on one drain strip, 248 of them in a 16 by 16 array with 8 dummy slots. Each group's half units come in pairs mirrored through the array's centre. The active gates of a row meet on a poly bar below the diffusion, contacted once a half unit to a metal2 gate bus, and the dummy gates are tied to the tap bar under each row, so the dummies extract as shorted devices. Nothing failed in DRC or LVS.
