@@ -4,6 +4,7 @@ set sd 0.29
 set ringwidth 0.41
 set unitl 16.0
 set pitch [expr {$unitl + $sd}]
+set busstep 1.6
 
 # Channel tracks in metal2, from the bottom
 # pbot_l and pbot_r load the summing stage's folding nodes, so they take the top tracks, nearest the switches
@@ -155,7 +156,7 @@ proc tapbar {x1 x2 y} {
 # finger closes each end. Active gates meet on a poly bar below the diffusion, contacted once a half
 # unit to the ib_dac gate bus; dummy gates are tied to the tap bar.
 proc row {base slots buses} {
-    global sd unitl pitch drains xa inner trunkx top
+    global sd unitl pitch drains xa inner trunkx top busstep
     set gates [list x]
     set strips [list vss vss]
     foreach slot $slots {
@@ -201,15 +202,16 @@ proc row {base slots buses} {
         set top(ib_dac) [expr {max($top(ib_dac), $base + 2.25)}]
     }
 
-    # Drain buses
+    # Drain buses, narrow and far apart: their coupling loads pbot_l and pbot_r through the switches
     set index 0
     foreach net $buses {
-        set b1 [expr {$base + 5.4 + $index * 1.0}]
+        set b1 [expr {$base + 5.4 + $index * $busstep}]
         set level($net) $b1
-        rect m2 $west $b1 $xr [expr {$b1 + 0.6}]
+        rect m2 $west $b1 $xr [expr {$b1 + 0.4}]
         set tx [lindex $trunkx [lsearch -exact $::trunks $net]]
-        rect via2 [expr {$tx - 0.3}] [expr {$b1 + 0.06}] [expr {$tx + 0.3}] [expr {$b1 + 0.54}]
-        set top($net) [expr {max($top($net), $b1 + 0.6)}]
+        rect m2 [expr {$tx - 0.45}] [expr {$b1 - 0.1}] [expr {$tx + 0.45}] [expr {$b1 + 0.5}]
+        rect via2 [expr {$tx - 0.3}] [expr {$b1 - 0.04}] [expr {$tx + 0.3}] [expr {$b1 + 0.44}]
+        set top($net) [expr {max($top($net), $b1 + 0.5)}]
         incr index
     }
 
@@ -222,11 +224,11 @@ proc row {base slots buses} {
             rect m1 [expr {$x - 0.145}] $base [expr {$x + 0.145}] [expr {$base + 2.6}]
         } else {
             set b1 $level($net)
-            rect m1 [expr {$x - 0.145}] [expr {$base + 4.6}] [expr {$x + 0.145}] [expr {$b1 + 0.6}]
-            rect via1 [expr {$x - 0.13}] [expr {$b1 + 0.17}] [expr {$x + 0.13}] [expr {$b1 + 0.43}]
+            rect m1 [expr {$x - 0.145}] [expr {$base + 4.6}] [expr {$x + 0.145}] [expr {$b1 + 0.4}]
+            rect via1 [expr {$x - 0.13}] [expr {$b1 + 0.07}] [expr {$x + 0.13}] [expr {$b1 + 0.33}]
         }
     }
-    return [expr {$base + 5.4 + [llength $buses] * 1.0 + 0.4}]
+    return [expr {$base + 5.4 + [llength $buses] * $busstep}]
 }
 
 # Slot labels of the 16 by 16 half-unit array, bottom row first
