@@ -155,7 +155,7 @@ proc tapbar {x1 x2 y} {
 # Each half unit is two 2 by 16 um fingers on one drain strip between source strips on vss; a dummy
 # finger closes each end. Active gates meet on a poly bar below the diffusion, contacted once a half
 # unit to the ib_dac gate bus; dummy gates are tied to the tap bar.
-proc row {base slots buses} {
+proc row {base slots} {
     global sd unitl pitch drains xa inner trunkx top busstep
     set gates [list x]
     set strips [list vss vss]
@@ -168,6 +168,16 @@ proc row {base slots buses} {
     set count [llength $gates]
     set xr [expr {$xa + $count * $pitch + $sd}]
     set west [expr {[lindex $trunkx end] - 0.6}]
+
+    # Give each drain net of the row a bus that ends at its last strip
+    set buses {}
+    foreach net $::trunks {
+        set last [lsearch -exact -all $strips $net]
+        if {$last ne ""} {
+            lappend buses $net
+            set east($net) [expr {$xa + $sd / 2 + [lindex $last end] * $pitch + 0.5}]
+        }
+    }
 
     tapbar [lindex $inner 0] [lindex $inner 1] $base
     rect mvndiff $xa [expr {$base + 2.6}] $xr [expr {$base + 4.6}]
@@ -202,12 +212,12 @@ proc row {base slots buses} {
         set top(ib_dac) [expr {max($top(ib_dac), $base + 2.25)}]
     }
 
-    # Drain buses, narrow and far apart: their coupling loads pbot_l and pbot_r through the switches
+    # Drain buses, short, narrow and far apart: their capacitance loads pbot_l and pbot_r through the switches
     set index 0
     foreach net $buses {
         set b1 [expr {$base + 5.4 + $index * $busstep}]
         set level($net) $b1
-        rect m2 $west $b1 $xr [expr {$b1 + 0.4}]
+        rect m2 $west $b1 $east($net) [expr {$b1 + 0.4}]
         set tx [lindex $trunkx [lsearch -exact $::trunks $net]]
         rect m2 [expr {$tx - 0.45}] [expr {$b1 - 0.1}] [expr {$tx + 0.45}] [expr {$b1 + 0.5}]
         rect via2 [expr {$tx - 0.3}] [expr {$b1 - 0.04}] [expr {$tx + 0.3}] [expr {$b1 + 0.44}]
@@ -263,7 +273,7 @@ proc layout_slots {} {
 
 # Draw the leaf
 proc build {} {
-    global sd pitch track channel trunks steered xa inner trunkx top
+    global sd pitch track channel trunks xa inner trunkx top
     units microns
 
     # Place the switch row above the channel, and the array above it
@@ -310,12 +320,11 @@ proc build {} {
     set base [expr {$y0 + 3.5 + 0.41 + 3.0}]
     set ring1 [expr {$base + 0.41}]
     set y [expr {$ring1 + 1.0}]
-    set y [row $y [lrepeat 16 x] {}]
+    set y [row $y [lrepeat 16 x]]
     foreach slots [layout_slots] {
-        set buses [expr {"r" in $slots && [llength [lsearch -all -exact $slots r]] > 8 ? {ib_dac} : $steered}]
-        set y [row $y $slots $buses]
+        set y [row $y $slots]
     }
-    set y [row $y [lrepeat 16 x] {}]
+    set y [row $y [lrepeat 16 x]]
     ring p {*}[lindex $inner 0] $ring1 [lindex $inner 1] [expr {$y + 0.5}]
     tie vss [expr {[lindex $inner 1] - 1.0}] $base
     set roof [expr {$y + 0.91}]
