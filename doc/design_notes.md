@@ -253,3 +253,5 @@ The planted Miller capacitor fault changed the schematic only. With the output s
 
 ## Trim DAC layout
 The units are drawn as half units, two 2 by 16 um fingers on one drain strip, 248 of them in a 16 by 16 array with 8 dummy slots. Each group's half units come in pairs mirrored through the array's centre. The active gates of a row meet on a poly bar below the diffusion, contacted once a half unit to a metal2 gate bus, and the dummy gates are tied to the tap bar under each row, so the dummies extract as shorted devices. Nothing failed in DRC or LVS.
+
+The first drawing ran every channel track and every drain bus across the whole leaf, with the buses 0.4 um apart. pbot_l and pbot_r then carried 260 fF of wiring and each segment's drain about 930 fF, most of it coupling between neighbouring buses. The drain nodes sit on pbot_l or pbot_r through switches of a few kOhm, so their capacitance loads the summing stage's folding nodes, and the phase margin at mid-supply fell from 55.9 degrees with only the output stage drawn to 53.3 degrees with both leaves drawn (loop bench at tt, core, output stage and DAC extracted). The same deck with the DAC's wiring capacitance left out gave 55.9 degrees, and with only the capacitance of the drain nodes left out 55.9 degrees too. The tracks now end at their last connection, pbot_l and pbot_r take the tracks nearest the switches (89 fF each), and each row has buses only for the nets that it holds, 0.4 um wide at a 1.6 um pitch and each ending at its last strip. A segment's drain now carries about 450 fF and a binary bit's 110 to 310 fF, and the margin is 54.7 degrees at tt and 49.7 degrees at ff_hot.
