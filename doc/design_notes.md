@@ -251,7 +251,20 @@ The extraction names each finger of the output PMOS on its own (X5, X7 and so on
 
 The planted Miller capacitor fault changed the schematic only. With the output stage simulated from its layout, the fault now shrinks CCN's units in the layout and in the schematic alike, and is built with `make -B netlists layout`.
 
+With the output stage drawn, out's leakage in power-down with out forced to 0 V and to VDD is at most 0.12 nA at tt, 0.045 nA at ss_cold and 0.54 nA at ff_hot (row output_pd_leakage, `signoff run signoff/ticab_core.toml`, commit dfc9eef, leaf extracted). The whole-buffer benches at tt (`signoff sim signoff/ticab.toml BENCH --corner tt`, core, output stage and trim DAC extracted, layouts of commit afb7ae2) against the same benches on main a197732 (core extracted, output stage and DAC from their schematics) give:
+
+| Figure | Schematic output stage and DAC | Both extracted |
+| --- | --- | --- |
+| Phase margin at tt, mid-supply (loop) | 54.8 deg at 0.762 MHz | 54.7 deg at 0.730 MHz |
+| Phase margin at ff_hot, mid-supply (loop) | 50.0 deg at 0.967 MHz | 49.7 deg at 0.927 MHz |
+| Settling at tt (step) | 2.97 us | 3.10 us |
+| Supply current at tt, 30 samples (iq) | 182.3 to 203.9 uA | 183.6 to 203.0 uA |
+
+The output stage alone (DAC from its schematic) gave 55.9 degrees at tt and 3.08 us. The Miller capacitor fault gives 47.5 degrees at tt and 42.6 degrees at ff_hot on the drawn leaves.
+
 ## Trim DAC layout
 The units are drawn as half units, two 2 by 16 um fingers on one drain strip, 248 of them in a 16 by 16 array with 8 dummy slots. Each group's half units come in pairs mirrored through the array's centre. The active gates of a row meet on a poly bar below the diffusion, contacted once a half unit to a metal2 gate bus, and the dummy gates are tied to the tap bar under each row, so the dummies extract as shorted devices. Nothing failed in DRC or LVS.
 
 The first drawing ran every channel track and every drain bus across the whole leaf, with the buses 0.4 um apart. pbot_l and pbot_r then carried 260 fF of wiring and each segment's drain about 930 fF, most of it coupling between neighbouring buses. The drain nodes sit on pbot_l or pbot_r through switches of a few kOhm, so their capacitance loads the summing stage's folding nodes, and the phase margin at mid-supply fell from 55.9 degrees with only the output stage drawn to 53.3 degrees with both leaves drawn (loop bench at tt, core, output stage and DAC extracted). The same deck with the DAC's wiring capacitance left out gave 55.9 degrees, and with only the capacitance of the drain nodes left out 55.9 degrees too. The tracks now end at their last connection, pbot_l and pbot_r take the tracks nearest the switches (89 fF each), and each row has buses only for the nets that it holds, 0.4 um wide at a 1.6 um pitch and each ending at its last strip. A segment's drain now carries about 450 fF and a binary bit's 110 to 310 fF, and the margin is 54.7 degrees at tt and 49.7 degrees at ff_hot.
+
+The leaf check (benches/leaf/trimdac_check.sp) steps the 64 codes with pbot_l and pbot_r held at 0.33 V, their level in the buffer at mid-supply, and ib_dac fed 1.04 uA at tt, 0.95 uA at ss_cold and 1.18 uA at ff_hot. Over 10 mismatch samples a corner the worst carry error is 0.154, 0.197 and 0.133 step (row trimdac_carry, `signoff run signoff/ticab_core.toml`, commit dfc9eef, leaf extracted), and the step is 34 nA at tt. The trim bench with its carries (`signoff sim signoff/ticab.toml trim --corner tt --at carries=1 --samples 10`) gives carry errors of 0.049 to 0.156 step with the DAC extracted (layout of commit 8fc9b91, whose buses ran the whole row) against 0.052 to 0.134 step with its schematic on main a197732, and offsets after trim of 0.005 to 0.194 mV against 0.054 to 0.241 mV. The extraction has one device a 2 um finger, so every unit and the reference select the same narrow-width model bin, which changes the unit current but not the ratio between units. As noted for the kit's mismatch, these carry errors may be optimistic.
