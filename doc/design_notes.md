@@ -264,3 +264,30 @@ With the drawn bias and sense stage extracted, the start-up bench at tt settles 
 The first drawing of ticab_sense put a p-tap ring round the PMOS rows and an n-tap ring round the NMOS rows, since the ring took the row's own type, and Magic reported untied wells (nwell.4) and the latch-up distances LU.2 and LU.3. A ring now takes the opposite type of its row. A 0.26 um metal2 column under a 0.32 um via2 failed the via's metal2 enclosure (via2.4a), so each via2 sits on a metal2 pad of its own size. An island written with one gate too many gave a second copy of M22 (W = 1 against 0.5 um in LVS).
 
 The extracted sense stage is slower than the schematic, because its wires load nodes that the schematic's estimates put at 2 to 3 fF. In the first drawing, with every trunk to the left of the rows, decision_b carried 23 fF, held_b 15 fF and cmp 23 fF. Trunks over the middle of their nets' terminals, with each pin below its trunk, took decision_b to 15 fF and held_b to 14 fF. Wider track pitches added length and made them worse. In the signoff run of the core configuration (extracted), the delay from out crossing the threshold to cmp is 43 ns at tt and 93 ns at ss_cold with dvdd at 1.62 V, against 20 and 59 ns on the schematic (`signoff sim signoff/ticab_core.toml sense_check --schematic`). The latch's regeneration is about four times slower at ss_cold with dvdd at 1.62 V: out 1 nV from the trip point reaches a full level in 692 ns against 172 ns on the schematic, and out 1 pV from it is still undecided after 800 ns. Out 1 uV from the trip point resolves in 1.4 ns. At tt the extracted system bench (`signoff sim signoff/ticab.toml system --corner tt`, bias and sense drawn) calibrates to the same code (31) and residual (0.227 mV) as with both leaves from their schematics.
+
+## Output stage layout
+The kit's MIM generator draws a 2 by 2 array with its bottom plates joined in metal4 and its top plates joined only down each column, so the first extraction had two top-plate nets per Miller capacitor and LVS failed. A metal4 strap below the array now joins both columns' top-plate stubs before the via down to the plate net.
+
+Magic rescales its internal grid when the first MIM cell (magscale 1 2) is placed, and `box values` then reported internal units, so the first capacitor's offsets were read 200 times too large and the cell came out 37 mm wide. The script sets `units microns` before it reads any box. The generator also centres its instance on the box, not at the box's corner.
+
+The extraction names each finger of the output PMOS on its own (X5, X7 and so on), so the probe of xmpo's drain current no longer exists, and a label on the gate does not name the device. The model bench reads the same current as the sum over every PMOS of ticab_output from vdd to out with its gate on gate_p, found in the simulated netlist. A finger drawn with its drain on vdd reports its current with the same sign as one with its drain on out, and a first sum that negated those fingers read 0.08 uA instead of 131.7 uA. The iq and gain decks no longer print the output devices' current, since a plain deck cannot find the fingers' names.
+
+The planted Miller capacitor fault changed the schematic only. With the output stage simulated from its layout, the fault now shrinks CCN's units in the layout and in the schematic alike, and is built with `make -B netlists layout`.
+
+With the output stage drawn, out's leakage in power-down with out forced to 0 V and to VDD is at most 0.12 nA at tt, 0.045 nA at ss_cold and 0.54 nA at ff_hot (row output_pd_leakage, `signoff run signoff/ticab_core.toml`, commit dfc9eef, leaf extracted). The whole-buffer benches at tt (`signoff sim signoff/ticab.toml BENCH --corner tt`, core, output stage and trim DAC extracted, layouts of commit afb7ae2) against the same benches on main a197732 (core extracted, output stage and DAC from their schematics) give:
+
+| Figure | Schematic output stage and DAC | Both extracted |
+| --- | --- | --- |
+| Phase margin at tt, mid-supply (loop) | 54.8 deg at 0.762 MHz | 54.7 deg at 0.730 MHz |
+| Phase margin at ff_hot, mid-supply (loop) | 50.0 deg at 0.967 MHz | 49.7 deg at 0.927 MHz |
+| Settling at tt (step) | 2.97 us | 3.10 us |
+| Supply current at tt, 30 samples (iq) | 182.3 to 203.9 uA | 183.6 to 203.0 uA |
+
+The output stage alone (DAC from its schematic) gave 55.9 degrees at tt and 3.08 us. The Miller capacitor fault gives 47.5 degrees at tt and 42.6 degrees at ff_hot on the drawn leaves.
+
+## Trim DAC layout
+The units are drawn as half units, two 2 by 16 um fingers on one drain strip, 248 of them in a 16 by 16 array with 8 dummy slots. Each group's half units come in pairs mirrored through the array's centre. The active gates of a row meet on a poly bar below the diffusion, contacted once a half unit to a metal2 gate bus, and the dummy gates are tied to the tap bar under each row, so the dummies extract as shorted devices. Nothing failed in DRC or LVS.
+
+The first drawing ran every channel track and every drain bus across the whole leaf, with the buses 0.4 um apart. pbot_l and pbot_r then carried 260 fF of wiring and each segment's drain about 930 fF, most of it coupling between neighbouring buses. The drain nodes sit on pbot_l or pbot_r through switches of a few kOhm, so their capacitance loads the summing stage's folding nodes, and the phase margin at mid-supply fell from 55.9 degrees with only the output stage drawn to 53.3 degrees with both leaves drawn (loop bench at tt, core, output stage and DAC extracted). The same deck with the DAC's wiring capacitance left out gave 55.9 degrees, and with only the capacitance of the drain nodes left out 55.9 degrees too. The tracks now end at their last connection, pbot_l and pbot_r take the tracks nearest the switches (89 fF each), and each row has buses only for the nets that it holds, 0.4 um wide at a 1.6 um pitch and each ending at its last strip. A segment's drain now carries about 450 fF and a binary bit's 110 to 310 fF, and the margin is 54.7 degrees at tt and 49.7 degrees at ff_hot.
+
+The leaf check (benches/leaf/trimdac_check.sp) steps the 64 codes with pbot_l and pbot_r held at 0.33 V, their level in the buffer at mid-supply, and ib_dac fed 1.04 uA at tt, 0.95 uA at ss_cold and 1.18 uA at ff_hot. Over 10 mismatch samples a corner the worst carry error is 0.154, 0.197 and 0.133 step (row trimdac_carry, `signoff run signoff/ticab_core.toml`, commit dfc9eef, leaf extracted), and the step is 34 nA at tt. The trim bench with its carries (`signoff sim signoff/ticab.toml trim --corner tt --at carries=1 --samples 10`) gives carry errors of 0.049 to 0.156 step with the DAC extracted (layout of commit 8fc9b91, whose buses ran the whole row) against 0.052 to 0.134 step with its schematic on main a197732, and offsets after trim of 0.005 to 0.194 mV against 0.054 to 0.241 mV. The extraction has one device a 2 um finger, so every unit and the reference select the same narrow-width model bin, which changes the unit current but not the ratio between units. As noted for the kit's mismatch, these carry errors may be optimistic.
