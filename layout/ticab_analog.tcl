@@ -8,7 +8,11 @@ set stub 0.6
 set ringwidth 5.0
 set ringspace 2.0
 
-# Leaves from left to right, with each pin's net in the top cell
+# Two rows of leaves from left to right, with each pin's net in the top cell: the tall leaves above
+# the channel, and below it the flat ones, mirrored so that their pins face the channel. The lower
+# row is at most 63 um tall, which keeps the block under 500 um, the size above which Magic marks a
+# cell as a chip's top (areaid.lowTapDensity). Its second group is aligned to the upper row's right
+# end, so the level shifters sit under the trim DAC and next to the ports on the right edge.
 # A leaf port that is not listed here stops the build.
 set row {
     xoutput ticab_output {gate_p gate_p gate_n gate_n out out comp_off comp_off_h pd pd_h pd_b pd_hb vdd vdd vss vss}
@@ -16,13 +20,17 @@ set row {
         ib_top ib_top ib_pcas ib_pcas ib_ncas ib_ncas ib_abp ib_abp ib_abn ib_abn ib_fn ib_fn vdd vdd vss vss}
     xinput ticab_input {inp_i inp_i inn_i inn_i ntop_l ntop_l ntop_r ntop_r pbot_l pbot_l pbot_r pbot_r
         ib_ntail ib_ntail ib_ptail ib_ptail vdd vdd vss vss}
-    xtrimdac ticab_trimdac {pbot_l pbot_l pbot_r pbot_r t0 t0 t1 t1 t2 t2 t3 t3 t4 t4 t5 t5
-        t0_b t0_b t1_b t1_b t2_b t2_b t3_b t3_b t4_b t4_b t5_b t5_b cal cal_h cal_b cal_hb ib_dac ib_dac vdd vdd vss vss}
-    xinsw ticab_insw {inp inp inn inn inp_i inp_i inn_i inn_i cal cal_h cal_b cal_hb search search_h
-        search_b search_hb pd pd_h vdd vdd vss vss}
     xbias ticab_bias {vdd vdd vss vss ib_ntail ib_ntail ib_ptail ib_ptail ib_top ib_top ib_pcas ib_pcas
         ib_ncas ib_ncas ib_abp ib_abp ib_abn ib_abn ib_fn ib_fn ib_dac ib_dac pd pd_h pd_b pd_hb}
+    xtrimdac ticab_trimdac {pbot_l pbot_l pbot_r pbot_r t0 t0 t1 t1 t2 t2 t3 t3 t4 t4 t5 t5
+        t0_b t0_b t1_b t1_b t2_b t2_b t3_b t3_b t4_b t4_b t5_b t5_b cal cal_h cal_b cal_hb ib_dac ib_dac vdd vdd vss vss}
+}
+set under {
     xsense ticab_sense {out out cmp cmp cal cal_h cal_b cal_hb strobe strobe pd pd_h pd_b pd_hb dvdd dvdd vdd vdd vss vss}
+    xinsw ticab_insw {inp inp inn inn inp_i inp_i inn_i inn_i cal cal_h cal_b cal_hb search search_h
+        search_b search_hb pd pd_h vdd vdd vss vss}
+}
+set under_right {
     xdvdd_ok ticab_dvdd_ok {dvdd dvdd hold hold vdd vdd vss vss}
     xls_cal ticab_ls {in cal out cal_h out_b cal_hb hold_low hold hold_high vss dvdd dvdd vdd vdd vss vss}
     xls_comp_off ticab_ls {in comp_off out comp_off_h out_b comp_off_hb hold_low hold hold_high vss dvdd dvdd vdd vdd vss vss}
@@ -41,6 +49,9 @@ set ports {
     inp left inn left out left cmp right trim0 right trim1 right trim2 right trim3 right trim4 right trim5 right
     cal right comp_off right search right strobe right pd right vdd ring dvdd right vss ring
 }
+
+# Direction and use of the ports in the LEF view; a port not listed is a signal input
+set kinds {out {output signal} cmp {output signal} vdd {inout power} dvdd {inout power} vss {inout ground}}
 
 # Channel tracks from the top down; the supplies are wider and lowest
 set tracks {
@@ -80,10 +91,14 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Label a net on metal, and make it a port when given an index
 proc pin {name layer x1 y1 x2 y2 {index 0}} {
+    global kinds
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer
     if {$index > 0} {
         port make $index
+        set kind [expr {[dict exists $kinds $name] ? [dict get $kinds $name] : {input signal}}]
+        port class [lindex $kind 0]
+        port use [lindex $kind 1]
     }
 }
 
@@ -147,11 +162,15 @@ proc edge_pins {cell bottom} {
 }
 
 # Place a leaf with its bounding box's lower left corner at x, y; return the box
-proc place {cell name x y} {
+# A mirrored leaf is flipped upside down within its box, so its pins keep their x.
+proc place {cell name x y {mirrored 0}} {
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     getcell $cell
     select cell [lindex [what -list] 2 0]
     identify $name
+    if {$mirrored} {
+        upsidedown
+    }
     set origin [box values]
     lassign $origin x1 y1 x2 y2
     move [format %.3fum [expr {$x - $x1}]] [format %.3fum [expr {$y - $y1}]]
@@ -170,12 +189,12 @@ proc leaf_box {cell} {
 
 # Draw the block
 proc build {} {
-    global row ports tracks width escapes gap pitch track stub ringwidth ringspace
+    global row under under_right ports tracks width escapes gap pitch track stub ringwidth ringspace
 
     # Read every leaf from the GDS that its own checks judged, and write it back unchanged
     gds readonly true
     set cells {}
-    foreach {name cell nets} $row {
+    foreach {name cell nets} [concat $row $under $under_right] {
         lappend cells $cell
     }
     foreach cell [lsort -unique $cells] {
@@ -275,22 +294,72 @@ proc build {} {
     }
     set floor [expr {$y - 1.0}]
 
-    # Run each pin's stub down to its track, and each track between its ends
+    # Place the second row below the channel, mirrored, its pins 2.5 um below the channel's floor
+    set right_width [expr {-$gap}]
+    foreach {name cell nets} $under_right {
+        lassign [leaf_box $cell] bx1 by1 bx2 by2
+        set right_width [expr {$right_width + $bx2 - $bx1 + $gap}]
+    }
+    set x 0.0
+    set ceiling [expr {$floor - 2.5}]
+    set bottom $ceiling
+    foreach {name cell nets} [concat $under - - - $under_right] {
+        if {$name eq "-"} {
+            if {$x - $gap > $span - $right_width} {
+                error "the lower row is wider than the upper"
+            }
+            set x [expr {$span - $right_width}]
+            continue
+        }
+        lassign [leaf_box $cell] bx1 by1 bx2 by2
+        set y1 [expr {$ceiling - ($by2 - $by1)}]
+        place $cell $name $x $y1 1
+        set dx [expr {$x - $bx1}]
+        set used {}
+        foreach pin [edge_pins $cell $by1] {
+            lassign $pin port px1 px2
+            if {![dict exists $nets $port]} {
+                error "$name: pin $port has no net"
+            }
+            lappend pins [list [dict get $nets $port] [expr {$px1 + $dx}] [expr {$px2 + $dx}] $ceiling]
+            lappend used $port
+        }
+        foreach port [dict keys $nets] {
+            if {[lsearch -exact $used $port] < 0} {
+                error "$name: port $port has no pin"
+            }
+        }
+        set x [expr {$x + $bx2 - $bx1 + $gap}]
+        set bottom [expr {min($bottom, $y1)}]
+    }
+    set span [expr {max($span, $x - $gap)}]
+
+    # Run each pin's stub to its track, and each track between its ends. A pin of the upper row drops
+    # a metal2 stub; a pin of the lower row rises in metal2 to a via stack outside its leaf and then
+    # in metal4, which crosses the upper row's stubs without touching them.
     foreach pin $pins {
-        lassign $pin net px1 px2
+        lassign $pin net px1 px2 ceiling
         if {![info exists level($net)]} {
             error "net $net has no track"
         }
         lassign $level($net) ty1 ty2
-        rect m2 $px1 $ty1 $px2 0
         set inset [expr {$ty2 - $ty1 > 1.0 ? 0.15 : 0.0}]
-        rect via2 $px1 [expr {$ty1 + $inset}] $px2 [expr {$ty2 - $inset}]
-        lappend ends($net) $px1 $px2
+        if {$ceiling eq ""} {
+            rect m2 $px1 $ty1 $px2 0
+            rect via2 $px1 [expr {$ty1 + $inset}] $px2 [expr {$ty2 - $inset}]
+            lappend ends($net) $px1 $px2
+            continue
+        }
+        set middle [expr {($px1 + $px2) / 2}]
+        rect m2 $px1 $ceiling $px2 [expr {$ceiling + 1.4}]
+        stack m2 m4 $middle [expr {$ceiling + 0.9}]
+        rect m4 [expr {$middle - 0.3}] [expr {$ceiling + 0.9}] [expr {$middle + 0.3}] $ty2
+        rect via3 [expr {$middle - 0.3}] [expr {$ty1 + $inset}] [expr {$middle + 0.3}] [expr {$ty2 - $inset}]
+        lappend ends($net) [expr {$middle - 0.3}] [expr {$middle + 0.3}]
     }
 
     # Frame the block with the supply rings
-    set inner [expr {$ringspace + 0.5 * 0}]
-    set vss_ring [list [expr {-$gap - $ringwidth}] [expr {$floor - $ringwidth}] \
+    set vss_ring [list [expr {-$gap - $ringwidth}] [expr {$bottom - $gap - $ringwidth}] \
         [expr {$span + $gap + $ringwidth}] [expr {$height + $gap + $ringwidth}]]
     lassign $vss_ring rx1 ry1 rx2 ry2
     set vdd_ring [list [expr {$rx1 - $ringspace - $ringwidth}] [expr {$ry1 - $ringspace - $ringwidth}] \

@@ -30,40 +30,41 @@ xtrimdac pbot_l pbot_r t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b cal_h cal
 xoutput gate_p gate_n out comp_off_h pd_h pd_hb vdd vss ticab_output
 xsense out cmp cal_h cal_hb strobe pd_h pd_hb dvdd vdd vss ticab_sense
 
-* wire loads between blocks
-cw_inp_i inp_i vss 15f
-cw_inn_i inn_i vss 15f
-cw_gate_p gate_p vss 20f
+* wire loads between blocks: the drawn top cell's wiring on each net (python3 -m ticab.wiring,
+* which reads the top cell's and the leaves' extractions) plus 20 %, rounded up to 10 fF
+cw_inp_i inp_i vss 60f
+cw_inn_i inn_i vss 70f
+cw_gate_p gate_p vss 30f
 cw_gate_n gate_n vss 20f
-cw_out out vss 60f
-cw_cal_h cal_h vss 40f
-cw_cal_hb cal_hb vss 40f
-cw_comp_off_h comp_off_h vss 20f
-cw_comp_off_hb comp_off_hb vss 20f
-cw_search_h search_h vss 20f
-cw_search_hb search_hb vss 20f
-cw_pd_h pd_h vss 40f
-cw_pd_hb pd_hb vss 40f
-cw_hold hold vss 40f
-cw_t0 t0 vss 10f
-cw_t1 t1 vss 10f
-cw_t2 t2 vss 10f
-cw_t3 t3 vss 10f
-cw_t4 t4 vss 10f
-cw_t5 t5 vss 10f
-cw_t0_b t0_b vss 10f
-cw_t1_b t1_b vss 10f
-cw_t2_b t2_b vss 10f
-cw_t3_b t3_b vss 10f
-cw_t4_b t4_b vss 10f
-cw_t5_b t5_b vss 10f
-cw_ib_ntail ib_ntail vss 15f
-cw_ib_ptail ib_ptail vss 15f
-cw_ib_top ib_top vss 15f
-cw_ib_pcas ib_pcas vss 15f
-cw_ib_ncas ib_ncas vss 15f
-cw_ib_abp ib_abp vss 15f
-cw_ib_abn ib_abn vss 15f
-cw_ib_fn ib_fn vss 15f
-cw_ib_dac ib_dac vss 15f
+cw_out out vss 40f
+cw_cal_h cal_h vss 230f
+cw_cal_hb cal_hb vss 220f
+cw_comp_off_h comp_off_h vss 120f
+cw_comp_off_hb comp_off_hb vss 10f
+cw_search_h search_h vss 140f
+cw_search_hb search_hb vss 140f
+cw_pd_h pd_h vss 210f
+cw_pd_hb pd_hb vss 220f
+cw_hold hold vss 140f
+cw_t0 t0 vss 20f
+cw_t1 t1 vss 30f
+cw_t2 t2 vss 30f
+cw_t3 t3 vss 40f
+cw_t4 t4 vss 50f
+cw_t5 t5 vss 50f
+cw_t0_b t0_b vss 20f
+cw_t1_b t1_b vss 30f
+cw_t2_b t2_b vss 30f
+cw_t3_b t3_b vss 40f
+cw_t4_b t4_b vss 40f
+cw_t5_b t5_b vss 40f
+cw_ib_ntail ib_ntail vss 30f
+cw_ib_ptail ib_ptail vss 50f
+cw_ib_top ib_top vss 80f
+cw_ib_pcas ib_pcas vss 90f
+cw_ib_ncas ib_ncas vss 70f
+cw_ib_abp ib_abp vss 70f
+cw_ib_abn ib_abn vss 80f
+cw_ib_fn ib_fn vss 70f
+cw_ib_dac ib_dac vss 90f
 .ends ticab_analog
