@@ -94,9 +94,11 @@ crossings: all
 # PARTIAL=1 writes it with a missing model or yield result stated in its text instead of stopping.
 RUN ?= build/signoff/ticab
 CORE_RUN ?= $(dir $(patsubst %/,%,$(RUN)))ticab_core
+ANALOG_RUN ?= $(dir $(patsubst %/,%,$(RUN)))ticab_analog
+LEF ?= $(dir $(patsubst %/,%,$(RUN)))../layout/ticab_analog.lef
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) -m ticab.datasheet --run $(RUN) --core-run $(CORE_RUN) --config $(CONFIG) $(if $(PARTIAL),--partial)
+	$(PYTHON) -m ticab.datasheet --run $(RUN) --core-run $(CORE_RUN) --analog-run $(ANALOG_RUN) --lef $(LEF) --config $(CONFIG) $(if $(PARTIAL),--partial)
 
 # Self-checking logic testbench in Icarus, and the logic through the OpenROAD flow into build/flow
 .PHONY: logic-bench flow

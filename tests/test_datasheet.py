@@ -399,20 +399,37 @@ def write_core_run(core_run):
     (core_run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ncore_gain,tt,75.2,dB,layout\ncore_gain,ss_cold,72.1,dB,layout\n")
 
 
+def write_analog_run(analog_run):
+    (analog_run / "netlists").mkdir(parents=True)
+    (analog_run / "netlists" / "ticab_analog.spice").write_text("* extracted\n")
+    (analog_run / "report.json").write_text(json.dumps({"verdict": "PASS", "not_run": [],
+                                                        "figures": {"ticab_analog.area_um2": 830265.4}}))
+    for corner in CORNERS:
+        (analog_run / "spec" / "loop" / corner).mkdir(parents=True)
+        (analog_run / "spec" / "loop" / corner / "cells.spice").write_text(cells_text(["ticab_analog"], []))
+    (analog_run / "spec" / "table.md").write_text(
+        TABLE_HEAD + "| Phase margin of the drawn block | at least 45 | 49.5 | deg | ss_cold | | | met |\n")
+    (analog_run / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ndrawn_phase_margin,tt,54.5,deg,layout\ndrawn_phase_margin,ss_cold,49.5,deg,layout\n")
+
+
 @pytest.fixture
 def synthetic(tmp_path):
     write_run(tmp_path / "run")
     write_core_run(tmp_path / "core")
+    write_analog_run(tmp_path / "analog")
     out = tmp_path / "doc"
     out.mkdir()
     (out / "ticab_input_layout.png").write_bytes(b"png")
+    (out / "ticab_analog_layout.png").write_bytes(b"png")
     return tmp_path
 
 
 def build(root, **changes):
     arguments = {"run": root / "run", "core_run": root / "core", "config": DATASHEET / "config.toml",
                  "core_config": DATASHEET / "core.toml", "readme": DATASHEET / "README.md",
-                 "yield_path": DATASHEET / "yield.md", "out": root / "doc", "commit": "abc1234"}
+                 "yield_path": DATASHEET / "yield.md", "out": root / "doc", "analog_run": root / "analog",
+                 "analog_config": DATASHEET / "analog.toml", "lef": DATASHEET / "block.lef", "commit": "abc1234"}
     arguments.update(changes)
     return datasheet.build(**arguments)
 
@@ -430,6 +447,10 @@ def test_build_whole_datasheet(synthetic):
     assert "| Core gain | 60 dB or more | 75.2 | 72.1 | extracted | met |" in text
     assert "| ugf_hz | 8e+05 | 6e+05 |" in text
     assert "| ss_cold | 500 | 499 | 1.02 |" in text
+    assert "1995.0 by 416.2 um (0.83 mm2)" in text
+    assert "| Phase margin of the drawn block | 45 deg or more | 54.5 | 49.5 | extracted | met |" in text
+    assert "| out | output | signal | met3 |" in text and "| vss | inout | ground | met4 |" in text
+    assert "(ticab_analog_layout.png)" in text and "(ticab_input_layout.png)" in text
     for name in ("gain", "loop", "step", "powerup", "psrr", "offset", "offset_curves"):
         path = synthetic / "doc" / f"datasheet_{name}.png"
         assert f"(datasheet_{name}.png)" in text
@@ -575,3 +596,37 @@ def test_modes_log_without_its_figure_fails(tmp_path):
     (tmp_path / "spec" / "pd" / "tt" / "post.log").write_text("wake_us = 1.8\n")
     with pytest.raises(datasheet.Missing, match="no idd_pd_ua"):
         datasheet.read_modes(tmp_path, CORNERS)
+
+
+def test_lef_pins_and_size():
+    block, size, pins = datasheet.read_lef(DATASHEET / "block.lef")
+    assert block == "ticab_analog" and size == (1995.015, 416.17)
+    assert pins == [("inp", "input", "signal", ["met3"]), ("out", "output", "signal", ["met3"]),
+                    ("vss", "inout", "ground", ["met4"])]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    DIRECTION OUTPUT ;\n", "", "pin out has no direction"),
+    ("  SIZE 1995.015 BY 416.170 ;", "  SIZE 1995.015 416.170 ;", "cannot read the size"),
+    ("  END vss\n", "", "pin vss is not ended"),
+    ("MACRO ticab_analog", "MACRO", "not a LEF view"),
+    ("  PIN out\n", "", "DIRECTION outside a pin"),
+])
+def test_lef_garbled_fails(tmp_path, old, new, message):
+    path = tmp_path / "block.lef"
+    text = (DATASHEET / "block.lef").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(datasheet.Missing, match=message):
+        datasheet.read_lef(path)
+
+
+def test_build_without_the_lef_fails(synthetic):
+    with pytest.raises(datasheet.Missing, match="cannot read the LEF view"):
+        build(synthetic, lef=synthetic / "absent.lef")
+
+
+def test_build_without_the_block_picture_fails(synthetic):
+    (synthetic / "doc" / "ticab_analog_layout.png").unlink()
+    with pytest.raises(datasheet.Missing, match="ticab_analog_layout.png is missing"):
+        build(synthetic)

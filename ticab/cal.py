@@ -99,7 +99,7 @@ def deck(name, seed):
     for cell in leaves(body):
         path = ROOT / "build" / ("extracted" if cell in extracted else "cells") / f"{cell}.spice"
         if not path.is_file():
-            raise ValueError(f"{path} is missing; run make " + ("pex" if cell in extracted else "netlists"))
+            raise ValueError(f"{path} is missing; run make " + ("extract" if cell in extracted else "netlists"))
         parts.append(path.read_text())
     if not (ROOT / "build" / "logic" / "ticab_cal.vvp").is_file():
         raise ValueError("build/logic/ticab_cal.vvp is missing; run make logic")

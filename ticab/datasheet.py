@@ -447,6 +447,58 @@ def pin_table(text, path):
 
 
 # Curves from the waveforms
+def read_lef(path):
+    """Name, size in um and pins of the one macro of a LEF view; each pin is (name, direction, use, layers)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise Missing(f"{path}: cannot read the LEF view ({error}); run make layout") from error
+    macro, size, pins, pin = None, None, [], None
+    for number_, line in enumerate(lines, 1):
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] in ("MACRO", "PIN", "DIRECTION", "USE", "LAYER") and len(words) < 2:
+            raise Missing(f"{path}:{number_}: {words[0]} without a name, not a LEF view that can be read")
+        if words[0] in ("DIRECTION", "USE") and pin is None:
+            raise Missing(f"{path}:{number_}: {words[0]} outside a pin")
+        if words[0] == "MACRO":
+            if macro is not None:
+                raise Missing(f"{path}:{number_}: a second macro, {words[1]}")
+            macro = words[1]
+        elif words[0] == "SIZE":
+            if len(words) != 4 or words[2] != "BY":
+                raise Missing(f"{path}:{number_}: cannot read the size: {line.strip()!r}")
+            try:
+                size = (float(words[1]), float(words[3]))
+            except ValueError as error:
+                raise Missing(f"{path}:{number_}: cannot read the size: {line.strip()!r}") from error
+        elif words[0] == "PIN":
+            pin = {"name": words[1], "direction": None, "use": None, "layers": []}
+        elif pin is not None and words[0] == "DIRECTION":
+            pin["direction"] = words[1].lower()
+        elif pin is not None and words[0] == "USE":
+            pin["use"] = words[1].lower()
+        elif pin is not None and words[0] == "LAYER" and words[1] not in pin["layers"]:
+            pin["layers"].append(words[1])
+        elif pin is not None and words[0] == "END" and words[1:] == [pin["name"]]:
+            missing = [key for key in ("direction", "use") if pin[key] is None] + ([] if pin["layers"] else ["layer"])
+            if missing:
+                raise Missing(f"{path}: pin {pin['name']} has no {' or '.join(missing)}")
+            pins.append((pin["name"], pin["direction"], pin["use"], pin["layers"]))
+            pin = None
+    if macro is None or size is None or not pins:
+        raise Missing(f"{path}: not a LEF view with a macro, its size and its pins")
+    if pin is not None:
+        raise Missing(f"{path}: pin {pin['name']} is not ended")
+    return macro, size, pins
+
+
+def lef_text(pins):
+    body = [[name, direction, use, ", ".join(layers)] for name, direction, use, layers in pins]
+    return markdown_table(["Pin", "Direction", "Use", "Layer"], body)
+
+
 def gain_curve(folder, points=benches.GAIN_POINTS):
     """Output level and open-loop gain at each common-mode point of the gain bench."""
     gains = benches.gain(Path(folder), points)
@@ -781,11 +833,13 @@ def figure_text(name, title, source):
     return f"![{title}]({name})\n\n*{title}. Simulated with {source}.*"
 
 
-def build(run, core_run, config, core_config, readme, yield_path, out, commit=None, core_commit=None, partial=False):
+def build(run, core_run, config, core_config, readme, yield_path, out, analog_run, analog_config, lef,
+          commit=None, core_commit=None, partial=False):
     """Writes out/datasheet.md and its figures; returns the parts left out in partial mode."""
     out = Path(out)
     origin = provenance(run, commit)
     core_origin = provenance(core_run, core_commit or commit)
+    analog_origin = provenance(analog_run, core_commit or commit)
     report = read_report(run)
     corners, specs = read_config(config)
     corner_names = [corner["name"] for corner in corners]
@@ -807,6 +861,18 @@ def build(run, core_run, config, core_config, readme, yield_path, out, commit=No
     rows, drawn = row_table(run, config, corner_names)
     _, core_specs = read_config(core_config)
     core_rows, _ = row_table(core_run, core_config, corner_names)
+
+    # The drawn block: its own run, its LEF view and its picture
+    analog_report = read_report(analog_run)
+    _, analog_specs = read_config(analog_config)
+    analog_rows, _ = row_table(analog_run, analog_config, corner_names)
+    block, (width, height), block_pins = read_lef(lef)
+    area = analog_report.get("figures", {}).get(f"{block}.area_um2")
+    if area is None:
+        raise Missing(f"{Path(analog_run) / 'report.json'}: no area of {block}")
+    block_picture = out / f"{block}_layout.png"
+    if not block_picture.is_file():
+        raise Missing(f"{block_picture} is missing; run make png")
 
     # Model, yield and modes, or an explicit gap
     left_out = []
@@ -831,7 +897,7 @@ def build(run, core_run, config, core_config, readme, yield_path, out, commit=No
                       "the figures of the modes (the pd, modes and flow benches' logs)",
                       "Not in this datasheet: the run holds no figures of the modes.")
     layouts = []
-    for cell in sorted(drawn):
+    for cell in sorted(drawn - {"ticab_analog"}):
         picture = out / f"{cell}_layout.png"
         if not picture.is_file():
             raise Missing(f"{picture} is missing; run make png")
@@ -858,7 +924,7 @@ def build(run, core_run, config, core_config, readme, yield_path, out, commit=No
     core_names = " and ".join(sorted(drawn))
     text = f"""# TICAB datasheet
 
-This file is generated by `{COMMAND}` (ticab/datasheet.py) from the sign-off run {origin['folder']} of commit {origin['commit']} and the drawn core's run {core_origin['folder']} of commit {core_origin['commit']}. Rerun the command rather than edit this file.{gaps}
+This file is generated by `{COMMAND}` (ticab/datasheet.py) from the sign-off run {origin['folder']} of commit {origin['commit']}, the drawn leaves' run {core_origin['folder']} and the drawn block's run {analog_origin['folder']} of commit {analog_origin['commit']}. Rerun the command rather than edit this file.{gaps}
 
 {description}
 
@@ -882,11 +948,11 @@ Unless a row says otherwise, the buffer runs in unity gain (out tied to inn) wit
 
 ## Electrical characteristics
 
-Each figure is the worst at its corner over every common-mode point, edge and mismatch sample of its row. An empty cell is a corner at which the row is not run. In the Netlists column, "core extracted" means that {core_names} were simulated from their extracted layout (capacitance only) and the other leaves from their schematics. signoff ended this run with the verdict {report['verdict']}.
+Each figure is the worst at its corner over every common-mode point, edge and mismatch sample of its row. An empty cell is a corner at which the row is not run. In the Netlists column, "extracted" means that every leaf was simulated from its extracted layout (capacitance only), with the estimated wire loads between leaves of netlist/ticab_analog.spice, and "core extracted" that {core_names} were simulated from their extracted layout and the other leaves from their schematics. signoff ended this run with the verdict {report['verdict']}.
 
 {rows_text(rows, corner_names, specs)}
 
-The drawn core alone, extracted, from its own configuration (signoff/ticab_core.toml):
+The drawn leaves, each extracted alone, from their own configuration (signoff/ticab_core.toml):
 
 {rows_text(core_rows, corner_names, core_specs)}
 
@@ -922,6 +988,16 @@ The offset after calibration over many mismatch seeds of the model, from {yield_
 
 ## Layout
 
+ticab_analog is the block that a chip places: {width:.1f} by {height:.1f} um ({area / 1e6:.2f} mm2), from its LEF view (CLASS BLOCK, pins on their metal, obstructions over the rest). Its own configuration (signoff/ticab_analog.toml) ran DRC, LVS, extraction and the LEF check on it and simulated the whole extracted block, with the wiring between leaves drawn, and ended with the verdict {analog_report['verdict']}:
+
+{rows_text(analog_rows, corner_names, analog_specs)}
+
+{lef_text(block_pins)}
+
+![{block_picture.name}]({block_picture.name})
+
+*{block}, from its GDS by `make png`.*
+
 The drawn leaves as Magic writes them, in the kit's layer colours.
 
 """ + "\n\n".join(f"![{name}]({name})\n\n*{name.replace('_layout.png', '')}, from its GDS by `make png`.*" for name in layouts) + "\n"
@@ -936,6 +1012,9 @@ def main(argv=None):
     parser.add_argument("--core-run", default="build/signoff/ticab_core")
     parser.add_argument("--config", default="signoff/ticab.toml")
     parser.add_argument("--core-config", default="signoff/ticab_core.toml")
+    parser.add_argument("--analog-run", default="build/signoff/ticab_analog")
+    parser.add_argument("--analog-config", default="signoff/ticab_analog.toml")
+    parser.add_argument("--lef", default="build/layout/ticab_analog.lef")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--yield-record", default="doc/yield.md")
     parser.add_argument("--out", default="doc")
@@ -945,7 +1024,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         left_out = build(args.run, args.core_run, args.config, args.core_config, args.readme, args.yield_record,
-                         args.out, commit=args.commit, partial=args.partial)
+                         args.out, args.analog_run, args.analog_config, args.lef, commit=args.commit,
+                         partial=args.partial)
     except Missing as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

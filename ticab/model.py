@@ -904,7 +904,7 @@ def corner_run(corner, seed=None):
     for cell in cal.leaves(DECK):
         path = ROOT / "build" / ("extracted" if cell in extracted else "cells") / f"{cell}.spice"
         if not path.is_file():
-            raise ModelError(f"{path} is missing; run make " + ("pex" if cell in extracted else "netlists"))
+            raise ModelError(f"{path} is missing; run make " + ("extract" if cell in extracted else "netlists"))
         parts.append(path.read_text())
     (folder / "cells.spice").write_text("\n".join(parts))
 
