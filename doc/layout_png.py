@@ -14,6 +14,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 PIXELS = 640
+WIDE = 1600  # a block wider than 1 mm, such as the top cell, gets this many pixels across
 
 
 def picture(cell):
@@ -35,10 +36,11 @@ def picture(cell):
 
     # Keep the aspect of the cell
     box = view.active_cellview().cell.dbbox()
-    height = max(1, round(PIXELS * box.height() / box.width())) if box.width() > 0 else PIXELS
+    width = WIDE if box.width() > 1000 else PIXELS
+    height = max(1, round(width * box.height() / box.width())) if box.width() > 0 else width
     out = ROOT / "doc" / f"{cell}_layout.png"
-    view.save_image(str(out), PIXELS, height)
-    print(f"layout_png: wrote {out.relative_to(ROOT)} ({PIXELS} x {height})")
+    view.save_image(str(out), width, height)
+    print(f"layout_png: wrote {out.relative_to(ROOT)} ({width} x {height})")
 
 
 def main(cells):

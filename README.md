@@ -26,31 +26,55 @@ cal_done◄┤          │◄── cmp ──┐               └─▲──
                          └─────────────┘
 ```
 
-ticab_input and ticab_summing form ticab_core, the part of the amplifier that is drawn. ticab_insw, ticab_ls, ticab_dvdd_ok, ticab_bias and ticab_sense are drawn too. ticab_analog holds every analog leaf with the estimated wire loads between blocks, and netlist/ticab_core.spice keeps estimated loads for the wiring between the two drawn core leaves. Every bench of signoff/ticab.toml simulates the seven drawn leaves from their extracted layout (capacitance only) and the other leaves from their schematics.
+ticab_input and ticab_summing form ticab_core, the amplifier's input pairs and summing stage. Every leaf is drawn, and ticab_analog places and wires all of them. Every bench of signoff/ticab.toml simulates every leaf from its extracted layout (capacitance only), with estimated wire loads between the leaves (netlist/ticab_analog.spice and netlist/ticab_core.spice). The rows of signoff/ticab_analog.toml simulate the extracted top cell, whose wiring between leaves is drawn.
 
-## The drawn core
+## Layout
 
-layout/ticab_input.tcl and layout/ticab_summing.tcl each draw one leaf in Magic from the kit's g5v0d10v5 devices. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The NMOS pair has 20 fingers of 5 by 4 um a side (400 um2) in five rows, alternately ABBA and BAAB, and the PMOS pair 8 fingers of 10 by 4 um a side in two. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies, and the floating-source and class-AB rows are drawn ABBA so that each pair shares one centroid. Every port is labelled on metal in the top cell. signoff/ticab_core.toml runs KLayout's DRC deck, Magic's full rules and LVS on both leaves, extracts them and measures the core's gain into the gate nodes. Pictures: doc/ticab_input_layout.png and doc/ticab_summing_layout.png.
+Each leaf has one Magic Tcl script under layout/, and the top cell one more. Every device is a g5v0d10v5 thick-oxide device of the kit, every leaf is DRC-clean in KLayout's deck and Magic's full rules and LVS-clean, and each is extracted with capacitance only. `make layout` draws them all into build/layout, and `make extract` writes the leaves' extracted netlists, which the benches read. `make png` writes the pictures in doc/ (doc/CELL_layout.png).
 
-layout/ticab_bias.tcl and layout/ticab_sense.tcl draw the bias and the sense stage in rows of fingers, each row inside its own tap ring. Every source, drain and gate rises in metal2 to a metal3 track of its net in the channel above its row, and a metal4 trunk over the middle of a net's terminals joins its tracks in different channels. The bias's R1 and R2 are one row of W = 1 um res_high_po segments, R1's five spread among R2's 161 at mirrored places, with two dummy segments at each end. The beta multiplier's mirror interleaves M3, M4 and M5 in one island, and every mirror row has a dummy finger at each end. In the sense stage, the 5 V rows sit below the dvdd rows, and a p-tap guard ring encloses the whole dvdd domain. Every port of these two leaves is a metal2 pin on the leaf's lower edge, and signoff/ticab_core.toml gives each leaf a row of its own from its leaf check. The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
+### The leaves
 
-### Switches, level shifters and the dvdd detector
+layout/ticab_input.tcl and layout/ticab_summing.tcl draw the core. The NMOS and the PMOS input pairs are each a common-centroid, interdigitated array with a dummy finger at each end of every row, inside a guard ring. The NMOS pair has 20 fingers of 5 by 4 um a side (400 um2) in five rows, alternately ABBA and BAAB, and the PMOS pair 8 fingers of 10 by 4 um a side in two. The summing stage's matched current sources, mirrors, cascodes and class-AB replicas are interdigitated in matched pairs with end dummies, each replica stack beside the devices that it copies, and the floating-source and class-AB rows are drawn ABBA so that each pair shares one centroid.
 
-layout/ticab_insw.tcl, layout/ticab_ls.tcl and layout/ticab_dvdd_ok.tcl draw each leaf as one row of single-finger g5v0d10v5 devices, NMOS inside a p-tap ring and PMOS inside an n-tap ring in their well, above a routing channel. Every gate, and every source or drain that is not on its ring's net, drops a metal2 stub to a metal3 track of its net. Each port is a metal2 pin on the leaf's bottom edge, at the foot of one of its stubs, so that the top cell can reach it from below. The level shifter's input inverter works from dvdd, and its PMOS well sits inside a p-tap guard ring on vss, apart from the 5 V latch. The detector's keeper PMOS sit in wells at their own sources. dvdd only drives gates there, so it has no guard ring. The mid-supply divider's resistors are snakes from the kit's res_high_po generator. The nets that benches probe (latch and latch_b, vmid, sense) are labelled in the top cell. Pictures: doc/ticab_insw_layout.png, doc/ticab_ls_layout.png and doc/ticab_dvdd_ok_layout.png.
+layout/ticab_bias.tcl and layout/ticab_sense.tcl draw the bias and the sense stage in rows of fingers, each row inside its own tap ring. Every source, drain and gate rises in metal2 to a metal3 track of its net in the channel above its row, and a metal4 trunk over the middle of a net's terminals joins its tracks in different channels. The bias's R1 and R2 are one row of W = 1 um res_high_po segments, R1's five spread among R2's 161 at mirrored places, with two dummy segments at each end. The beta multiplier's mirror interleaves M3, M4 and M5 in one island, and every mirror row has a dummy finger at each end. In the sense stage, the 5 V rows sit below the dvdd rows, and a p-tap guard ring encloses the whole dvdd domain.
+
+layout/ticab_insw.tcl, layout/ticab_ls.tcl and layout/ticab_dvdd_ok.tcl draw each leaf as one row of single-finger devices, NMOS inside a p-tap ring and PMOS inside an n-tap ring in their well, above a routing channel. The level shifter's input inverter works from dvdd, and its PMOS well sits inside a p-tap guard ring on vss, apart from the 5 V latch. The detector's keeper PMOS sit in wells at their own sources. dvdd only drives gates there, so it has no guard ring. The mid-supply divider's resistors are snakes from the kit's res_high_po generator.
+
+layout/ticab_output.tcl draws the output PMOS (8 fingers of 30 by 1 um) and NMOS (4 fingers of 15 by 1 um), each in its own guard ring, the Miller switches, hold devices and power-down devices in two rings beside them, and the two Miller capacitors. The kit's MIM capacitor is at most 30 um a side, so each Miller capacitor is four 29 by 29 um units in parallel, in the schematic as in the layout. Their bottom plates (metal3) sit on out, the low-impedance node, and their top plates carry plate_p and plate_n. layout/ticab_trimdac.tcl draws the trim DAC as a 16 by 16 array of half units (two 2 by 16 um fingers on one drain), with a row of dummies above and below and a dummy finger at each end of every row. Every unit group is placed in pairs mirrored through the array's centre, so each group shares the array's centroid. The segments and binary bits fill the middle eight rows, and the reference fills the outer rows. The 42 steering switches sit in one row below the array.
+
+Every port of a leaf is labelled on metal in the leaf's top cell; the ports of every leaf but the core's are metal2 pins on its lower edge, which the top cell reaches from below, and the nets that benches probe are labelled too. signoff/ticab_core.toml lists the nine leaves and gives each a row of its own from its leaf check under benches/leaf/:
 
 | Leaf | Area | Wiring | Row of signoff/ticab_core.toml | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| ticab_ls | 516 um2 | 49 fF | Delay from in to out or out_b, dvdd 1.62 and 1.98 V | 10 ns | 3.61 ns | 3.98 ns | 3.26 ns |
-| ticab_dvdd_ok | 1472 um2 | 88 fF | Release of hold above the level shifter's write level | 0.1 V | 0.205 V | 0.139 V | 0.284 V |
-| ticab_insw | 7291 um2 | 213 fF | Series resistance of the input and feedback switches | 4.2 kOhm | 2.99 kOhm | 2.87 kOhm | 2.97 kOhm |
+| ticab_input and ticab_summing | 4702 and 5918 um2 | 605 and 808 fF | Core gain from the input pairs into the gate nodes | 60 dB or more | 75.6 dB | 78.4 dB | 72.4 dB |
+| ticab_bias | 37951 um2 | 2166 fF | Largest change of an output current over its compliance sweep | 5 % or less | 2.84 % | 3.30 % | 4.11 % |
+| ticab_sense | 1800 um2 | 147 fF | Delay from out crossing the threshold to cmp, dvdd 1.62 and 1.98 V | 250 ns or less | 43.0 ns | 92.8 ns | 21.3 ns |
+| ticab_ls | 516 um2 | 49 fF | Delay from in to out or out_b, dvdd 1.62 and 1.98 V | 10 ns or less | 3.61 ns | 3.98 ns | 3.26 ns |
+| ticab_dvdd_ok | 1472 um2 | 88 fF | Release of hold above the level shifter's write level | 0.1 V or more | 0.205 V | 0.139 V | 0.284 V |
+| ticab_insw | 7291 um2 | 213 fF | Series resistance of the input and feedback switches | 4.2 kOhm or less | 2.99 kOhm | 2.87 kOhm | 2.97 kOhm |
+| ticab_output | 27565 um2 | 1356 fF | Current into out in power-down, out at 0 V or VDD | 100 nA or less | 0.12 nA | 0.045 nA | 0.54 nA |
+| ticab_trimdac | 180695 um2 | 6773 fF | Worst carry error over 10 mismatch samples | 0.25 step or less | 0.154 step | 0.197 step | 0.133 step |
 
-The figures come from `signoff run -j 2 signoff/ticab_core.toml` on the extracted leaves (SIGNOFF PASS), worst over both dvdd levels where the row has them. With the extracted detector, hold comes back 1.27 to 1.37 us after dvdd is lost at ss_cold, against 0.66 to 0.79 us for its schematic without wire loads (leaf check benches/leaf/dvdd_ok_check.sp, same run and `signoff sim --schematic`). The design notes say why.
+Area is the leaf's bounding box and wiring the capacitance that its extraction adds, both as signoff prints them. With the extracted detector, hold comes back 1.27 to 1.37 us after dvdd is lost at ss_cold, against 0.66 to 0.79 us for its schematic without wire loads (leaf check benches/leaf/dvdd_ok_check.sp, and `signoff sim --schematic`). The design notes give each leaf's layout failures and the figures of its first and final drawing.
 
-With the three leaves extracted, the benches late_dvdd, system, pd and modes at tt meet every row with the same figures as with their schematics (commit a197732), within 3 uV on late_dvdd_tracking (0.358 against 0.356 mV), 0.1 mV on pd_nodes and 0.7 mV on pd_entry_nodes (`signoff sim -j 2 signoff/ticab.toml BENCH --corner tt`).
+### The top cell
 
-layout/ticab_output.tcl draws the output stage: the output PMOS (8 fingers of 30 by 1 um) and NMOS (4 fingers of 15 by 1 um), each in its own guard ring, the Miller switches, hold devices and power-down devices in two rings beside them, and the two Miller capacitors. The kit's MIM capacitor is at most 30 um a side, so each Miller capacitor is four 29 by 29 um units in parallel, in the schematic as in the layout. Their bottom plates (metal3) sit on out, the low-impedance node, and their top plates carry plate_p and plate_n. layout/ticab_trimdac.tcl draws the trim DAC as a 16 by 16 array of half units (two 2 by 16 um fingers on one drain), with a row of dummies above and below and a dummy finger at each end of every row. Every unit group is placed in pairs mirrored through the array's centre, so each group shares the array's centroid. The segments and binary bits fill the middle eight rows, each segment twice a row in an order that turns from row to row, and the reference fills the outer rows. The 42 steering switches sit in one row below the array. Both leaves have their ports as metal2 pins on the lower edge and their internal nets labelled on metal2 tracks, so plate_p and plate_n keep their names in the extraction. signoff/ticab_core.toml checks each on its own: out's leakage in power-down (output_pd_leakage) and the DAC's worst carry error over mismatch (trimdac_carry). Pictures: doc/ticab_output_layout.png and doc/ticab_trimdac_layout.png.
+layout/ticab_analog.tcl reads each leaf from the GDS that signoff/ticab_core.toml judged and places the leaves in two rows on either side of a routing channel. Above the channel stand, from left to right, the output stage, the summing stage, the input pairs, the bias and the trim DAC, their lower edges on one line. Below it stand the sense stage and the input switches at the left, and the dvdd detector and the ten level shifters at the right, under the trim DAC and next to the control ports. The lower row is mirrored, so that the pins on each leaf's lower edge face the channel; a mirror changes no leaf's matching. The channel holds one metal3 track a net, at a 1.2 um pitch, with vss and vdd on 5 um tracks and dvdd on a 1.5 um track. A pin of the upper row drops a metal2 stub to its track, with a via2 at the crossing. A pin of the lower row rises in metal2 to a via stack just outside its leaf and then in metal4 to its track, so it crosses the upper row's stubs without touching them. The core leaves, whose ports lie inside them, reach the channel along metal4 lanes written in the script. Every route is a straight line written in the script; there is no router. A vss ring inside a vdd ring, each 5 um of metal4, closes the block, and each supply track meets both rings at its ends. The ports of ticab_analog are metal3 pins at the block's edge (inp, inn and out on the left, the control lines, cmp and dvdd on the right) and vdd and vss on their rings.
 
-The logic runs in the whole-circuit testbench through ngspice's d_cosim with Icarus.
+The block is 1297 by 485 um (0.63 mm2), against 0.27 mm2 for its leaves together: the trim DAC sets the upper row's height, and the leaves beside it are less than half as tall. The lower row holds only leaves at most 63 um tall, so that the block stays under 500 um in height; above that, Magic marks a cell as a chip's top cell in its GDS (areaid.lowTapDensity, which relaxes the latch-up checks of the chip around it). `lef write -hide` gives the LEF view (build/layout/ticab_analog.lef): CLASS BLOCK, each pin on its metal with its direction and use, and obstructions over the rest. Magic writes a pin as the whole labelled track, so each signal pin runs along the channel from the block's edge to its last leaf.
+
+signoff/ticab_analog.toml includes the locked signoff/ticab_analog.limits.toml (kind, kit and corners) and lists ticab_analog alone. It runs DRC and LVS of the top cell against build/netlist/ticab_analog.spice (the leaves' schematics and netlist/ticab_analog.spice without its wire loads), the LEF check, the extraction, and three rows on the whole extracted block: the phase margin and the 1 V step's settling at every corner, with dvdd at both ends of its range, and wire_loads, which compares each net's drawn wiring with its estimate. ticab/wiring.py takes a net's wiring as the top cell's extracted capacitance on it less what the leaves' own extractions put on its ports.
+
+### Which figures carry which wiring
+
+| Figures | Leaves | Wiring between leaves |
+|---|---|---|
+| Every row of signoff/ticab.toml | Extracted, capacitance only | Estimated: the cw_ capacitors of netlist/ticab_analog.spice and netlist/ticab_core.spice |
+| The rows of signoff/ticab_core.toml | Each extracted alone | The leaf check's own loads |
+| drawn_phase_margin and drawn_settling of signoff/ticab_analog.toml | Extracted within the top cell | Drawn and extracted |
+
+The estimates are the drawn wiring of each net plus 20 %, rounded up to 10 fF, so the row wire_loads holds every estimate at or above the wiring that it stands for. The nets between leaves carry 10 to 190 fF of drawn wiring, the most on the control lines that run from the level shifters to the input switches and the sense stage at the far left. Wire resistance is not extracted.
+
 
 ## Results
 
@@ -116,13 +140,14 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make cal CORNER=ss SEED=7` | Powers up one mismatch seed at one corner, calibrates and prints the code, the residual offset and the calibration time. CORNER takes tt, ss and ff, or tt, ss_cold and ff_hot. The core is taken from its extracted netlists, so run `make pex` first. |
+| `make cal CORNER=ss SEED=7` | Powers up one mismatch seed at one corner, calibrates and prints the code, the residual offset and the calibration time. CORNER takes tt, ss and ff, or tt, ss_cold and ff_hot. Every leaf is taken from its extracted netlist, so run `make extract` first. |
 | `make psrr CORNER=ff` | Supply rejection at one corner: the .ac bench, and the transient with a digital-like ripple on VDD (ticab/ripple.py writes its seeded PWL), which prints the output ripple, the rejection at 1 MHz and the shift of the output's mean |
-| `make layout` | Draws every leaf that has a Magic script in layout/ into build/layout |
-| `make pex` | DRC (KLayout and Magic), LVS and capacitance extraction of the drawn leaves through signoff, then their extracted netlists in build/extracted |
+| `make layout` | Draws every leaf that has a Magic script in layout/ into build/layout, then the top cell ticab_analog with its LEF view |
+| `make extract` | The leaves' extracted netlists (capacitance only) in build/extracted, through `signoff extract`, which the benches read |
+| `make pex` | `make extract`, then DRC (KLayout and Magic), LVS and extraction of the leaves and of the top cell through signoff, with the top cell's LEF check, and the top cell's extracted netlist |
 | `make png` | The layout pictures in doc/, with KLayout |
 | `make crossings` | Runs the crossings of the ranges that CI does not (doc/crossings.md) |
-| `make model CORNER=tt` | Fits the Verilog-A model (model/ticab.va) to the transistors at one corner and prints each parameter beside the figure that it came from. With `SEED=N` it fits that mismatch draw, calibrates the model through ticab_cal in d_cosim and prints it beside the transistors' run of the same seed. Run `make pex` first. |
+| `make model CORNER=tt` | Fits the Verilog-A model (model/ticab.va) to the transistors at one corner and prints each parameter beside the figure that it came from. With `SEED=N` it fits that mismatch draw, calibrates the model through ticab_cal in d_cosim and prints it beside the transistors' run of the same seed. Run `make extract` first. |
 | `make yield` | Calibration yield of the model over 500 seeds at each corner, recorded in doc/yield.md. It runs outside CI. |
 | `make datasheet` | Writes doc/datasheet.md and its curves from a whole signoff run (`RUN=`, default build/signoff/ticab) and the core's run beside it |
 | `make logic-bench` | Runs the self-checking testbench of ticab_cal in Icarus and prints its failure count |
@@ -134,7 +159,7 @@ Sample N of a mismatch row uses seed N, in the plain decks and in the command be
 
 ```
 signoff sim signoff/ticab.toml system --corner ss_cold --samples 3   # samples 1 to 3, as in CI
-make pex && make cal CORNER=ss SEED=3                                 # sample 3 alone, in build/cal
+make extract && make cal CORNER=ss SEED=3                                # sample 3 alone, in build/cal
 ```
 
 `make cal` builds the system bench with the locked corner's header, the extracted core and the same seed, so its code and offset for seed N are those of sample N of the system bench at that corner. `signoff sim ... --schematic` reruns a sample on the schematic of the core instead.
@@ -269,7 +294,7 @@ A rising edge of trim_load loads trim_in[5:0] in place of a search. In the done 
 | benches/ | ngspice testbenches, the logic, supervisor and ripple includes, leaf checks and the crossing configuration |
 | ticab/ | Python measurement code, the trim search, the calibration agreement bench, the model bench and its fit, the yield run, the logic and flow commands, the ripple generator, the datasheet writer and the one-seed calibration run |
 | tests/ | pytest tests of the measurement code; tests/faults holds the planted faults that signoff applies to a copy |
-| signoff/ | Configurations of the whole buffer (ticab.toml) and of the drawn core (ticab_core.toml), the copies of the locked limits and the pending list |
+| signoff/ | Configurations of the whole buffer (ticab.toml), of the drawn leaves (ticab_core.toml) and of the drawn top cell (ticab_analog.toml), the copies of the locked limits and the pending list |
 | doc/ | Datasheet and its curves (generated by make datasheet), design review table, design notes, crossing and yield results, and the layout pictures with their script |
 
 cells/ticab_trimdac.sch is generated by cells/ticab_trimdac.sh, which types out its unit array and decoding switches, so change the script and not the schematic. benches/include/ticab_ripple.spice is generated by ticab/ripple.py from its fixed seed. The layout pictures (doc/*_layout.png) are made by doc/layout_png.py. The first drafts of ticab_bias, ticab_insw, ticab_sense and ticab_ls were typed out from device tables by scripts that are not kept. Those schematics are now edited directly. The other schematics, the layout scripts and every netlist in netlist/ are hand-written. GDS, Magic output and extracted netlists stay in build/ and are not committed.

@@ -137,7 +137,7 @@ Two more changes were tried on the schematic at ss_cold, 30 samples each, agains
 
 Neither is kept. The steering needs four devices, two replica diodes and two 150 kOhm resistors for less than a tenth of the spread. The larger PMOS pair cost 2.2 degrees of phase margin at ff_hot (47.8 against 50.0 degrees, loop bench, core extracted and redrawn), which the crossings cannot spare. With one code found at mid-supply, the offset left at an end is bounded by the pairs' and the summing stage's mismatch together. The next step is a code for each pair, found with the common mode near each end, which the trim DAC would apply as the common mode moves.
 
-The power-down devices added later changed the mismatch that each seed draws, since the kit draws per instance in netlist order. In the CI runs of commits 798055d and 1851ceb the same amplifier gives 2.45, 2.63 and 2.16 mV worst of 30 samples at tt, ss_cold and ff_hot, with 3, 4 and 2 samples above 2 mV. The worst of 30 samples of this row therefore moves by about 0.4 mV with the draw, and a margin of that size is needed before the row can be called met.
+The power-down devices added later changed the mismatch that each seed draws, since the kit draws per instance in netlist order. In the CI run of commit a197732 the same amplifier gives 2.45, 2.63 and 2.16 mV worst of 30 samples at tt, ss_cold and ff_hot, with 3, 4 and 2 samples above 2 mV. The worst of 30 samples of this row therefore moves by about 0.4 mV with the draw, and a margin of that size is needed before the row can be called met.
 
 ## Trim step over temperature
 A display chip calibrates once at power-up and then warms up, so a code found at one temperature must still hold at another. The budget was written before the reference was designed. For a correction of C mV found at T1 and read at T2, the error is about |drift_offset - drift_step| * C plus half a step, where drift_offset is the relative change of the untrimmed offset from T1 to T2 and drift_step that of the input-referred step. The untrimmed offset drifted by about -8.5 % from -40 to 85 C in the design review (tt seed 8: -5.88, -5.57 and -5.39 mV), and C is taken as 6 mV, three sigma of the offset before trim.
@@ -291,3 +291,14 @@ The units are drawn as half units, two 2 by 16 um fingers on one drain strip, 24
 The first drawing ran every channel track and every drain bus across the whole leaf, with the buses 0.4 um apart. pbot_l and pbot_r then carried 260 fF of wiring and each segment's drain about 930 fF, most of it coupling between neighbouring buses. The drain nodes sit on pbot_l or pbot_r through switches of a few kOhm, so their capacitance loads the summing stage's folding nodes, and the phase margin at mid-supply fell from 55.9 degrees with only the output stage drawn to 53.3 degrees with both leaves drawn (loop bench at tt, core, output stage and DAC extracted). The same deck with the DAC's wiring capacitance left out gave 55.9 degrees, and with only the capacitance of the drain nodes left out 55.9 degrees too. The tracks now end at their last connection, pbot_l and pbot_r take the tracks nearest the switches (89 fF each), and each row has buses only for the nets that it holds, 0.4 um wide at a 1.6 um pitch and each ending at its last strip. A segment's drain now carries about 450 fF and a binary bit's 110 to 310 fF, and the margin is 54.7 degrees at tt and 49.7 degrees at ff_hot.
 
 The leaf check (benches/leaf/trimdac_check.sp) steps the 64 codes with pbot_l and pbot_r held at 0.33 V, their level in the buffer at mid-supply, and ib_dac fed 1.04 uA at tt, 0.95 uA at ss_cold and 1.18 uA at ff_hot. Over 10 mismatch samples a corner the worst carry error is 0.154, 0.197 and 0.133 step (row trimdac_carry, `signoff run signoff/ticab_core.toml`, commit dfc9eef, leaf extracted), and the step is 34 nA at tt. The trim bench with its carries (`signoff sim signoff/ticab.toml trim --corner tt --at carries=1 --samples 10`) gives carry errors of 0.049 to 0.156 step with the DAC extracted (layout of commit 8fc9b91, whose buses ran the whole row) against 0.052 to 0.134 step with its schematic on main a197732, and offsets after trim of 0.005 to 0.194 mV against 0.054 to 0.241 mV. The extraction has one device a 2 um finger, so every unit and the reference select the same narrow-width model bin, which changes the unit current but not the ratio between units. As noted for the kit's mismatch, these carry errors may be optimistic.
+
+## Top cell layout
+The first placement took each leaf's pin at its label's point. Some leaves label a port on a metal2 shape narrower than a via, and Magic splits a shape into tiles, so a stub met only part of a pin or had no room for its vias. The script now reads each pin as the whole metal2 shape under its label, joined over Magic's tiles, and widens the stub to 0.6 um below a pin narrower than that. The vias at the ends of the 5 um supply tracks first sat at the tracks' edges, and are now set in from them.
+
+The first script loaded the leaves from their Magic cells, so the top cell's GDS held leaves that Magic had written again, with the kit's generated subcells among them, rather than the GDS that each leaf's own checks had judged. Each leaf is now read with `gds readonly true` from its judged GDS and written back unchanged, and the script stops if the top cell's GDS is not written.
+
+The summing stage's ports lie inside the leaf, on metal2 buses crossed by its metal3 trunks. The first escape routes joined some ports at points under those trunks. Each escape now starts on its bus where the bus runs clear of the trunks (ib_top at 20.0 um, ib_pcas at 10.3, ib_fn at 12.4 and ib_ncas at 10.8 um from the leaf's left edge) and runs down a metal4 lane to the channel.
+
+The top cell's configuration first failed every simulation: ngspice stopped on "Undefined parameter [dvdd]", since the locked corners of the top cell carry no dvdd, unlike those of the whole buffer. The two rows on the extracted block now run at dvdd 1.62 and 1.98 V at each corner.
+
+The first comparison of the drawn wiring with the estimated wire loads (row wire_loads, `signoff run signoff/ticab_analog.toml`) gave a ratio of 19.3: t5 carried 193 fF of drawn wiring against an estimate of 10 fF. The leaves then stood in one row, 1995 by 416 um (0.83 mm2 against 0.27 mm2 for the leaves), and a net between leaves ran a metal3 track along much of its 2 mm, at about 0.1 fF a micrometre; the estimates had been set for short wires between neighbouring blocks. The leaves now stand in two rows on either side of the channel, the lower row mirrored and reaching its tracks in metal4. A first split, with the bias in the lower row, gave 1038 by 569 um, and Magic then wrote a lowTapDensity marker (81/14) into the block's GDS, which it adds to any cell more than 500 um on both sides and which would relax the latch-up checks of a chip around the block. The bias moved to the upper row, so the lower row is at most 63 um tall and the block 1297 by 485 um (0.63 mm2). The longest nets between leaves fell from 150 to 215 fF to at most 190 fF (cal_h), the trim lines from 150 to 190 fF to 11 to 39 fF, and out from 171 to 33 fF; pbot_l and pbot_r rose from 72 to 105 fF, since the bias now stands between the input pairs and the DAC. The phase margin on the extracted block changed by less than 0.1 degree (49.5 degrees at ff_hot either way, `signoff run signoff/ticab_analog.toml` on the working tree). Every estimate in netlist/ticab_analog.spice and netlist/ticab_core.spice is now the drawn wiring of its net plus 20 %, rounded up to 10 fF.
