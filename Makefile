@@ -37,6 +37,11 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/ticab_analog.gds: $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
 
+# Drawing procedures that leaves of one style share
+build/layout/ticab_bias.gds build/layout/ticab_sense.gds: layout/common/rows.tcl
+build/layout/ticab_insw.gds build/layout/ticab_ls.gds build/layout/ticab_dvdd_ok.gds: layout/common/strip.tcl
+build/layout/ticab_output.gds build/layout/ticab_trimdac.gds: layout/common/mos.tcl
+
 # The top cell's LVS reference: every leaf, the core and the top, without the estimated wire loads
 # that the drawn wiring replaces
 build/netlist/ticab_analog.spice: $(NETLISTS) netlist/ticab_core.spice netlist/ticab_analog.spice
