@@ -445,6 +445,7 @@ def test_build_whole_datasheet(synthetic):
     assert "| Offset after calibration | 1 mV or less | 0.500 | 0.400 | core extracted | met |" in text
     assert "| Bias start-up | 20 us or less | 1.10 |  | schematic | met |" in text
     assert "| Core gain | 60 dB or more | 75.2 | 72.1 | extracted | met |" in text
+    assert 'In the Netlists column, "core extracted" that ticab_input were simulated' in text
     assert "| ugf_hz | 8e+05 | 6e+05 |" in text
     assert "| ss_cold | 500 | 499 | 1.02 |" in text
     assert "1995.0 by 416.2 um (0.83 mm2)" in text

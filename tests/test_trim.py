@@ -229,6 +229,30 @@ def test_pair_devices_missing_fails():
         trim.pair_devices(EXTRACTED.replace("X2 pbot_r inp_i", "X2 pbot_r inn_i"))
 
 
+TOP_CELL = """* ticab_analog, extracted by Magic
+.subckt ticab_analog inp inn out cmp vdd dvdd vss
+X22 xinsw_vmid search_h inp_i vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X58 xcore_ntop_r inp_i xcore_xinput_tn vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+X86 pbot_r inp_i xcore_xinput_tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4
+X87 pbot_l inn_i xcore_xinput_tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4
+.ends
+"""
+
+
+def test_pair_place_of_the_leaves_and_of_the_flat_top():
+    assert trim.pair_place(EXTRACTED) == ("ticab_input", trim.PAIR)
+    assert trim.pair_place(TOP_CELL) == ("ticab_analog", "x1")
+    assert trim.pair_devices(TOP_CELL, "ticab_analog") == {"nfet": ["x58"], "pfet": ["x86"]}
+
+
+def test_deck_leaves_out_the_project_netlists_for_the_top_cell(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    leaves = trim.write_deck(tmp_path, 5.0, 1.8).read_text()
+    assert "netlist/ticab_analog.spice" in leaves and "netlist/ticab_core.spice" in leaves
+    top = trim.write_deck(tmp_path, 5.0, 1.8, top=True).read_text()
+    assert "netlist/" not in top and ".include cells.spice" in top
+
 # Drift over temperature
 
 def test_drift_of_a_straight_line():

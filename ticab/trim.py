@@ -28,8 +28,7 @@ DECK = """* TICAB trim search
 .options noopiter
 .include {header}
 .include {netlist}
-.include {root}/netlist/ticab_core.spice
-.include {root}/netlist/ticab_analog.spice
+{project}
 
 {supplies}
 
@@ -55,8 +54,22 @@ def corner():
     return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]), Path(os.environ["SIGNOFF_DIR"])
 
 
-def pair_devices(netlist):
-    """Kit devices of ticab_input whose gate is inp_i, by kind, from the text of a netlist.
+def holds_top(netlist):
+    """Whether a netlist's text defines ticab_analog itself, as the extracted top cell does."""
+    return any(line.split()[:2] == [".subckt", "ticab_analog"] for line in measure.netlist_lines(netlist))
+
+
+def pair_place(netlist):
+    """Subcircuit that holds the input pairs and its instance path in the deck.
+
+    The leaves' netlists hold ticab_input, under x1.xcore. The extracted top cell is flat, so its pairs
+    are devices of ticab_analog itself, instance x1.
+    """
+    return ("ticab_analog", "x1") if holds_top(netlist) else ("ticab_input", PAIR)
+
+
+def pair_devices(netlist, cell="ticab_input"):
+    """Kit devices of cell whose gate is inp_i, by kind, from the text of a netlist.
 
     Works on the schematic's netlist and on the extracted one, whose fingers are devices of their own.
     """
@@ -68,7 +81,7 @@ def pair_devices(netlist):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            inside = len(words) > 1 and words[1] == "ticab_input"
+            inside = len(words) > 1 and words[1] == cell
         elif head == ".ends":
             inside = False
         elif inside and head.startswith("x") and len(words) >= 6:
@@ -77,7 +90,7 @@ def pair_devices(netlist):
                 if model == f"sky130_fd_pr__{kind}_g5v0d10v5" and words[2] == "inp_i":
                     devices[kind].append(head)
     if not devices["nfet"] or not devices["pfet"]:
-        raise ValueError("no NMOS or no PMOS with its gate on inp_i in ticab_input")
+        raise ValueError(f"no NMOS or no PMOS with its gate on inp_i in {cell}")
     return devices
 
 
@@ -154,9 +167,12 @@ def alter_controls(spice, dvdd, code, cal, comp_off, search):
     spice.command(f"alter vsearch dc = {dvdd * int(search)}")
 
 
-def write_deck(folder, vdd, dvdd):
-    text = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       supplies=supplies(vdd, dvdd, dvdd), mid=vdd / 2)
+def write_deck(folder, vdd, dvdd, top=False):
+    """The deck; the project's netlists above the leaves are left out when signoff's netlist is the top cell."""
+    project = "" if top else (f".include {ROOT}/netlist/ticab_core.spice\n"
+                              f".include {ROOT}/netlist/ticab_analog.spice")
+    text = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       project=project, supplies=supplies(vdd, dvdd, dvdd), mid=vdd / 2)
     path = folder / "trim.sp"
     path.write_text(text)
     return path
@@ -165,8 +181,8 @@ def write_deck(folder, vdd, dvdd):
 class Trim:
     """One loaded circuit, stepped through operating points by altering its sources."""
 
-    def __init__(self, spice, vdd, dvdd, temp=27.0, pair=None):
-        self.spice, self.vdd, self.dvdd, self.temp, self.pair = spice, vdd, dvdd, temp, pair
+    def __init__(self, spice, vdd, dvdd, temp=27.0, pair=None, path=PAIR):
+        self.spice, self.vdd, self.dvdd, self.temp, self.pair, self.path = spice, vdd, dvdd, temp, pair, path
 
     def operate(self, code, cal, vcm=None):
         # Alter the sources in place: alterparam needs a reset, which costs three times the op
@@ -191,7 +207,7 @@ class Trim:
         for kind, names in self.pair.items():
             total[kind] = 0.0
             for name in names:
-                self.spice.command(f"let gm_device = @m.{PAIR}.{name}.msky130_fd_pr__{kind}_g5v0d10v5[gm]")
+                self.spice.command(f"let gm_device = @m.{self.path}.{name}.msky130_fd_pr__{kind}_g5v0d10v5[gm]")
                 total[kind] += self.spice.value("gm_device")
         if not total["pfet"] > 0:
             raise ValueError(f"PMOS pair gm is {total['pfet']}")
@@ -371,14 +387,16 @@ def carries_asked():
 def main():
     vdd, dvdd, folder = corner()
     carries = carries_asked()
-    deck = write_deck(folder, vdd, dvdd)
-    pair = pair_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cell, path = pair_place(netlist)
+    deck = write_deck(folder, vdd, dvdd, top=cell == "ticab_analog")
+    pair = pair_devices(netlist, cell)
     spice = NgSpice()
     spice.command("set num_threads=1")
     spice.source(deck)
     print(f"trim: {deck} loaded, searching", flush=True)
     curves = {}
-    figures = run(Trim(spice, vdd, dvdd, float(os.environ["SIGNOFF_TEMP"]), pair), vdd, carries, curves=curves)
+    figures = run(Trim(spice, vdd, dvdd, float(os.environ["SIGNOFF_TEMP"]), pair, path), vdd, carries, curves=curves)
     write_curves(folder / "curves.csv", figures["code"], curves)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

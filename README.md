@@ -26,7 +26,7 @@ cal_done◄┤          │◄── cmp ──┐               └─▲──
                          └─────────────┘
 ```
 
-ticab_input and ticab_summing form ticab_core, the amplifier's input pairs and summing stage. Every leaf is drawn, and ticab_analog places and wires all of them. Every bench of signoff/ticab.toml simulates every leaf from its extracted layout (capacitance only), with estimated wire loads between the leaves (netlist/ticab_analog.spice and netlist/ticab_core.spice). The rows of signoff/ticab_analog.toml simulate the extracted top cell, whose wiring between leaves is drawn.
+ticab_input and ticab_summing form ticab_core, the amplifier's input pairs and summing stage. Every leaf is drawn, and ticab_analog places and wires all of them. Every bench of signoff/ticab.toml simulates every leaf but the trim DAC from its extracted layout (capacitance only), with estimated wire loads between the leaves (netlist/ticab_analog.spice and netlist/ticab_core.spice), and the trim DAC from its schematic: its extraction holds 654 devices against the schematic's 54, which would double the buffer's device count and the time of every bench (doc/design_notes.md, Bench time with every leaf extracted). The rows of signoff/ticab_analog.toml simulate the extracted top cell, in which every leaf and the wiring between leaves are drawn, the DAC included.
 
 ## Layout
 
@@ -63,15 +63,15 @@ layout/ticab_analog.tcl reads each leaf from the GDS that signoff/ticab_core.tom
 
 The block is 1297 by 485 um (0.63 mm2), against 0.27 mm2 for its leaves together: the trim DAC sets the upper row's height, and the leaves beside it are less than half as tall. The lower row holds only leaves at most 63 um tall, so that the block stays under 500 um in height; above that, Magic marks a cell as a chip's top cell in its GDS (areaid.lowTapDensity, which relaxes the latch-up checks of the chip around it). `lef write -hide` gives the LEF view (build/layout/ticab_analog.lef): CLASS BLOCK, each pin on its metal with its direction and use, and obstructions over the rest. Magic writes a pin as the whole labelled track, so each signal pin runs along the channel from the block's edge to its last leaf.
 
-signoff/ticab_analog.toml includes the locked signoff/ticab_analog.limits.toml (kind, kit and corners) and lists ticab_analog alone. It runs DRC and LVS of the top cell against build/netlist/ticab_analog.spice (the leaves' schematics and netlist/ticab_analog.spice without its wire loads), the LEF check, the extraction, and three rows on the whole extracted block: the phase margin and the 1 V step's settling at every corner, with dvdd at both ends of its range, and wire_loads, which compares each net's drawn wiring with its estimate. ticab/wiring.py takes a net's wiring as the top cell's extracted capacitance on it less what the leaves' own extractions put on its ports.
+signoff/ticab_analog.toml includes the locked signoff/ticab_analog.limits.toml (kind, kit and corners) and lists ticab_analog alone. It runs DRC and LVS of the top cell against build/netlist/ticab_analog.spice (the leaves' schematics and netlist/ticab_analog.spice without its wire loads), the LEF check, the extraction, and four rows on the whole extracted block: the phase margin and the 1 V step's settling at every corner, with dvdd at both ends of its range, the offset after the DC-step trim search over 8 mismatch samples at tt (drawn_offset), and wire_loads, which compares each net's drawn wiring with its estimate. ticab/wiring.py takes a net's wiring as the top cell's extracted capacitance on it less what the leaves' own extractions put on its ports.
 
 ### Which figures carry which wiring
 
 | Figures | Leaves | Wiring between leaves |
 |---|---|---|
-| Every row of signoff/ticab.toml | Extracted, capacitance only | Estimated: the cw_ capacitors of netlist/ticab_analog.spice and netlist/ticab_core.spice |
+| Every row of signoff/ticab.toml | Extracted, capacitance only, but the trim DAC from its schematic | Estimated: the cw_ capacitors of netlist/ticab_analog.spice and netlist/ticab_core.spice |
 | The rows of signoff/ticab_core.toml | Each extracted alone | The leaf check's own loads |
-| drawn_phase_margin and drawn_settling of signoff/ticab_analog.toml | Extracted within the top cell | Drawn and extracted |
+| drawn_phase_margin, drawn_settling and drawn_offset of signoff/ticab_analog.toml | Every leaf extracted within the top cell | Drawn and extracted |
 
 The estimates are the drawn wiring of each net plus 20 %, rounded up to 10 fF, so the row wire_loads holds every estimate at or above the wiring that it stands for. The nets between leaves carry 10 to 190 fF of drawn wiring, the most on the control lines that run from the level shifters to the input switches and the sense stage at the far left. Wire resistance is not extracted.
 
@@ -125,7 +125,7 @@ The stretch row of offset over common mode misses at every corner, in 3, 4 and 2
 
 ## Getting started
 
-You need the tools of this machine kind on PATH: `signoff` (the project's sign-off command, which runs the DRC, LVS and extraction of the drawn core and every bench), ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, xschem, Magic, KLayout, Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts under FLOW_HOME, GNU make and Python 3.11 with numpy, scipy, matplotlib and pytest. The sky130A kit must lie under PDK_ROOT.
+You need the tools of this machine kind on PATH: `signoff` (the project's sign-off command, which runs the DRC, LVS, extraction and LEF check of the drawn cells and every bench), ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, xschem, Magic, KLayout, Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts under FLOW_HOME, GNU make and Python 3.11 with numpy, scipy, matplotlib and pytest. The sky130A kit must lie under PDK_ROOT.
 
 ```
 make typ       # whole circuit at tt: power-up, calibration, then the step response
@@ -162,7 +162,7 @@ signoff sim signoff/ticab.toml system --corner ss_cold --samples 3   # samples 1
 make extract && make cal CORNER=ss SEED=3                                # sample 3 alone, in build/cal
 ```
 
-`make cal` builds the system bench with the locked corner's header, the extracted core and the same seed, so its code and offset for seed N are those of sample N of the system bench at that corner. `signoff sim ... --schematic` reruns a sample on the schematic of the core instead.
+`make cal` builds the system bench with the locked corner's header, the extracted leaves and the same seed, so its code and offset for seed N are those of sample N of the system bench at that corner. `signoff sim ... --schematic` reruns a sample on the leaves' schematics instead.
 
 ## Ports of ticab_analog
 
@@ -285,7 +285,7 @@ A rising edge of trim_load loads trim_in[5:0] in place of a search. In the done 
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf xschem schematics |
-| layout/ | One Magic Tcl script for each drawn leaf (every leaf) and one for the top cell ticab_analog |
+| layout/ | One Magic Tcl script for each leaf and one for the top cell ticab_analog; layout/common holds the drawing procedures that leaves of one style share (rows.tcl for the bias and the sense stage, strip.tcl for the switches, the level shifter and the detector, mos.tcl for the output stage and the trim DAC) |
 | netlist/ | SPICE above the leaves: ticab_core and ticab_analog |
 | model/ | Verilog-A model of the buffer and the mismatch table of the yield run (generated by `python3 -m ticab.yield_run sigmas`) |
 | rtl/ | ticab_cal |
