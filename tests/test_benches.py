@@ -370,7 +370,7 @@ class IdealTrim:
     def offset_mv(self, code, vcm=None):
         return self.offset - code * self.step
 
-    def over_temperature(self, code):
+    def over_temperature(self, code, known=None):
         flat = {0: self.offset_mv(0), trim.TOP: self.offset_mv(trim.TOP), "code": self.offset_mv(code)}
         return {temp: dict(flat) for temp in trim.CURVE_TEMPERATURES}
 

@@ -30,7 +30,7 @@ class FakeDac:
         self.calls.append(code)
         return self.level(code)
 
-    def over_temperature(self, code):
+    def over_temperature(self, code, known=None):
         # Every offset 5 % smaller from -40 to 85 C, plus 1 mV that does not move
         offsets = {}
         for temp in trim.CURVE_TEMPERATURES:
@@ -159,7 +159,7 @@ def test_run_reports_the_wide_cell_of_the_found_code():
 def test_run_measures_each_code_once_before_the_common_mode_sweep():
     dac = FakeDac(20.2 * STEP)
     trim.run(dac, 5.0, trim.CARRIES)
-    measured = dac.calls[:-trim.CM_POINTS]
+    measured = dac.calls[:-(trim.CM_POINTS - 1)]
     assert len(measured) == len(set(measured))
     assert {0, 63, 20, 21} | set(trim.CARRIES) <= set(measured)
 
@@ -167,7 +167,7 @@ def test_run_measures_each_code_once_before_the_common_mode_sweep():
 def test_run_without_carries_measures_the_ends_and_the_code_only():
     dac = FakeDac(20.2 * STEP, {31: 1.8})
     figures = trim.run(dac, 5.0)
-    assert sorted(dac.calls[:-trim.CM_POINTS]) == [0, 20, 63]
+    assert sorted(dac.calls[:-(trim.CM_POINTS - 1)]) == [0, 20, 63]
     assert figures["code"] == 20
     assert not {"cell_steps", "carry_error_steps", "carry_code"} & set(figures)
 
@@ -370,3 +370,56 @@ def test_curves_missing_or_garbled_fail(tmp_path):
         trim.read_curves(path)
     with pytest.raises(ValueError, match="no temp curve"):
         trim.write_curves(path, 20, {"cm": [(0.5, 0.1)]})
+
+
+class FakeSpice:
+    """Records commands; offset 0.01 mV a degree from 27 C plus 1 mV for each step below code 63."""
+
+    def __init__(self):
+        self.commands, self.code, self.temp = [], 0, 27.0
+
+    def command(self, line):
+        self.commands.append(line)
+        words = line.replace("=", " = ").split()
+        if words[0] == "alter" and words[1].startswith("vt"):
+            bit = int(words[1][2:])
+            self.code = (self.code & ~(1 << bit)) | ((float(words[-1]) > 0) << bit)
+        elif words[0] == "option" and words[1] == "temp":
+            self.temp = float(words[-1])
+
+    def value(self, name):
+        if name == "v(out)":
+            return 2.5 + 1e-5 * (self.temp - 27.0) + 1e-3 * (trim.TOP - self.code)
+        if name == "v(inp)":
+            return 2.5
+        if name == "gm_device":
+            return 1e-4
+        raise KeyError(name)
+
+
+def test_over_temperature_takes_the_corners_own_offsets_as_given():
+    spice = FakeSpice()
+    offsets = trim.Trim(spice, 5.0, 1.8, temp=85.0).over_temperature(20, {"code": 7.0, 0: 8.0, trim.TOP: 9.0})
+    assert offsets[85.0] == {"code": 7.0, 0: 8.0, trim.TOP: 9.0}
+    assert offsets[-40.0]["code"] == pytest.approx(-0.67 + 43) and offsets[-40.0][0] == pytest.approx(-0.67 + 63)
+    assert offsets[50.0] == {"code": pytest.approx(0.23 + 43)}
+    # eight operating points: the code at five other temperatures and codes 0 and 63 at two
+    assert spice.commands.count("op") == 9
+    assert "option temp=85.0" not in spice.commands[:-1] and spice.commands[-1] == "option temp=85.0"
+
+
+def test_over_temperature_without_known_offsets_simulates_every_point():
+    spice = FakeSpice()
+    offsets = trim.Trim(spice, 5.0, 1.8, temp=27.0).over_temperature(20)
+    assert spice.commands.count("op") == len(trim.CURVE_TEMPERATURES) + 2 * len(trim.TEMPERATURES)
+    assert offsets[27.0]["code"] == pytest.approx(43)
+
+
+def test_gm_ratio_reads_the_last_operating_point_again():
+    spice = FakeSpice()
+    blocks = trim.Trim(spice, 5.0, 1.8, pair={"nfet": ["x0"], "pfet": ["x2"]})
+    blocks.offset_mv(20)
+    assert blocks.gm_ratio(20) == pytest.approx(1.0)
+    assert spice.commands.count("op") == 1
+    blocks.gm_ratio(21)
+    assert spice.commands.count("op") == 2

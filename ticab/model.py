@@ -125,11 +125,11 @@ def transistors(spice, vdd, dvdd, folder, codes=(0, 32, TOP), pmos=OUTPUT_PMOS):
     # Gain and output currents over common mode
     print("model: gain over common mode", flush=True)
     levels = cm_levels(vdd)
-    gains, pmos, supply = [], [], []
+    gains, pmos_a, supply = [], [], []
     for level in levels:
         blocks.operate(32, cal=False, vcm=level)
         spice.command(f"let iq_p = {pmos}")
-        pmos.append(spice.value("iq_p"))
+        pmos_a.append(spice.value("iq_p"))
         supply.append(-spice.value("vdd#branch"))
         spice.command(f"dc vtest {-SLOPE_V} {SLOPE_V} {2 * SLOPE_V}")
         out = spice.vector("v(out)")
@@ -137,7 +137,7 @@ def transistors(spice, vdd, dvdd, folder, codes=(0, 32, TOP), pmos=OUTPUT_PMOS):
         if len(out) != 2:
             raise ModelError(f"the slope at {level:.3g} V has {len(out)} points, not 2")
         gains.append(measure.gain_db(out[1] - out[0], vdiff[1] - vdiff[0]))
-    data.update(levels=levels, gain_db=gains, pmos_a=pmos, supply_a=supply)
+    data.update(levels=levels, gain_db=gains, pmos_a=pmos_a, supply_a=supply)
 
     # Output swing into the load, with the input at either rail
     print("model: output swing and current limits", flush=True)

@@ -183,12 +183,14 @@ class Trim:
 
     def __init__(self, spice, vdd, dvdd, temp=27.0, pair=None, path=PAIR):
         self.spice, self.vdd, self.dvdd, self.temp, self.pair, self.path = spice, vdd, dvdd, temp, pair, path
+        self.last = None
 
     def operate(self, code, cal, vcm=None):
         # Alter the sources in place: alterparam needs a reset, which costs three times the op
         alter_controls(self.spice, self.dvdd, code, cal, cal, cal)
         self.spice.command(f"alter vin dc = {self.vdd / 2 if vcm is None else vcm}")
         self.spice.command("op")
+        self.last = (code, cal, vcm)
 
     def decide(self, code):
         """cmp from ticab_sense with the loop open, inputs at mid-supply and the half step on."""
@@ -201,8 +203,12 @@ class Trim:
         return (self.spice.value("v(out)") - self.spice.value("v(inp)")) * 1e3
 
     def gm_ratio(self, code):
-        """gm of the NMOS pair over the PMOS pair's, one side each, at mid-supply in normal mode."""
-        self.operate(code, cal=False)
+        """gm of the NMOS pair over the PMOS pair's, one side each, at mid-supply in normal mode.
+
+        The operating point of the last op is read again when it is already that one.
+        """
+        if self.last != (code, False, None):
+            self.operate(code, cal=False)
         total = {}
         for kind, names in self.pair.items():
             total[kind] = 0.0
@@ -213,18 +219,27 @@ class Trim:
             raise ValueError(f"PMOS pair gm is {total['pfet']}")
         return total["nfet"] / total["pfet"]
 
-    def over_temperature(self, code):
+    def over_temperature(self, code, known=None):
         """Offsets of the found code over temperature, with codes 0 and 63 at the fit's temperatures.
 
-        The corner's own temperature is set again at the end.
+        known holds the offsets already measured at the corner's own temperature, by code (the found
+        code under the key "code"), which are not simulated again. The corner's own temperature is set
+        again at the end.
         """
+        known = known or {}
         offsets = {}
         try:
             for temp in sorted(set(TEMPERATURES) | set(CURVE_TEMPERATURES)):
-                self.spice.command(f"option temp={temp}")
-                offsets[temp] = {"code": self.offset_mv(code)}
-                if temp in TEMPERATURES:
-                    offsets[temp].update({0: self.offset_mv(0), TOP: self.offset_mv(TOP)})
+                keys = ["code"] + ([0, TOP] if temp in TEMPERATURES else [])
+                at_corner = temp == self.temp
+                if not (at_corner and all(key in known for key in keys)):
+                    self.spice.command(f"option temp={temp}")
+                offsets[temp] = {}
+                for key in keys:
+                    if at_corner and key in known:
+                        offsets[temp][key] = known[key]
+                    else:
+                        offsets[temp][key] = self.offset_mv(code if key == "code" else key)
         finally:
             self.spice.command(f"option temp={self.temp}")
         return offsets
@@ -302,7 +317,10 @@ def run(trim, vdd, carries=(), curves=None):
     needed = {0, TOP, code}
     if carries:
         needed |= {min(code + 1, TOP), min(code, TOP - 1)} | set(carries) | {carry + 1 for carry in carries}
-    offsets = transfer(trim.offset_mv, needed)
+    # The found code last, so that the pairs' gm is read at its operating point without another op
+    offsets = transfer(trim.offset_mv, needed - {code})
+    offsets[code] = trim.offset_mv(code)
+    gm_ratio = trim.gm_ratio(code)
     step = nominal_step(offsets)
     dac = {}
     if carries:
@@ -312,11 +330,13 @@ def run(trim, vdd, carries=(), curves=None):
 
     # Same code over the common-mode range
     levels = [CM_MARGIN_V + k * (vdd - 2 * CM_MARGIN_V) / (CM_POINTS - 1) for k in range(CM_POINTS)]
-    signed_cm = [trim.offset_mv(code, level) for level in levels]
+    # mid-supply is one of the levels, and its offset is the found code's, already measured
+    signed_cm = [offsets[code] if math.isclose(level, vdd / 2, abs_tol=1e-9) else trim.offset_mv(code, level)
+                 for level in levels]
     over_cm = [abs(value) for value in signed_cm]
 
     # Same code at other temperatures, and the pairs' gm ratio
-    over_temperature = trim.over_temperature(code)
+    over_temperature = trim.over_temperature(code, {"code": offsets[code], 0: offsets[0], TOP: offsets[TOP]})
     figures = temperature_figures(over_temperature)
     if curves is not None:
         curves["cm"] = list(zip(levels, signed_cm))
@@ -328,7 +348,7 @@ def run(trim, vdd, carries=(), curves=None):
         "offset_low_mv": over_cm[0],
         "offset_high_mv": over_cm[-1],
         **figures,
-        "gm_ratio": trim.gm_ratio(code),
+        "gm_ratio": gm_ratio,
         "code": code,
         "step_mv": step,
         "range_mv": step * TOP / 2,
