@@ -412,10 +412,12 @@ proc build {} {
             left {pin $net m3 $edge_left $ty1 [expr {$edge_left + 1.0}] $ty2 $index}
             right {pin $net m3 [expr {$edge_right - 1.0}] $ty1 $edge_right $ty2 $index}
             ring {
-                lassign $side($net) sx1 sx2
+                # On the middle of the ring's top side, where no other port's label lies under the box
                 set ring [expr {$net eq "vdd" ? $vdd_ring : $vss_ring}]
-                pin $net m4 [expr {$sx1 - $ringwidth / 2}] [lindex $ring 1] [expr {$sx1 + $ringwidth / 2}] \
-                    [lindex $ring 3] $index
+                lassign $ring rx1 ry1 rx2 ry2
+                set middle [expr {($rx1 + $rx2) / 2}]
+                pin $net m4 [expr {$middle - $ringwidth / 2}] [expr {$ry2 - $ringwidth}] \
+                    [expr {$middle + $ringwidth / 2}] $ry2 $index
             }
         }
     }

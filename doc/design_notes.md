@@ -307,3 +307,6 @@ The first comparison of the drawn wiring with the estimated wire loads (row wire
 With every leaf taken from its extraction, the whole-buffer configuration did not finish within 75 minutes on 8 cores: a CI run of commit 0a3fbe1 on a clean clone was stopped after 84 minutes with the agreement, system and later benches still running, against 25 to 30 minutes for the whole CI before. The trim DAC's extraction holds 654 devices against 54 in its schematic, since each half unit is two fingers, each a device, and its 116 dummies extract as shorted devices; the whole buffer grew from about 650 to 1253 devices. Each device costs the same at every Newton iteration, and an operating point of this circuit takes 800 to 2500 iterations, since direct Newton fails even from a converged neighbour (a 1 C or 0.5 V step of a DC sweep falls back to gmin stepping), and options tried (rshunt, gmin, gminfactor, source stepping, a larger maximum step in the system bench) saved at most 20 %. Merging the DAC's parallel fingers would change the mismatch that each finger draws. signoff/ticab.toml therefore takes the DAC from its schematic and every other leaf from its extraction, which keeps the device count near its earlier 650. The DAC's layout is judged by its own row in signoff/ticab_core.toml (carry error over mismatch, extracted) and on the whole extracted block in signoff/ticab_analog.toml, which holds the phase margin, the settling and the offset after the trim search (8 samples at tt) with every leaf and the wiring between leaves drawn.
 
 The trim bench of the stopped run had finished its 90 samples with every leaf extracted (wire loads estimated): the offset after trim was at most 0.221, 0.249 and 0.217 mV at tt, ss_cold and ff_hot, the offset over common mode at most 1.93, 2.38 and 1.67 mV (one sample of 30 above 2 mV, at ss_cold), and the offset of the found code from -40 to 85 C at most 0.296, 0.488 and 0.323 mV. The gain, loop, step and psrr benches of the same run gave 93.2 dB (ff_hot), 49.5 degrees (ff_hot), 5.30 us (ss_cold) and 62.0 dB at 1 kHz (ss_cold). The extracted DAC draws its mismatch finger by finger, so the samples draw other offsets than with its schematic.
+
+## The model bench after the output stage was drawn
+The model bench read the output PMOS's current through an expression that the code then overwrote with the list that collects the currents, so ngspice received `let iq_p = []` and every corner failed. No run had reached that line since the output stage was drawn, because the whole-buffer configuration had been run bench by bench. The list has a name of its own now. With the output stage and the bias extracted, the model's settling lies 10.4 %, 12.1 % and 4.2 % from the transistors' at tt, ss_cold and ff_hot (`signoff sim signoff/ticab.toml model`, working tree of commit 3586c5d with the fix), against 0.41 %, 9.2 % and 4.5 % with only the core extracted; at tt the transistors settle in 3.07 us and the model in 2.75 us. The row's 15 % still holds at every corner. Which fitted parameter moved has not been looked into.
