@@ -180,7 +180,7 @@ def describe_cells(extracted, schematic, drawn):
     if not extracted:
         return "schematic"
     if extracted == drawn and schematic:
-        return "core extracted"
+        return "drawn leaves extracted"
     if not schematic:
         return "extracted"
     return "extracted " + ", ".join(sorted(extracted))
@@ -926,9 +926,10 @@ def build(run, core_run, config, core_config, readme, yield_path, out, analog_ru
     if "extracted" in words:
         meanings.append('"extracted" means that every leaf was simulated from its extracted layout (capacitance only), '
                         'with the estimated wire loads between leaves of netlist/ticab_analog.spice')
-    if "core extracted" in words:
-        meanings.append(f'"core extracted" that {" and ".join(sorted(drawn))} were simulated from their extracted '
-                        'layout and the other leaves from their schematics')
+    if "drawn leaves extracted" in words:
+        meanings.append(f'"drawn leaves extracted" that {", ".join(sorted(drawn))} were simulated from their '
+                        'extracted layout (capacitance only), with the estimated wire loads between leaves, and the '
+                        'other leaves from their schematics')
     netlist_text = f" In the Netlists column, {', and '.join(meanings)}." if meanings else ""
     text = f"""# TICAB datasheet
 
