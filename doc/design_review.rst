@@ -178,7 +178,7 @@ The figures in the column "Status" come from signoff sim on the extracted core a
      - moderate
      - The NMOS pair is 20 fingers of 5 by 4 um a side (400 um2) in five cross-coupled rows. gmN/gmP is about 1.2, near the square root of sigmaP over the new sigmaN, with the tail kept at 4 uA. The Miller capacitors went to 6.7 pF to hold the phase margin at ff_hot.
      - stretch row offset_cm (trim bench, 30 samples a corner), which prints offset_low_mv, offset_high_mv and gm_ratio
-     - open: 1.77, 2.21 and 1.71 mV worst of 30 at tt, ss_cold and ff_hot (CI run of 7803973), 2 samples above 2 mV at ss_cold; two more changes tried on the schematic, and the next step is a code for each pair (doc/design_notes.md)
+     - open: 2.35, 2.29 and 1.62 mV worst of 30 at tt, ss_cold and ff_hot (CI run of 9d6a7c1, every leaf but the trim DAC extracted), one sample above 2 mV at tt and one at ss_cold; the worst moves between 2.2 and 2.6 mV with the mismatch draw (1.77, 2.21 and 1.71 mV in the CI run of 7803973); two more changes tried on the schematic, and the next step is a code for each pair (doc/design_notes.md)
    * - F4
      - In track out followed inp through the input switch, so each decide started at the input's level and the code moved with it (ss_cold seed 9: code 30 at 0.75 V against 32 at 2.25 V).
      - serious

@@ -924,8 +924,8 @@ def build(run, core_run, config, core_config, readme, yield_path, out, analog_ru
     words = {netlist for row in rows for netlist in row["netlists"].values()}
     meanings = []
     if "extracted" in words:
-        meanings.append('"extracted" means that every leaf was simulated from its extracted layout (capacitance only), '
-                        'with the estimated wire loads between leaves of netlist/ticab_analog.spice')
+        meanings.append('"extracted" means that every cell of the bench was simulated from its extracted layout '
+                        '(capacitance only)')
     if "drawn leaves extracted" in words:
         meanings.append(f'"drawn leaves extracted" that {", ".join(sorted(drawn))} were simulated from their '
                         'extracted layout (capacitance only), with the estimated wire loads between leaves, and the '

@@ -55,7 +55,7 @@ Every port of a leaf is labelled on metal in the leaf's top cell; the ports of e
 | ticab_output | 27565 um2 | 1356 fF | Current into out in power-down, out at 0 V or VDD | 100 nA or less | 0.12 nA | 0.045 nA | 0.54 nA |
 | ticab_trimdac | 180695 um2 | 6773 fF | Worst carry error over 10 mismatch samples | 0.25 step or less | 0.154 step | 0.197 step | 0.133 step |
 
-Area is the leaf's bounding box and wiring the capacitance that its extraction adds, both as signoff prints them. With the extracted detector, hold comes back 1.27 to 1.37 us after dvdd is lost at ss_cold, against 0.66 to 0.79 us for its schematic without wire loads (leaf check benches/leaf/dvdd_ok_check.sp, and `signoff sim --schematic`). The design notes give each leaf's layout failures and the figures of its first and final drawing.
+The figures come from signoff/ticab_core.toml in the CI run named under Results, each leaf extracted, worst over both dvdd levels where the row has them. Area is the leaf's bounding box and wiring the capacitance that its extraction adds, both as signoff prints them. With the extracted detector, hold comes back 1.27 to 1.37 us after dvdd is lost at ss_cold (loss_us of the leaf check benches/leaf/dvdd_ok_check.sp in the same run), against 0.66 to 0.79 us for its schematic without wire loads (`signoff sim --schematic`, an earlier run). The design notes give each leaf's layout failures and the figures of its first and final drawing.
 
 ### The top cell
 
@@ -78,50 +78,53 @@ The estimates are the drawn wiring of each net plus 20 %, rounded up to 10 fF, s
 
 ## Results
 
-All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml and signoff/ticab_core.toml) in a clean clone of commit 1851ceb, with an empty HOME and the locked limits beside it. It took 1772 s on 8 cores, and both configurations ended with SIGNOFF PASS. An earlier run, of commit 798055d with the same circuits, gave the same figures in every row. In every bench ticab_input and ticab_summing are simulated from their extracted layout (capacitance only) and the other leaves from their schematics. signoff's own table calls such a run "on the schematic", since not every leaf is drawn. Each figure is the worst at its corner, over every common-mode point, edge, temperature and mismatch sample of its row. doc/datasheet.md holds the same run with its curves and the table of modes.
+All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml, signoff/ticab_analog.toml and signoff/ticab_core.toml) in a clean clone of commit 9d6a7c1, with an empty HOME and the locked limits beside it. It took 2207 s on 8 cores, and all three configurations ended with SIGNOFF PASS. In every bench of signoff/ticab.toml every leaf but the trim DAC is simulated from its extracted layout (capacitance only), with the estimated wire loads between leaves, and the trim DAC from its schematic; signoff's own table calls such a run "on the schematic", since one leaf is not taken from its layout. The rows marked "drawn block" are from signoff/ticab_analog.toml, on the extracted top cell with every leaf and the wiring between leaves drawn. Each figure is the worst at its corner, over every common-mode point, edge, temperature, dvdd level and mismatch sample of its row. doc/datasheet.md holds the same run with its curves and the table of modes, and the Layout section above the rows of each drawn leaf.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Open-loop DC gain, loaded, lowest over 0.5 V to VDD-0.5 V | 80 dB or more | 98.5 dB | 96.4 dB | 93.2 dB |
-| Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.241 mV | 0.246 mV | 0.235 mV |
-| Offset after calibration over common mode (stretch) | 2.0 mV or less | 2.45 mV | 2.63 mV | 2.16 mV |
-| Unity-gain phase margin into 20 kOhm and 300 pF | 45 deg or more | 54.8 deg | 53.7 deg | 50.0 deg |
-| Settling of a 1 V step to 2 mV | 8 us or less | 2.97 us | 5.08 us | 2.16 us |
-| PSRR at 1 kHz | 45 dB or more | 64.9 dB | 62.4 dB | 67.4 dB |
-| PSRR at 10 kHz (stretch) | 30 dB or more | 44.9 dB | 42.4 dB | 47.4 dB |
+| Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.233 mV | 0.262 mV | 0.222 mV |
+| Offset after calibration over common mode (stretch) | 2.0 mV or less | 2.35 mV | 2.29 mV | 1.62 mV |
+| Unity-gain phase margin into 20 kOhm and 300 pF | 45 deg or more | 55.8 deg | 54.5 deg | 51.0 deg |
+| Settling of a 1 V step to 2 mV | 8 us or less | 3.08 us | 5.30 us | 2.24 us |
+| PSRR at 1 kHz | 45 dB or more | 64.4 dB | 61.9 dB | 66.9 dB |
+| PSRR at 10 kHz (stretch) | 30 dB or more | 44.4 dB | 41.9 dB | 46.9 dB |
 | Calibration done after VDD reaches 4.5 V | 250 us or less | 144.5 us | 144.5 us | 145.3 us |
 | Whole circuit, offset after power-up and calibration | 1.0 mV or less | 0.227 mV | 0.256 mV | 0.217 mV |
-| Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.241 mV | | |
-| Quiescent current after calibration | 300 uA or less | 191 uA | | |
-| Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.22 us | 1.33 us | 1.18 us |
-| Settling of the Verilog-A model against the extracted transistors | 15 % or less | 0.41 % | 9.2 % | 4.5 % |
+| Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.204 mV | | |
+| Quiescent current after calibration | 300 uA or less | 192 uA | | |
+| Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.48 us | 1.72 us | 1.25 us |
+| Settling of the Verilog-A model against the transistors | 15 % or less | 10.4 % | 12.1 % | 4.2 % |
 | Failed checks of the logic testbench and its reset test | none | 0 | | |
 | Worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | 0 ns or more | 796.3 ns and 0.146 ns | | |
 | Routing and DRC violations of the routed logic | none | 0 | | |
-| Offset of the found code at -40 to 85 C, 30 seeds | 1.0 mV or less | 0.379 mV | 0.407 mV | 0.375 mV |
-| Change of the trim step from -40 to 85 C | 10 % or less | 4.75 % | 5.43 % | 3.53 % |
-| Whole circuit, inp 0.5 V from either rail during calibration, 3 seeds | 1.0 mV or less | | 0.144 mV | 0.150 mV |
-| Out against inp while dvdd comes up late, slow or stalled, 16 cases | 20 mV or less | | 0.452 mV | 0.301 mV |
-| Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.144 mV | 0.150 mV |
+| Offset of the found code at -40 to 85 C, 30 seeds | 1.0 mV or less | 0.337 mV | 0.395 mV | 0.318 mV |
+| Change of the trim step from -40 to 85 C | 10 % or less | 4.62 % | 5.30 % | 3.39 % |
+| Whole circuit, inp 0.5 V from either rail during calibration, 3 seeds | 1.0 mV or less | | 0.111 mV | 0.211 mV |
+| Out against inp while dvdd comes up late, slow or stalled, 16 cases | 20 mV or less | | 0.456 mV | 0.299 mV |
+| Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.111 mV | 0.211 mV |
 | Whole circuit with dvdd 40 us after vdd | 1.0 mV or less | 0.227 mV | | |
-| Whole circuit after a 20 us dip of VDD below 4.1 V, 2 seeds | 1.0 mV or less | 0.134 mV | | |
+| Whole circuit after a 20 us dip of VDD below 4.1 V, 2 seeds | 1.0 mV or less | 0.123 mV | | |
 | Trim code while the dip holds reset, against 32 | none | 0 | | |
-| Clocked code against a slow stepped search, one draw, 10 seeds | 1 or less | | 1 | 0 |
+| Clocked code against a slow stepped search, one draw, 10 seeds | 1 or less | | 1 | 1 |
 | Quiescent current over 30 mismatch seeds | 300 uA or less | 204 uA | | |
-| PSRR at 1 kHz, 3 mismatch seeds | 45 dB or more | 64.7 dB | 62.1 dB | 67.3 dB |
-| Shift of the output's mean under a 0.2 V ripple on VDD | 0.4 mV or less | 0.007 mV | 0.007 mV | 0.005 mV |
+| PSRR at 1 kHz, 3 mismatch seeds | 45 dB or more | 64.2 dB | 61.6 dB | 66.7 dB |
+| Shift of the output's mean under a 0.2 V ripple on VDD | 0.4 mV or less | 0.011 mV | 0.008 mV | 0.009 mV |
 | Current from VDD in power-down | 1 uA or less | 10.9 nA | 1.0 nA | 69 nA |
-| Current into out in power-down, out at 0 V or VDD | 100 nA or less | 0.09 nA | 0.02 nA | 1.0 nA |
-| Internal nodes beyond a rail in power-down, 5 V/us edges on out | 100 mV or less | 48.5 mV | 45.3 mV | 48.4 mV |
-| Internal nodes beyond a rail from 2 us after entry into power-down | 100 mV or less | 10.7 mV | 6.8 mV | 22.9 mV |
+| Current into out in power-down, out at 0 V or VDD | 100 nA or less | 0.13 nA | 0.05 nA | 1.0 nA |
+| Internal nodes beyond a rail in power-down, 5 V/us edges on out | 100 mV or less | 46.6 mV | 43.2 mV | 46.9 mV |
+| Internal nodes beyond a rail from 2 us after entry into power-down | 100 mV or less | 10.4 mV | 15.1 mV | 17.2 mV |
 | Time from pd falling to cal_done with the output valid, 2 seeds | 250 us or less | 145.5 us | 145.5 us | 145.5 us |
-| Offset after the calibration that follows a power-down, 2 seeds | 1.0 mV or less | 0.134 mV | 0.144 mV | 0.083 mV |
-| Offset after a recalibration requested on cal_req, 3 seeds | 1.0 mV or less | 0.241 mV | | |
-| Core gain into the gate nodes, extracted core alone (signoff/ticab_core.toml) | 60 dB or more | 75.6 dB | 78.4 dB | 72.4 dB |
+| Offset after the calibration that follows a power-down, 2 seeds | 1.0 mV or less | 0.123 mV | 0.111 mV | 0.211 mV |
+| Offset after a recalibration requested on cal_req, 3 seeds | 1.0 mV or less | 0.204 mV | | |
+| Drawn block: unity-gain phase margin, dvdd 1.62 and 1.98 V | 45 deg or more | 54.5 deg | 53.5 deg | 49.5 deg |
+| Drawn block: settling of a 1 V step to 2 mV, dvdd 1.62 and 1.98 V | 8 us or less | 3.10 us | 5.30 us | 2.25 us |
+| Drawn block: offset after the DC-step trim search, 8 seeds | 1.0 mV or less | 0.208 mV | | |
+| Drawn block: largest ratio of a net's drawn wiring to its estimated load | 1 or less | 0.83 | | |
 
-The first thirteen rows and the three rows of the logic are the specification's. Beside them, the project adds its own: the offset of the found code over temperature and the trim step's change over temperature (findings F1 and P1 in doc/design_review.rst), calibration with the input near a rail (F4), out against inp before dvdd is good (F2, P3 and P4), the whole circuit with mismatch at the extreme corners, with dvdd late and through a supply dip, the clocked code against a slow stepped search (T1 and T3), the quiescent current over mismatch (T4), supply rejection over mismatch, the shift under supply ripple, the core gain, and the rows of the modes: current, leakage and internal nodes in power-down, and the time and offset after a power-down or a requested recalibration (P5). Seven planted faults are caught: a miswired input finger (LVS) and the top cascode diode sized as a cascode finger (core gain) in the core's configuration, and in the buffer's a Miller capacitor of the wrong size (phase margin), a decision registered one cycle early in ticab_cal (logic testbench), the DAC fed from the beta multiplier's mirror again (trim step over temperature), the level shifters' hold devices tied to vss (late dvdd) and the bias start-up left enabled in power-down (current in power-down, 279 to 311 uA).
+The first thirteen rows and the three rows of the logic are the specification's. Beside them, the project adds its own: the offset of the found code over temperature and the trim step's change over temperature (findings F1 and P1 in doc/design_review.rst), calibration with the input near a rail (F4), out against inp before dvdd is good (F2, P3 and P4), the whole circuit with mismatch at the extreme corners, with dvdd late and through a supply dip, the clocked code against a slow stepped search (T1 and T3), the quiescent current over mismatch (T4), supply rejection over mismatch, the shift under supply ripple, the rows of the modes: current, leakage and internal nodes in power-down, and the time and offset after a power-down or a requested recalibration (P5), the rows of the drawn block, and one row for each drawn leaf (Layout, above). Eight planted faults are caught: in the leaves' configuration a miswired input finger and a level shifter's hold pull-down wired to the wrong side of its latch (both by LVS) and the top cascode diode sized as a cascode finger (core gain); in the buffer's a Miller capacitor of the wrong size (phase margin), a decision registered one cycle early in ticab_cal (logic testbench), the DAC fed from the beta multiplier's mirror again (trim step over temperature), the level shifters' hold inputs tied to vss (late dvdd) and the bias start-up left enabled in power-down (current in power-down).
 
-The stretch row of offset over common mode misses at every corner, in 3, 4 and 2 of 30 samples at tt, ss_cold and ff_hot. The larger NMOS pair took it from 4.53 to 2.21 mV on the earlier mismatch draws. The power-down devices changed the mismatch that each seed draws, and on the new draws the same amplifier gives 2.45, 2.63 and 2.16 mV, so the row's worst of 30 samples moves by about 0.4 mV with the draw. Two further changes tried on the schematic did not close it (doc/design_notes.md). A code for each pair is the next step. The kit's g5v0d10v5 mismatch draws oxide thickness, voff and nfactor only, with no mobility, vth0 or width and length term, so the DAC's carry errors and the current spreads above may be optimistic. Calibration yield on the model over 500 seeds a corner is recorded in doc/yield.md: every one of the 1500 seeds calibrates to 0.27 mV or less, on the circuit before the power-down devices. The routed logic draws 1.79 uA from dvdd in power-down at ff, 100 C and 1.95 V (flow bench), which no row holds. Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners in doc/crossings.md were run before the changes of findings F1 to F5 and the modes, and have not been run again.
+The stretch row of offset over common mode misses at tt and ss_cold, in one of 30 samples at each (2.35 and 2.29 mV), and is met at ff_hot (1.62 mV). The larger NMOS pair took it from 4.53 to 2.21 mV on the earlier mismatch draws. Each change of the extracted leaves changes the mismatch that each seed draws, and the row's worst of 30 samples has moved between 2.2 and 2.6 mV with the draw: 2.45, 2.63 and 2.16 mV in the CI run of commit a197732, and with every leaf extracted, the DAC too, 1.93, 2.38 and 1.67 mV (doc/design_notes.md, Bench time with every leaf extracted). Two further changes tried on the schematic did not close it. A code for each pair is the next step. The kit's g5v0d10v5 mismatch draws oxide thickness, voff and nfactor only, with no mobility, vth0 or width and length term, so the DAC's carry errors and the current spreads above may be optimistic. The model's settling moved from 0.41 % to 10.4 % of the transistors' at tt once the output stage and the bias were drawn, within the row's 15 % (doc/design_notes.md). Calibration yield on the model over 500 seeds a corner is recorded in doc/yield.md: every one of the 1500 seeds calibrates to 0.27 mV or less, on the circuit before the power-down devices. The routed logic draws 1.79 uA from dvdd in power-down at ff, 100 C and 1.95 V (flow bench), which no row holds. Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners in doc/crossings.md were run before the changes of findings F1 to F5, the modes and the layout, and have not been run again.
 
 ## Getting started
 
@@ -240,12 +243,12 @@ While pd is high, every analog leaf switches itself off. ticab_bias holds the ga
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Current from vdd in power-down | 10.9 nA | 1.0 nA | 69 nA |
-| Current from dvdd in power-down (level shifters and sense) | 0.11 nA | 0.08 nA | 1.6 nA |
-| Current into out held at 0 V or vdd, the worse | 0.09 nA | 0.02 nA | 1.0 nA |
-| Furthest internal node beyond a rail, out driven with 5 V/us edges | 48 mV | 45 mV | 48 mV |
-| Time from pd falling until out is within 2 mV of inp | 1.75 us | 2.07 us | 1.77 us |
+| Current from dvdd in power-down (level shifters and sense) | 0.14 nA | 0.11 nA | 1.6 nA |
+| Current into out held at 0 V or vdd, the worse | 0.13 nA | 0.05 nA | 1.0 nA |
+| Furthest internal node beyond a rail, out driven with 5 V/us edges | 47 mV | 43 mV | 47 mV |
+| Time from pd falling until out is within 2 mV of inp | 2.09 us | 2.41 us | 2.08 us |
 
-The figures come from the pd bench (benches/pd.sp, core extracted) in the CI run of commit 1851ceb, with trim at 32, cal, comp_off and search low, inp at vdd/2 and the benches' load. The node figure covers every internal node of a copy held in power-down from its operating point while out is forced from 0 V to vdd and back. At entry into power-down the switches that turn off kick their neighbours past a rail for less than a microsecond (entry_peak_mv, 0.34 to 0.40 V in the same run). From 2 us after entry every internal node stays within 23 mV of the rails at every corner (entry_node_excess_mv, row pd_entry_nodes).
+The figures come from the pd bench (benches/pd.sp, every leaf but the trim DAC extracted) in the CI run named under Results, with trim at 32, cal, comp_off and search low, inp at vdd/2 and the benches' load. The node figure covers every internal node of a copy held in power-down from its operating point while out is forced from 0 V to vdd and back. At entry into power-down the switches that turn off kick their neighbours past a rail for less than a microsecond (entry_peak_mv, 0.28 to 0.41 V in the same run). From 2 us after entry every internal node stays within 18 mV of the rails at every corner (entry_node_excess_mv, row pd_entry_nodes).
 
 ### The model in power-down
 
@@ -253,12 +256,12 @@ The Verilog-A model (model/ticab.va) has the same pd port. In power-down its bia
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Supply current in power-down, transistors and model | 10.83 and 10.83 nA | 0.984 and 0.984 nA | 69.08 and 69.08 nA |
-| Bias half on after pd falls, transistors (the model's tau_wake) | 0.49 us (0.71 us) | 0.48 us (0.69 us) | 0.47 us (0.68 us) |
-| Wake with the source 0.5 V above the load's level, transistors | 1.73 us | 1.87 us | 1.51 us |
-| The same, model | 2.59 us | 3.58 us | 2.14 us |
+| Supply current in power-down, transistors and model | 10.85 and 10.85 nA | 1.000 and 1.001 nA | 69.11 and 69.11 nA |
+| Bias half on after pd falls, transistors (the model's tau_wake) | 0.79 us (1.14 us) | 0.78 us (1.13 us) | 0.74 us (1.07 us) |
+| Wake with the source 0.5 V above the load's level, transistors | 2.14 us | 2.26 us | 1.87 us |
+| The same, model | 2.91 us | 3.98 us | 2.46 us |
 
-The figures come from the model bench (core extracted) in the CI run of commit 1851ceb, as i_pd, tau_wake, wake_transistor_us, wake_model_us, idd_pd_transistor_ua and idd_pd_model_ua. The model wakes later than the transistors because it slews at its normal rate. The transistors' out rises about 2.5 times faster than that on waking, while both gate nodes return from the rails with 2 mA drawn from vdd, and the model's single gate node has no common mode to show this. Use the model's wake time as a bound, not as an estimate.
+The figures come from the model bench (every leaf but the trim DAC extracted) in the CI run named under Results, as i_pd, tau_wake, wake_transistor_us, wake_model_us, idd_pd_transistor_ua and idd_pd_model_ua. The model wakes later than the transistors because it slews at its normal rate. On waking, the transistors' out rises faster than the model's normal slew while both gate nodes return from the rails (about 2.5 times faster, with 2 mA drawn from vdd, in an earlier run with only the core extracted, not measured again), and the model's single gate node has no common mode to show this. Use the model's wake time as a bound, not as an estimate.
 
 ## Modes
 
@@ -276,7 +279,7 @@ The datasheet's table of modes gives the currents and times of each mode at ever
 
 A power-down request takes effect 3 clock edges after pd rises. A search in progress is left through one reconnect cycle (cal high, comp_off low), then power_down rises and the gated clock stops, with the code held on trim[5:0]. When pd falls the clock runs again, the trim returns to 32 and the logic calibrates as after reset, so cal_done rises 146 edges after pd falls. The logic's five free-running registers and its clock gate stay on the clock in power-down. The current that the logic draws from dvdd in power-down cannot be seen in ngspice, where d_cosim draws nothing from dvdd, so the flow bench takes it from OpenROAD's power report of the routed logic at ff, 100 C and 1.95 V, with pd held and the gated clock stopped (pd_current_ua, with its leakage part as pd_leakage_ua).
 
-A rising edge of cal_req after cal_done starts a new search from code 32 at once, without the wait, and cal_done is low for the 112 cycles of the search and settle. A request while a search runs, while rst_n is low or while pd holds the logic is ignored, and so is a cal_req level that is still high when reset or power-down ends. During a recalibration the loop is open for part of every bit, so out leaves inp by up to the distance to a rail (2.49 V at mid-supply in the modes bench of the CI run of commit 1851ceb, where cal_done came back 114.5 us after the request) and is not valid until cal_done rises again. Request one where out may move for about 115 us, for example in a blanking period of the panel.
+A rising edge of cal_req after cal_done starts a new search from code 32 at once, without the wait, and cal_done is low for the 112 cycles of the search and settle. A request while a search runs, while rst_n is low or while pd holds the logic is ignored, and so is a cal_req level that is still high when reset or power-down ends. During a recalibration the loop is open for part of every bit, so out leaves inp by up to the distance to a rail (2.49 V at mid-supply in the modes bench of the CI run named under Results, where cal_done came back 114.5 us after the request) and is not valid until cal_done rises again. Request one where out may move for about 115 us, for example in a blanking period of the panel.
 
 A rising edge of trim_load loads trim_in[5:0] in place of a search. In the done state cal_done falls, the code changes at once with the loop closed, and cal_done rises 16 edges later. During a search the load leaves through one reconnect cycle, during the wait it replaces the search that would follow, and during settle it restarts the settle. A load level that is still high when reset or power-down ends is taken in the wait that follows. If requests arrive at the same edge, pd wins over trim_load, and trim_load over cal_req. trim[5:0] shows the code at every moment, so you can read back the code that a search found and store it, to load it later or in production test.
 

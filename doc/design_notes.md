@@ -304,7 +304,7 @@ The top cell's configuration first failed every simulation: ngspice stopped on "
 The first comparison of the drawn wiring with the estimated wire loads (row wire_loads, `signoff run signoff/ticab_analog.toml`) gave a ratio of 19.3: t5 carried 193 fF of drawn wiring against an estimate of 10 fF. The leaves then stood in one row, 1995 by 416 um (0.83 mm2 against 0.27 mm2 for the leaves), and a net between leaves ran a metal3 track along much of its 2 mm, at about 0.1 fF a micrometre; the estimates had been set for short wires between neighbouring blocks. The leaves now stand in two rows on either side of the channel, the lower row mirrored and reaching its tracks in metal4. A first split, with the bias in the lower row, gave 1038 by 569 um, and Magic then wrote a lowTapDensity marker (81/14) into the block's GDS, which it adds to any cell more than 500 um on both sides and which would relax the latch-up checks of a chip around the block. The bias moved to the upper row, so the lower row is at most 63 um tall and the block 1297 by 485 um (0.63 mm2). The longest nets between leaves fell from 150 to 215 fF to at most 190 fF (cal_h), the trim lines from 150 to 190 fF to 11 to 39 fF, and out from 171 to 33 fF; pbot_l and pbot_r rose from 72 to 105 fF, since the bias now stands between the input pairs and the DAC. The phase margin on the extracted block changed by less than 0.1 degree (49.5 degrees at ff_hot either way, `signoff run signoff/ticab_analog.toml` on the working tree). Every estimate in netlist/ticab_analog.spice and netlist/ticab_core.spice is now the drawn wiring of its net plus 20 %, rounded up to 10 fF.
 
 ## Bench time with every leaf extracted
-With every leaf taken from its extraction, the whole-buffer configuration did not finish within 75 minutes on 8 cores: a CI run of commit 0a3fbe1 on a clean clone was stopped after 84 minutes with the agreement, system and later benches still running, against 25 to 30 minutes for the whole CI before. The trim DAC's extraction holds 654 devices against 54 in its schematic, since each half unit is two fingers, each a device, and its 116 dummies extract as shorted devices; the whole buffer grew from about 650 to 1253 devices. Each device costs the same at every Newton iteration, and an operating point of this circuit takes 800 to 2500 iterations, since direct Newton fails even from a converged neighbour (a 1 C or 0.5 V step of a DC sweep falls back to gmin stepping), and options tried (rshunt, gmin, gminfactor, source stepping, a larger maximum step in the system bench) saved at most 20 %. Merging the DAC's parallel fingers would change the mismatch that each finger draws. signoff/ticab.toml therefore takes the DAC from its schematic and every other leaf from its extraction, which keeps the device count near its earlier 650. The DAC's layout is judged by its own row in signoff/ticab_core.toml (carry error over mismatch, extracted) and on the whole extracted block in signoff/ticab_analog.toml, which holds the phase margin, the settling and the offset after the trim search (8 samples at tt) with every leaf and the wiring between leaves drawn.
+With every leaf taken from its extraction, the whole-buffer configuration did not finish within 75 minutes on 8 cores: a CI run of commit 0a3fbe1 on a clean clone was stopped after 84 minutes with the agreement, system and later benches still running, against 25 to 30 minutes for the whole CI before. The trim DAC's extraction holds 654 devices against 54 in its schematic, since each half unit is two fingers, each a device, and its 116 dummies extract as shorted devices; the whole buffer grew from about 650 to 1253 devices. Each device costs the same at every Newton iteration, and an operating point of this circuit takes 800 to 2500 iterations, since direct Newton fails even from a converged neighbour (a 1 C or 0.5 V step of a DC sweep falls back to gmin stepping), and options tried (rshunt, gmin, gminfactor, source stepping, a larger maximum step in the system bench) saved at most 20 %. Merging the DAC's parallel fingers would change the mismatch that each finger draws. signoff/ticab.toml therefore takes the DAC from its schematic and every other leaf from its extraction, which keeps the device count near its earlier 650. The DAC's layout is judged by its own row in signoff/ticab_core.toml (carry error over mismatch, extracted) and on the whole extracted block in signoff/ticab_analog.toml, which holds the phase margin, the settling and the offset after the trim search (8 samples at tt) with every leaf and the wiring between leaves drawn. With the DAC from its schematic the CI run of commit 3586c5d took 2671 s, 35 minutes of it in the whole-buffer configuration, whose runs added up to 263 minutes of CPU: 92 in the trim bench's 90 samples, 71 in the agreement bench and 46 in the system bench. The trim bench then stopped simulating an operating point twice (the found code's at mid-supply, which is also a point of the common-mode sweep, the three codes at the corner's own temperature, which are also points of the temperature loop, and the pairs' gm, now read at the found code's operating point); its figures and curves were the same to the last digit on four samples (tt and ff_hot, samples 1 and 2). The CI run of commit b10c474 took 2182 s.
 
 The trim bench of the stopped run had finished its 90 samples with every leaf extracted (wire loads estimated): the offset after trim was at most 0.221, 0.249 and 0.217 mV at tt, ss_cold and ff_hot, the offset over common mode at most 1.93, 2.38 and 1.67 mV (one sample of 30 above 2 mV, at ss_cold), and the offset of the found code from -40 to 85 C at most 0.296, 0.488 and 0.323 mV. The gain, loop, step and psrr benches of the same run gave 93.2 dB (ff_hot), 49.5 degrees (ff_hot), 5.30 us (ss_cold) and 62.0 dB at 1 kHz (ss_cold). The extracted DAC draws its mismatch finger by finger, so the samples draw other offsets than with its schematic.
 
