@@ -41,6 +41,9 @@ build/layout/ticab_analog.gds: $(addprefix build/layout/,$(addsuffix .gds,$(LEAV
 build/layout/ticab_bias.gds build/layout/ticab_sense.gds: layout/common/rows.tcl
 build/layout/ticab_insw.gds build/layout/ticab_ls.gds build/layout/ticab_dvdd_ok.gds: layout/common/strip.tcl
 build/layout/ticab_output.gds build/layout/ticab_trimdac.gds: layout/common/mos.tcl
+build/layout/ticab_bias.gds build/layout/ticab_sense.gds build/layout/ticab_insw.gds build/layout/ticab_ls.gds \
+  build/layout/ticab_dvdd_ok.gds build/layout/ticab_output.gds build/layout/ticab_trimdac.gds \
+  build/layout/ticab_input.gds: layout/common/ring.tcl
 
 # The top cell's LVS reference: every leaf, the core and the top, without the estimated wire loads
 # that the drawn wiring replaces

@@ -119,7 +119,7 @@ proc build {} {
     set x 2.0
     set y0 [expr {$ring0 + 2.5}]
     set xr [multi p [expr {$x + 2.0}] $y0 30 1 8 vdd out gate_p {0.25 0.5 0.75} $ring0]
-    ring n $x $ring0 [expr {$xr + 2.0}] [expr {$y0 + 30 + 2.0}]
+    ring n $x $ring0 [expr {$xr + 2.0}] [expr {$y0 + 30 + 2.0}] 1
     set left [expr {$x - 1.3}]
     set x [expr {$xr + 2.0 + 1.3 + 4.0}]
 
@@ -146,7 +146,7 @@ proc build {} {
         set x [expr {$x + 7.5}]
     }
     set x [expr {$x - 7.5 + 1.08 + 3.5}]
-    ring n $start $ring0 $x [expr {$y0 + 4 + 2.5}]
+    ring n $start $ring0 $x [expr {$y0 + 4 + 2.5}] 1
     tie vdd [expr {$x - 1.0}] $base
     set x [expr {$x + 0.82 + 4.0}]
 

@@ -423,3 +423,12 @@ def test_gm_ratio_reads_the_last_operating_point_again():
     assert spice.commands.count("op") == 1
     blocks.gm_ratio(21)
     assert spice.commands.count("op") == 2
+
+
+def test_gm_ratio_after_the_temperature_loop_simulates_again():
+    spice = FakeSpice()
+    blocks = trim.Trim(spice, 5.0, 1.8, temp=27.0, pair={"nfet": ["x0"], "pfet": ["x2"]})
+    blocks.over_temperature(20)
+    before = spice.commands.count("op")
+    blocks.gm_ratio(20)
+    assert spice.commands.count("op") == before + 1

@@ -446,7 +446,7 @@ def pin_table(text, path):
     return "\n".join(out) + ("\n\n" + rest if rest else "")
 
 
-# Curves from the waveforms
+# The drawn block's LEF view
 def read_lef(path):
     """Name, size in um and pins of the one macro of a LEF view; each pin is (name, direction, use, layers)."""
     try:
@@ -499,6 +499,7 @@ def lef_text(pins):
     return markdown_table(["Pin", "Direction", "Use", "Layer"], body)
 
 
+# Curves from the waveforms
 def gain_curve(folder, points=benches.GAIN_POINTS):
     """Output level and open-loop gain at each common-mode point of the gain bench."""
     gains = benches.gain(Path(folder), points)
@@ -897,7 +898,7 @@ def build(run, core_run, config, core_config, readme, yield_path, out, analog_ru
                       "the figures of the modes (the pd, modes and flow benches' logs)",
                       "Not in this datasheet: the run holds no figures of the modes.")
     layouts = []
-    for cell in sorted(drawn - {"ticab_analog"}):
+    for cell in sorted(drawn):
         picture = out / f"{cell}_layout.png"
         if not picture.is_file():
             raise Missing(f"{picture} is missing; run make png")

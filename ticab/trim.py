@@ -242,6 +242,8 @@ class Trim:
                         offsets[temp][key] = self.offset_mv(code if key == "code" else key)
         finally:
             self.spice.command(f"option temp={self.temp}")
+            # The last op ran at another temperature, so it is no longer this corner's operating point
+            self.last = None
         return offsets
 
 
