@@ -310,3 +310,6 @@ The trim bench of the stopped run had finished its 90 samples with every leaf ex
 
 ## The model bench after the output stage was drawn
 The model bench read the output PMOS's current through an expression that the code then overwrote with the list that collects the currents, so ngspice received `let iq_p = []` and every corner failed. No run had reached that line since the output stage was drawn, because the whole-buffer configuration had been run bench by bench. The list has a name of its own now. With the output stage and the bias extracted, the model's settling lies 10.4 %, 12.1 % and 4.2 % from the transistors' at tt, ss_cold and ff_hot (`signoff sim signoff/ticab.toml model`, working tree of commit 3586c5d with the fix), against 0.41 %, 9.2 % and 4.5 % with only the core extracted; at tt the transistors settle in 3.07 us and the model in 2.75 us. The row's 15 % still holds at every corner. Which fitted parameter moved has not been looked into.
+
+## Pin directions in the top cell's LEF view
+The first LEF view with directions gave every pin a direction and a use but vdd. Magic's `port class` and `port use` act on the label under the cursor box, and vdd's box ran the whole height of the vdd ring's left side, where the labels of inp, inn and out also lie at the block's edge, so the class and use went to one of those and vdd kept none. The datasheet's LEF reader stopped on it ("pin vdd has no direction or use"). vdd and vss are now labelled on the middle of their rings' top side, where no other label lies, and all 18 pins carry a direction and a use.
