@@ -198,7 +198,7 @@ ticab_cal runs the buffer in one of five modes. Every change of mode passes thro
 
 The datasheet's table of modes gives the currents and times of each mode at every corner, from the CI run that it names.
 
-A power-down request takes effect 3 clock edges after pd rises. A search in progress is left through one reconnect cycle (cal high, comp_off low), then power_down rises and the gated clock stops, with the code held on trim[5:0]. When pd falls the clock runs again, the trim returns to 32 and the logic calibrates as after reset, so cal_done rises 146 edges after pd falls. The logic's five free-running registers and its clock gate stay on the clock in power-down. The current that the logic draws from dvdd in power-down cannot be seen in ngspice, where d_cosim draws nothing from dvdd, so the flow bench takes it from OpenROAD's power report of the routed logic at ff, 100 C and 1.95 V, with pd held and the gated clock stopped (pd_current_ua, with its leakage part as pd_leakage_ua).
+power_down rises 4 clock edges after pd rises, or 5 if a search is in progress, since the search is first left through one reconnect cycle (cal high, comp_off low). The gated clock stops one edge before power_down rises, with the code held on trim[5:0]. When pd falls the clock runs again, the trim returns to 32 and the logic calibrates as after reset, so cal_done rises 146 edges after pd falls. The logic's five free-running registers and its clock gate stay on the clock in power-down. The current that the logic draws from dvdd in power-down cannot be seen in ngspice, where d_cosim draws nothing from dvdd, so the flow bench takes it from OpenROAD's power report of the routed logic at ff, 100 C and 1.95 V, with pd held and the gated clock stopped (pd_current_ua, with its leakage part as pd_leakage_ua).
 
 A rising edge of cal_req after cal_done starts a new search from code 32 at once, without the wait, and cal_done is low for the 112 cycles of the search and settle. A request while a search runs, while rst_n is low or while pd holds the logic is ignored, and so is a cal_req level that is still high when reset or power-down ends. During a recalibration the loop is open for part of every bit, so out leaves inp by up to the distance to a rail (2.49 V at mid-supply in the modes bench of the CI run named under Results, where cal_done came back 114.5 us after the request) and is not valid until cal_done rises again. Request one where out may move for about 115 us, for example in a blanking period of the panel.
 
