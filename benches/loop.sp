@@ -22,21 +22,24 @@ cl out 0 300p
 .control
 set wr_singlescale
 set wr_vecnames
-foreach k 0 1 2
-  if $k = 0
-    let cm = 0.5
+* Input levels 0.5 and 0.75 V, 50 mV steps from 1.0 to 2.0 V, then twelve equal steps to VDD - 0.5 V
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
+  if $k < 2
+    let cm = 0.5 + 0.25*$k
+  else
+    if $k < 23
+      let cm = 1.0 + 0.05*($k - 2)
+    else
+      let cm = 2.0 + (vsupply - 2.5)*($k - 22)/12
+    end
   end
-  if $k = 1
-    let cm = vsupply/2
-  end
-  if $k = 2
-    let cm = vsupply - 0.5
-  end
-  alterparam vcm = $&cm
+  set level = $&cm
+  alterparam vcm = $level
   reset
   ac dec 20 1 100meg
+  let vcm = 0*frequency + $level
   set name = loop_$k
-  wrdata $name v(out) v(inn)
+  wrdata $name v(out) v(inn) vcm
 end
 .endc
 .end

@@ -155,12 +155,12 @@ C {lab_pin.sym} 1180 -480 0 0 {name=l82 lab=vabp}
 C {lab_pin.sym} 1220 -450 0 1 {name=l83 lab=vabp}
 C {lab_pin.sym} 1220 -480 0 1 {name=l84 lab=vdd}
 T {replica of MP19 and MP25} 1240 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -360 0 0 {name=MS3 L=4 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -360 0 0 {name=MS3 L=2 W=12.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -390 0 1 {name=l85 lab=vabp}
-C {lab_pin.sym} 1180 -360 0 0 {name=l86 lab=ib_abp}
+C {lab_pin.sym} 1180 -360 0 0 {name=l86 lab=vabp}
 C {lab_pin.sym} 1220 -330 0 1 {name=l87 lab=ib_abp}
-C {lab_pin.sym} 1220 -360 0 1 {name=l88 lab=vdd}
-T {cascode gate, one diode below vabp} 1240 -380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -360 0 1 {name=l88 lab=vss}
+T {cascode gate, an NMOS diode below vabp: a third PMOS diode left the bias sink no headroom at ss_cold} 1240 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -360 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 -390 0 1 {name=l89 lab=t1}
 C {lab_pin.sym} 1580 -360 0 0 {name=l90 lab=t1}

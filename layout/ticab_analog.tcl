@@ -76,7 +76,7 @@ set escapes {
     }
     ticab_summing {
         ib_top m2 20.0 108.45 left ib_pcas m2 10.3 94.32 left ntop_r m3 5.0 93.0 left
-        ntop_l m3 -5.0 90.9 left vdd m1 -24.13 73.6 left ib_abp m3 1.0 65.29 left gate_p m3 3.0 53.05 left
+        ntop_l m3 -5.0 90.9 left vdd m1 -24.13 73.6 left gate_p m3 3.0 53.05 left ib_abp m3 -1.0 39.27 left
         ib_abn m3 1.0 28.05 left gate_n m3 4.0 25.9 left ib_fn m2 12.4 22.29 left vss m1 -24.13 17.3 left
         ib_ncas m2 10.8 15.18 left pbot_r m3 5.0 7.27 left pbot_l m3 -5.0 6.07 left
     }

@@ -235,7 +235,7 @@ if {[catch {
     array set trunk {
         ntop_l -5000 ntop_r 5000 x1 -5000 x2 5000 y1 -5000 y2 5000 pbot_l -5000 pbot_r 5000
         a_l -3000 gate_p 3000 b_l -4000 gate_n 4000
-        vabp 0 vfn 0 ib_abp 1000 ib_abn 1000 vabn 8850
+        vabp 2000 vfn 0 ib_abp -1000 ib_abn 1000 vabn 8850
     }
     set strips {}
     set bars {}
@@ -283,8 +283,9 @@ if {[catch {
         9350 {
             {6400 2000 {vabn vabn t1 vabn vabn ib_abn ib_abn^ ib_abn vabn}}
             {4000 1000 {t1^ t1 vss}}
+            {6400 2000 {ib_abp vabp vabp^ vabp ib_abp}}
         }
-    } {t1 vss y1 b_l y2 gate_n vabn} {vfn vabn ib_abn}]
+    } {t1 vss y1 b_l y2 gate_n vabn ib_abp vabp} {vfn vabn ib_abn}]
 
     # Surround the NMOS rows with a p-tap ring in a p-well
     set nmos_top [expr {$top + 1000}]
@@ -316,10 +317,12 @@ if {[catch {
     set top [row PR p $y {
         -19040 {
             {8000 1000 {vdd s1 s1^ s1 vdd}}
-            {16000 4000 {vabp vabp s1 vabp vabp vabp s1 vabp vabp ib_abp ib_abp^ ib_abp vabp ib_abp ib_abp^ ib_abp vabp}}
+            {16000 4000 {vabp vabp s1 vabp vabp vabp s1 vabp vabp}}
         }
-    } {vdd s1 vabp} {vabp ib_abp}]
-    set y [tap_strip n $left $right [expr {$top + 600}]]
+    } {vdd s1 vabp} {vabp}]
+
+    # Keep the rows above where they were, so that the top cell's escape points still land on them
+    set y [tap_strip n $left $right [expr {$top + 1200}]]
     set top [row P2 p $y {
         -5350 {
             {10000 1000 {ntop_l - ntop_l ib_pcas a_l}}

@@ -1,6 +1,7 @@
 """Bench figures from synthetic records with known answers."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -65,29 +66,74 @@ def two_pole(freq, dc_gain, first_hz, second_hz):
     return dc_gain / ((1 + s / first_hz) * (1 + s / second_hz))
 
 
-def write_loop(folder, seconds_hz):
+def write_loop(folder, seconds_hz, levels=None):
     freq = np.logspace(0, 8, 321)
-    for k, second in enumerate(seconds_hz):
+    if levels is None:
+        levels = [0.5 + 0.25 * k for k in range(len(seconds_hz))]
+    for k, (second, level) in enumerate(zip(seconds_hz, levels)):
         loop_gain = two_pole(freq, 1e5, 10.0, second)
-        write_complex(folder / f"loop_{k}", freq, {"v(out)": -loop_gain, "v(inn)": np.ones_like(loop_gain)})
+        write_complex(folder / f"loop_{k}", freq, {"v(out)": -loop_gain, "v(inn)": np.ones_like(loop_gain),
+                                                   "vcm": np.full(len(freq), level, dtype=complex)})
+
+
+def analytic_crossing(dc_gain, first_hz, second_hz):
+    freq = np.logspace(0, 8, 200001)
+    magnitude = np.abs(two_pole(freq, dc_gain, first_hz, second_hz))
+    return freq[np.argmin(np.abs(magnitude - 1))]
 
 
 def analytic_margin(dc_gain, first_hz, second_hz):
-    freq = np.logspace(0, 8, 200001)
-    magnitude = np.abs(two_pole(freq, dc_gain, first_hz, second_hz))
-    crossing = freq[np.argmin(np.abs(magnitude - 1))]
+    crossing = analytic_crossing(dc_gain, first_hz, second_hz)
     return 180 - math.degrees(math.atan(crossing / first_hz) + math.atan(crossing / second_hz))
 
 
-def test_loop_margin_and_sign(tmp_path):
+def test_loop_margin_sign_and_crossing(tmp_path):
     write_loop(tmp_path, [1e6, 1e6, 1e6])
-    assert benches.loop(tmp_path)["pm_deg"] == pytest.approx(analytic_margin(1e5, 10.0, 1e6), abs=0.3)
+    figures = benches.loop(tmp_path, points=3)
+    assert figures["pm_deg"] == pytest.approx(analytic_margin(1e5, 10.0, 1e6), abs=0.3)
+    assert figures["ugf_mhz"] * 1e6 == pytest.approx(analytic_crossing(1e5, 10.0, 1e6), rel=0.02)
 
 
-@pytest.mark.parametrize("seconds", [[0.4e6, 2e6, 2e6], [2e6, 2e6, 0.4e6]])
-def test_loop_picks_lowest_in_either_order(tmp_path, seconds):
+@pytest.mark.parametrize("seconds, level", [([0.4e6, 2e6, 2e6], 0.5), ([2e6, 2e6, 0.4e6], 1.0)])
+def test_loop_picks_lowest_in_either_order(tmp_path, seconds, level):
     write_loop(tmp_path, seconds)
-    assert benches.loop(tmp_path)["pm_deg"] == pytest.approx(analytic_margin(1e5, 10.0, 0.4e6), abs=0.3)
+    figures = benches.loop(tmp_path, points=3)
+    assert figures["pm_deg"] == pytest.approx(analytic_margin(1e5, 10.0, 0.4e6), abs=0.3)
+    assert figures["pm_vcm"] == pytest.approx(level)
+    assert figures["ugf_mhz"] * 1e6 == pytest.approx(analytic_crossing(1e5, 10.0, 0.4e6), rel=0.02)
+
+
+def test_loop_missing_level_fails(tmp_path):
+    write_loop(tmp_path, [1e6, 1e6])
+    with pytest.raises(ValueError):
+        benches.loop(tmp_path, points=3)
+
+
+def test_loop_extra_level_fails(tmp_path):
+    write_loop(tmp_path, [1e6] * 4)
+    with pytest.raises(ValueError, match="more than 3"):
+        benches.loop(tmp_path, points=3)
+
+
+def test_loop_levels_out_of_order_fail(tmp_path):
+    write_loop(tmp_path, [1e6, 1e6, 1e6], levels=[0.5, 1.5, 1.0])
+    with pytest.raises(ValueError, match="do not rise"):
+        benches.loop(tmp_path, points=3)
+
+
+def test_loop_record_without_level_fails(tmp_path):
+    write_loop(tmp_path, [1e6, 1e6, 1e6])
+    freq = np.logspace(0, 8, 321)
+    loop_gain = two_pole(freq, 1e5, 10.0, 1e6)
+    write_complex(tmp_path / "loop_1", freq, {"v(out)": -loop_gain, "v(inn)": np.ones_like(loop_gain)})
+    with pytest.raises(ValueError, match="vcm"):
+        benches.loop(tmp_path, points=3)
+
+
+def test_loop_deck_writes_every_level():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "loop.sp").read_text()
+    indices = next(line for line in deck.splitlines() if line.startswith("foreach k")).split()[2:]
+    assert indices == [str(k) for k in range(benches.LOOP_POINTS)]
 
 
 # step

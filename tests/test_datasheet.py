@@ -90,22 +90,24 @@ def write_loop(folder, second_poles):
     freq = np.logspace(0, 8, 161)
     for k, pole in enumerate(second_poles):
         inn = np.ones(len(freq), dtype=complex)
-        write_complex(folder / f"loop_{k}", freq, {"v(out)": -two_pole(freq, pole) * inn, "v(inn)": inn})
+        write_complex(folder / f"loop_{k}", freq, {"v(out)": -two_pole(freq, pole) * inn, "v(inn)": inn,
+                                                   "vcm": np.full(len(freq), 0.5 + 0.1 * k, dtype=complex)})
     return freq
 
 
 @pytest.mark.parametrize("poles,worst", [((3e6, 0.5e6, 3e6), 1), ((0.5e6, 3e6, 3e6), 0), ((3e6, 3e6, 0.5e6), 2)])
 def test_loop_curve_takes_lowest_margin_in_any_order(tmp_path, poles, worst):
     freq = write_loop(tmp_path, poles)
-    got_freq, loop_gain, margin, _ = datasheet.loop_curve(tmp_path)
+    got_freq, loop_gain, margin, _, level = datasheet.loop_curve(tmp_path, points=3)
     assert got_freq == pytest.approx(freq)
     assert loop_gain == pytest.approx(two_pole(freq, poles[worst]), rel=1e-9)
     assert margin < 45
+    assert level == pytest.approx(0.5 + 0.1 * worst)
 
 
 def test_loop_curve_sign_of_return_ratio(tmp_path):
     write_loop(tmp_path, (3e6, 3e6, 3e6))
-    _, loop_gain, _, _ = datasheet.loop_curve(tmp_path)
+    _, loop_gain, _, _, _ = datasheet.loop_curve(tmp_path, points=3)
     assert loop_gain[0].real > 1e4
 
 
@@ -330,7 +332,7 @@ def write_run(run, partial_values=False):
     for corner in CORNERS:
         folder = run / "spec"
         write_gain(folder / "gain" / corner, [100.0 + k for k in range(9)], [0.5 + k * 0.5 for k in range(9)])
-        write_loop(folder / "loop" / corner, (3e6, 2e6, 3e6))
+        write_loop(folder / "loop" / corner, [3e6] * 10 + [2e6] + [3e6] * 24)
         t = np.linspace(0, 45e-6, 451)
         inp = np.where((t >= 5e-6) & (t < 25e-6), 3.0, 2.0)
         write(folder / "step" / corner / "step", {"time": t, "v(out)": inp, "v(inp)": inp})

@@ -10,7 +10,7 @@ import numpy as np
 from ticab import measure
 
 GAIN_POINTS = 9
-LOOP_POINTS = 3
+LOOP_POINTS = 35
 STEP_EDGES_S = (5e-6, 25e-6)
 STEP_BAND_V = 2e-3
 
@@ -46,18 +46,33 @@ def gain(folder, points=GAIN_POINTS):
     return figures
 
 
-def loop(folder, points=LOOP_POINTS):
-    """Phase margin of T = -v(out)/v(inn) at each common-mode point; the figure is the lowest."""
-    figures = {}
+def loop_points(folder, points=LOOP_POINTS):
+    """Input level, frequencies and return ratio T = -v(out)/v(inn) at each level of the loop bench."""
+    records = []
     for k in range(points):
         path = folder / f"loop_{k}"
         vectors = measure.read_wrdata(path)
         freq = np.real(_vector(vectors, "frequency", path))
+        level = np.real(_vector(vectors, "vcm", path))
+        if np.ptp(level) > 1e-9:
+            raise ValueError(f"{path}: vcm is not one level")
         loop_gain = -_vector(vectors, "v(out)", path) / _vector(vectors, "v(inn)", path)
-        figures[f"pm_deg_{k}"] = measure.phase_margin_deg(freq, loop_gain)
-        figures[f"ugf_mhz_{k}"] = measure.unity_crossing(freq, loop_gain) / 1e6
-    figures["pm_deg"] = measure.worst([figures[f"pm_deg_{k}"] for k in range(points)], "min")
-    return figures
+        records.append((float(level[0]), freq, loop_gain))
+    if (folder / f"loop_{points}").exists():
+        raise ValueError(f"{folder}: more than {points} levels")
+    levels = [level for level, _, _ in records]
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise ValueError(f"{folder}: the input levels do not rise from loop_0 to loop_{points - 1}")
+    return records
+
+
+def loop(folder, points=LOOP_POINTS):
+    """Lowest phase margin over the input levels, with its level and unity-gain frequency."""
+    records = loop_points(folder, points)
+    margins = [measure.phase_margin_deg(freq, loop_gain) for _, freq, loop_gain in records]
+    lowest = measure.worst(margins, "min")
+    level, freq, loop_gain = records[margins.index(lowest)]
+    return {"pm_deg": lowest, "pm_vcm": level, "ugf_mhz": measure.unity_crossing(freq, loop_gain) / 1e6}
 
 
 def step(folder, edges=STEP_EDGES_S, band=STEP_BAND_V):

@@ -511,14 +511,11 @@ def gain_curve(folder, points=benches.GAIN_POINTS):
 
 
 def loop_curve(folder, points=benches.LOOP_POINTS):
-    """Loop gain at the common-mode point of lowest phase margin, with that margin."""
+    """Loop gain at the input level of lowest phase margin, with that margin, its crossing and level."""
     figures = benches.loop(Path(folder), points)
-    worst = min(range(points), key=lambda k: figures[f"pm_deg_{k}"])
-    path = Path(folder) / f"loop_{worst}"
-    vectors = measure.read_wrdata(path)
-    freq = np.real(benches._vector(vectors, "frequency", path))
-    loop_gain = -benches._vector(vectors, "v(out)", path) / benches._vector(vectors, "v(inn)", path)
-    return freq, loop_gain, figures[f"pm_deg_{worst}"], figures[f"ugf_mhz_{worst}"]
+    records = benches.loop_points(Path(folder), points)
+    _, freq, loop_gain = next(record for record in records if record[0] == figures["pm_vcm"])
+    return freq, loop_gain, figures["pm_deg"], figures["ugf_mhz"], figures["pm_vcm"]
 
 
 def bode(loop_gain):
@@ -649,9 +646,9 @@ def plot_gain(figures, run, corners, drawn, limit):
 def plot_loop(figures, run, corners, drawn):
     figure, (magnitude, phase) = figures.new(2, 4.4)
     for corner in corners:
-        freq, loop_gain, margin, crossing = loop_curve(Path(run) / "spec" / "loop" / corner)
+        freq, loop_gain, margin, crossing, level = loop_curve(Path(run) / "spec" / "loop" / corner)
         decibels, degrees = bode(loop_gain)
-        label = f"{corner}: {margin:.1f} deg at {crossing:.2f} MHz"
+        label = f"{corner}: {margin:.1f} deg at {crossing:.2f} MHz, input {level:.2f} V"
         magnitude.semilogx(freq, decibels, color=COLOURS.get(corner), label=label)
         phase.semilogx(freq, degrees, color=COLOURS.get(corner))
     magnitude.axhline(0, color="0.4", linewidth=0.8)
@@ -663,7 +660,7 @@ def plot_loop(figures, run, corners, drawn):
         axis.grid(alpha=0.3, which="both")
     magnitude.legend(fontsize=7, title="phase margin", title_fontsize=7)
     return figures.save(figure, "datasheet_loop.png",
-                        "Unity-gain loop gain into 20 kOhm and 300 pF, at the common mode of lowest margin",
+                        "Unity-gain loop gain into 20 kOhm and 300 pF, at the input level of lowest margin",
                         source_text(run, "loop", corners, drawn))
 
 
