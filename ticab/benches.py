@@ -66,13 +66,18 @@ def loop_points(folder, points=LOOP_POINTS):
     return records
 
 
-def loop(folder, points=LOOP_POINTS):
-    """Lowest phase margin over the input levels, with its level and unity-gain frequency."""
-    records = loop_points(folder, points)
+def lowest_margin(records):
+    """Index of the record of lowest phase margin, and that margin with its level and unity-gain frequency."""
     margins = [measure.phase_margin_deg(freq, loop_gain) for _, freq, loop_gain in records]
     lowest = measure.worst(margins, "min")
-    level, freq, loop_gain = records[margins.index(lowest)]
-    return {"pm_deg": lowest, "pm_vcm": level, "ugf_mhz": measure.unity_crossing(freq, loop_gain) / 1e6}
+    index = margins.index(lowest)
+    level, freq, loop_gain = records[index]
+    return index, {"pm_deg": lowest, "pm_vcm": level, "ugf_mhz": measure.unity_crossing(freq, loop_gain) / 1e6}
+
+
+def loop(folder, points=LOOP_POINTS):
+    """Lowest phase margin over the input levels of the loop bench."""
+    return lowest_margin(loop_points(folder, points))[1]
 
 
 def step(folder, edges=STEP_EDGES_S, band=STEP_BAND_V):

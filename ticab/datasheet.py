@@ -512,9 +512,9 @@ def gain_curve(folder, points=benches.GAIN_POINTS):
 
 def loop_curve(folder, points=benches.LOOP_POINTS):
     """Loop gain at the input level of lowest phase margin, with that margin, its crossing and level."""
-    figures = benches.loop(Path(folder), points)
     records = benches.loop_points(Path(folder), points)
-    _, freq, loop_gain = next(record for record in records if record[0] == figures["pm_vcm"])
+    index, figures = benches.lowest_margin(records)
+    _, freq, loop_gain = records[index]
     return freq, loop_gain, figures["pm_deg"], figures["ugf_mhz"], figures["pm_vcm"]
 
 
@@ -955,7 +955,7 @@ Unless a row says otherwise, the buffer runs in unity gain (out tied to inn) wit
 
 ## Electrical characteristics
 
-Each figure is the worst at its corner over every common-mode point, edge and mismatch sample of its row. An empty cell is a corner at which the row is not run.{netlist_text} signoff ended this run with the verdict {report['verdict']}.
+Each figure is the worst at its corner over every common-mode point, edge and mismatch sample of its row. The common mode runs from 0.5 V to VDD - 0.5 V, at {benches.GAIN_POINTS} levels for the gain and at {benches.LOOP_POINTS} for the phase margin. An empty cell is a corner at which the row is not run.{netlist_text} signoff ended this run with the verdict {report['verdict']}.
 
 {rows_text(rows, corner_names, specs)}
 
