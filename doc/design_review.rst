@@ -178,7 +178,7 @@ The figures in the column "Status" come from signoff sim on the extracted core a
      - moderate
      - The NMOS pair is 20 fingers of 5 by 4 um a side (400 um2) in five cross-coupled rows. gmN/gmP is about 1.2, near the square root of sigmaP over the new sigmaN, with the tail kept at 4 uA. The Miller capacitors went to 6.7 pF to hold the phase margin at ff_hot.
      - stretch row offset_cm (trim bench, 30 samples a corner), which prints offset_low_mv, offset_high_mv and gm_ratio
-     - open: 2.35, 2.29 and 1.62 mV worst of 30 at tt, ss_cold and ff_hot (CI run of 9d6a7c1, every leaf but the trim DAC extracted), one sample above 2 mV at tt and one at ss_cold; the worst moves between 2.2 and 2.6 mV with the mismatch draw (1.77, 2.21 and 1.71 mV in the CI run of 7803973); two more changes tried on the schematic, and the next step is a code for each pair (doc/design_notes.md)
+     - open: 1.79, 1.84 and 1.84 mV worst of 30 at tt, ss_cold and ff_hot (CI run of 8b777da, every leaf but the trim DAC extracted), but 2.08 mV at tt and 2.01 mV at ss_cold on another draw (signoff sim --seed 2); the worst moves between 2.2 and 2.6 mV with the mismatch draw (1.77, 2.21 and 1.71 mV in the CI run of 7803973); two more changes tried on the schematic, and the next step is a code for each pair (doc/design_notes.md)
    * - F4
      - In track out followed inp through the input switch, so each decide started at the input's level and the code moved with it (ss_cold seed 9: code 30 at 0.75 V against 32 at 2.25 V).
      - serious
@@ -295,3 +295,9 @@ Smaller findings of the last two reviews
      - The Miller switches open in power-down with their free plates held at the rails, and ticab_insw opens its series switches and holds both internal inputs at vss, so an edge on out reaches neither the gate nodes nor the input pairs.
      - row pd_nodes (every internal node while out is driven from 0 V to vdd and back in 1 us)
      - fixed: 48, 45 and 48 mV beyond a rail at most (tt, ss_cold, ff_hot)
+   * - D11
+     - 44.6 deg at ss_cold, inp 1.3 V, drawn block. The loop bench took three levels.
+     - minor
+     - MS3 is an NMOS diode, so the PMOS class-AB stack keeps its current.
+     - loop bench, 35 levels
+     - fixed: 58.6 deg

@@ -46,7 +46,7 @@ Every port of a leaf is labelled on metal in the leaf's top cell; the ports of e
 
 | Leaf | Area | Wiring | Row of signoff/ticab_core.toml | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| ticab_input and ticab_summing | 4702 and 5918 um2 | 605 and 808 fF | Core gain from the input pairs into the gate nodes | 60 dB or more | 75.6 dB | 78.4 dB | 72.4 dB |
+| ticab_input and ticab_summing | 4702 and 5918 um2 | 605 and 803 fF | Core gain from the input pairs into the gate nodes | 60 dB or more | 75.6 dB | 78.4 dB | 72.4 dB |
 | ticab_bias | 37951 um2 | 2166 fF | Largest change of an output current over its compliance sweep | 5 % or less | 2.84 % | 3.30 % | 4.11 % |
 | ticab_sense | 1800 um2 | 147 fF | Delay from out crossing the threshold to cmp, dvdd 1.62 and 1.98 V | 250 ns or less | 43.0 ns | 92.8 ns | 21.3 ns |
 | ticab_ls | 516 um2 | 49 fF | Delay from in to out or out_b, dvdd 1.62 and 1.98 V | 10 ns or less | 3.61 ns | 3.98 ns | 3.26 ns |
@@ -78,53 +78,53 @@ The estimates are the drawn wiring of each net plus 20 %, rounded up to 10 fF, s
 
 ## Results
 
-All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml, signoff/ticab_analog.toml and signoff/ticab_core.toml) in a clean clone of commit 9d6a7c1, with an empty HOME and the locked limits beside it. It took 2207 s on 8 cores, and all three configurations ended with SIGNOFF PASS. In every bench of signoff/ticab.toml every leaf but the trim DAC is simulated from its extracted layout (capacitance only), with the estimated wire loads between leaves, and the trim DAC from its schematic; signoff's own table calls such a run "on the schematic", since one leaf is not taken from its layout. The rows marked "drawn block" are from signoff/ticab_analog.toml, on the extracted top cell with every leaf and the wiring between leaves drawn. Each figure is the worst at its corner, over every common-mode point, edge, temperature, dvdd level and mismatch sample of its row. doc/datasheet.md holds the same run with its curves and the table of modes, and the Layout section above the rows of each drawn leaf.
+All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/ticab.toml, signoff/ticab_analog.toml and signoff/ticab_core.toml) in a clean clone of commit 8b777da, with an empty HOME and the locked limits beside it. It took 3267 s on 8 cores, and all three configurations ended with SIGNOFF PASS. In every bench of signoff/ticab.toml every leaf but the trim DAC is simulated from its extracted layout (capacitance only), with the estimated wire loads between leaves, and the trim DAC from its schematic; signoff's own table calls such a run "on the schematic", since one leaf is not taken from its layout. The rows marked "drawn block" are from signoff/ticab_analog.toml, on the extracted top cell with every leaf and the wiring between leaves drawn. Each figure is the worst at its corner, over every common-mode point, edge, temperature, dvdd level and mismatch sample of its row. doc/datasheet.md holds the same run with its curves and the table of modes, and the Layout section above the rows of each drawn leaf.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Open-loop DC gain, loaded, lowest over 0.5 V to VDD-0.5 V | 80 dB or more | 98.5 dB | 96.4 dB | 93.2 dB |
-| Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.233 mV | 0.262 mV | 0.222 mV |
-| Offset after calibration over common mode (stretch) | 2.0 mV or less | 2.35 mV | 2.29 mV | 1.62 mV |
-| Unity-gain phase margin into 20 kOhm and 300 pF | 45 deg or more | 55.8 deg | 54.5 deg | 51.0 deg |
-| Settling of a 1 V step to 2 mV | 8 us or less | 3.08 us | 5.30 us | 2.24 us |
-| PSRR at 1 kHz | 45 dB or more | 64.4 dB | 61.9 dB | 66.9 dB |
-| PSRR at 10 kHz (stretch) | 30 dB or more | 44.4 dB | 41.9 dB | 46.9 dB |
+| Open-loop DC gain, loaded, lowest over 0.5 V to VDD-0.5 V | 80 dB or more | 98.5 dB | 100.9 dB | 93.1 dB |
+| Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.205 mV | 0.285 mV | 0.229 mV |
+| Offset after calibration over common mode (stretch) | 2.0 mV or less | 1.79 mV | 1.84 mV | 1.84 mV |
+| Unity-gain phase margin into 20 kOhm and 300 pF, lowest over 0.5 V to VDD-0.5 V | 45 deg or more | 55.8 deg | 59.7 deg | 51.0 deg |
+| Settling of a 1 V step to 2 mV | 8 us or less | 3.07 us | 4.09 us | 2.24 us |
+| PSRR at 1 kHz | 45 dB or more | 64.4 dB | 62.1 dB | 66.9 dB |
+| PSRR at 10 kHz (stretch) | 30 dB or more | 44.4 dB | 42.1 dB | 46.9 dB |
 | Calibration done after VDD reaches 4.5 V | 250 us or less | 144.5 us | 144.5 us | 145.3 us |
-| Whole circuit, offset after power-up and calibration | 1.0 mV or less | 0.227 mV | 0.256 mV | 0.217 mV |
-| Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.204 mV | | |
+| Whole circuit, offset after power-up and calibration | 1.0 mV or less | 0.227 mV | 0.246 mV | 0.217 mV |
+| Whole circuit at tt, 3 mismatch seeds | 1.0 mV or less | 0.062 mV | | |
 | Quiescent current after calibration | 300 uA or less | 192 uA | | |
 | Bias within 5 % of final after VDD reaches 4.5 V, 1 us and 1 ms ramps | 20 us or less | 1.48 us | 1.72 us | 1.25 us |
-| Settling of the Verilog-A model against the transistors | 15 % or less | 10.4 % | 12.1 % | 4.2 % |
+| Settling of the Verilog-A model against the transistors | 15 % or less | 10.4 % | 0.23 % | 4.2 % |
 | Failed checks of the logic testbench and its reset test | none | 0 | | |
 | Worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | 0 ns or more | 796.3 ns and 0.146 ns | | |
 | Routing and DRC violations of the routed logic | none | 0 | | |
-| Offset of the found code at -40 to 85 C, 30 seeds | 1.0 mV or less | 0.337 mV | 0.395 mV | 0.318 mV |
+| Offset of the found code at -40 to 85 C, 30 seeds | 1.0 mV or less | 0.276 mV | 0.381 mV | 0.386 mV |
 | Change of the trim step from -40 to 85 C | 10 % or less | 4.62 % | 5.30 % | 3.39 % |
-| Whole circuit, inp 0.5 V from either rail during calibration, 3 seeds | 1.0 mV or less | | 0.111 mV | 0.211 mV |
-| Out against inp while dvdd comes up late, slow or stalled, 16 cases | 20 mV or less | | 0.456 mV | 0.299 mV |
-| Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.111 mV | 0.211 mV |
+| Whole circuit, inp 0.5 V from either rail during calibration, 3 seeds | 1.0 mV or less | | 0.231 mV | 0.171 mV |
+| Out against inp while dvdd comes up late, slow or stalled, 16 cases | 20 mV or less | | 0.444 mV | 0.300 mV |
+| Whole circuit, 3 mismatch seeds at the extreme corners | 1.0 mV or less | | 0.231 mV | 0.171 mV |
 | Whole circuit with dvdd 40 us after vdd | 1.0 mV or less | 0.227 mV | | |
-| Whole circuit after a 20 us dip of VDD below 4.1 V, 2 seeds | 1.0 mV or less | 0.123 mV | | |
+| Whole circuit after a 20 us dip of VDD below 4.1 V, 2 seeds | 1.0 mV or less | 0.062 mV | | |
 | Trim code while the dip holds reset, against 32 | none | 0 | | |
 | Clocked code against a slow stepped search, one draw, 10 seeds | 1 or less | | 1 | 1 |
-| Quiescent current over 30 mismatch seeds | 300 uA or less | 204 uA | | |
-| PSRR at 1 kHz, 3 mismatch seeds | 45 dB or more | 64.2 dB | 61.6 dB | 66.7 dB |
-| Shift of the output's mean under a 0.2 V ripple on VDD | 0.4 mV or less | 0.011 mV | 0.008 mV | 0.009 mV |
-| Current from VDD in power-down | 1 uA or less | 10.9 nA | 1.0 nA | 69 nA |
+| Quiescent current over 30 mismatch seeds | 300 uA or less | 202 uA | | |
+| PSRR at 1 kHz, 3 mismatch seeds | 45 dB or more | 64.2 dB | 61.8 dB | 66.7 dB |
+| Shift of the output's mean under a 0.2 V ripple on VDD | 0.4 mV or less | 0.011 mV | 0.013 mV | 0.009 mV |
+| Current from VDD in power-down | 1 uA or less | 10.9 nA | 1.1 nA | 69 nA |
 | Current into out in power-down, out at 0 V or VDD | 100 nA or less | 0.13 nA | 0.05 nA | 1.0 nA |
-| Internal nodes beyond a rail in power-down, 5 V/us edges on out | 100 mV or less | 46.6 mV | 43.2 mV | 46.9 mV |
+| Internal nodes beyond a rail in power-down, 5 V/us edges on out | 100 mV or less | 46.5 mV | 43.1 mV | 46.9 mV |
 | Internal nodes beyond a rail from 2 us after entry into power-down | 100 mV or less | 10.4 mV | 15.1 mV | 17.2 mV |
 | Time from pd falling to cal_done with the output valid, 2 seeds | 250 us or less | 145.5 us | 145.5 us | 145.5 us |
-| Offset after the calibration that follows a power-down, 2 seeds | 1.0 mV or less | 0.123 mV | 0.111 mV | 0.211 mV |
-| Offset after a recalibration requested on cal_req, 3 seeds | 1.0 mV or less | 0.204 mV | | |
-| Drawn block: unity-gain phase margin, dvdd 1.62 and 1.98 V | 45 deg or more | 54.5 deg | 53.5 deg | 49.5 deg |
-| Drawn block: settling of a 1 V step to 2 mV, dvdd 1.62 and 1.98 V | 8 us or less | 3.10 us | 5.30 us | 2.25 us |
-| Drawn block: offset after the DC-step trim search, 8 seeds | 1.0 mV or less | 0.208 mV | | |
+| Offset after the calibration that follows a power-down, 2 seeds | 1.0 mV or less | 0.062 mV | 0.231 mV | 0.171 mV |
+| Offset after a recalibration requested on cal_req, 3 seeds | 1.0 mV or less | 0.062 mV | | |
+| Drawn block: unity-gain phase margin, lowest over 0.5 V to VDD-0.5 V, dvdd 1.62 and 1.98 V | 45 deg or more | 54.5 deg | 58.6 deg | 49.4 deg |
+| Drawn block: settling of a 1 V step to 2 mV, dvdd 1.62 and 1.98 V | 8 us or less | 3.10 us | 4.09 us | 2.25 us |
+| Drawn block: offset after the DC-step trim search, 8 seeds | 1.0 mV or less | 0.184 mV | | |
 | Drawn block: largest ratio of a net's drawn wiring to its estimated load | 1 or less | 0.83 | | |
 
 The first thirteen rows and the three rows of the logic are the specification's. Beside them, the project adds its own: the offset of the found code over temperature and the trim step's change over temperature (findings F1 and P1 in doc/design_review.rst), calibration with the input near a rail (F4), out against inp before dvdd is good (F2, P3 and P4), the whole circuit with mismatch at the extreme corners, with dvdd late and through a supply dip, the clocked code against a slow stepped search (T1 and T3), the quiescent current over mismatch (T4), supply rejection over mismatch, the shift under supply ripple, the rows of the modes: current, leakage and internal nodes in power-down, and the time and offset after a power-down or a requested recalibration (P5), the rows of the drawn block, and one row for each drawn leaf (Layout, above). Eight planted faults are caught: in the leaves' configuration a miswired input finger and a level shifter's hold pull-down wired to the wrong side of its latch (both by LVS) and the top cascode diode sized as a cascode finger (core gain); in the buffer's a Miller capacitor of the wrong size (phase margin), a decision registered one cycle early in ticab_cal (logic testbench), the DAC fed from the beta multiplier's mirror again (trim step over temperature), the level shifters' hold inputs tied to vss (late dvdd) and the bias start-up left enabled in power-down (current in power-down).
 
-The stretch row of offset over common mode misses at tt and ss_cold, in one of 30 samples at each (2.35 and 2.29 mV), and is met at ff_hot (1.62 mV). The larger NMOS pair took it from 4.53 to 2.21 mV on the earlier mismatch draws. Each change of the extracted leaves changes the mismatch that each seed draws, and the row's worst of 30 samples has moved between 2.2 and 2.6 mV with the draw: 2.45, 2.63 and 2.16 mV in the CI run of commit a197732, and with every leaf extracted, the DAC too, 1.93, 2.38 and 1.67 mV (doc/design_notes.md, Bench time with every leaf extracted). Two further changes tried on the schematic did not close it. A code for each pair is the next step. The kit's g5v0d10v5 mismatch draws oxide thickness, voff and nfactor only, with no mobility, vth0 or width and length term, so the DAC's carry errors and the current spreads above may be optimistic. The model's settling moved from 0.41 % to 10.4 % of the transistors' at tt once the output stage and the bias were drawn, within the row's 15 % (doc/design_notes.md). Calibration yield on the model over 500 seeds a corner is recorded in doc/yield.md: every one of the 1500 seeds calibrates to 0.27 mV or less, on the circuit before the power-down devices. The routed logic draws 1.79 uA from dvdd in power-down at ff, 100 C and 1.95 V (flow bench), which no row holds. Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners in doc/crossings.md were run before the changes of findings F1 to F5, the modes and the layout, and have not been run again.
+The stretch row of offset over common mode is met at every corner in this run (1.79, 1.84 and 1.84 mV), but not with margin. Each change of the extracted leaves changes the mismatch that each seed draws, and the row's worst of 30 samples moves with the draw: 2.35, 2.29 and 1.62 mV in the CI run of commit 9d6a7c1, 2.45, 2.63 and 2.16 mV in that of commit a197732, and 2.08 mV at tt and 2.01 mV at ss_cold on another draw of this circuit (`signoff sim signoff/ticab.toml trim --corner tt,ss_cold --seed 2`, 2 of 60 samples above 2 mV). The larger NMOS pair took it from 4.53 to 2.21 mV on the earlier mismatch draws. Two further changes tried on the schematic did not close it. A code for each pair is the next step. The kit's g5v0d10v5 mismatch draws oxide thickness, voff and nfactor only, with no mobility, vth0 or width and length term, so the DAC's carry errors and the current spreads above may be optimistic. The model's settling moved from 0.41 % to 10.4 % of the transistors' at tt once the output stage and the bias were drawn, within the row's 15 % (doc/design_notes.md). Calibration yield on the model over 500 seeds a corner is recorded in doc/yield.md: every one of the 1500 seeds calibrates to 0.27 mV or less, on the circuit before the power-down devices. The routed logic draws 1.79 uA from dvdd in power-down at ff, 100 C and 1.95 V (flow bench), which no row holds. Every open item is in signoff/pending, which CI prints. The crossings of the ranges outside the three corners in doc/crossings.md were run before the changes of findings F1 to F5, the modes and the layout, and have not been run again, except the phase margin, which doc/crossings.md gives for tt, ss and ff at -40 and 85 C and 4.5 and 5.5 V at commit 8b777da.
 
 ## Getting started
 

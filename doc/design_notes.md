@@ -313,3 +313,14 @@ The model bench read the output PMOS's current through an expression that the co
 
 ## Pin directions in the top cell's LEF view
 The first LEF view with directions gave every pin a direction and a use but vdd. Magic's `port class` and `port use` act on the label under the cursor box, and vdd's box ran the whole height of the vdd ring's left side, where the labels of inp, inn and out also lie at the block's edge, so the class and use went to one of those and vdd kept none. The datasheet's LEF reader stopped on it ("pin vdd has no direction or use"). vdd and vss are now labelled on the middle of their rings' top side, where no other label lies, and all 18 pins carry a direction and a use.
+
+## Phase margin while the output sinks load current at ss_cold
+The loop bench first took the phase margin at 0.5 V, VDD/2 and VDD - 0.5 V only. Over 35 input levels the extracted top cell gave 44.62 degrees at ss_cold with inp at 1.3 V (`signoff sim signoff/ticab_analog.toml loop` at commit 174ef4c with the 35-level bench), against 53.5 degrees at VDD/2. The dip lay where the NMOS pair comes on, but it followed the load current and not the pair. With inp at 2.25 V and the load returned to 3.2 V instead of VDD/2, so that out sinks 47 uA as it does at 1.3 V, the margin fell to 44.9 degrees, and with inp at 1.3 V and the load returned to 1.3 V it was 55.0 degrees (ss_cold, leaves extracted).
+
+The cause was the PMOS class-AB reference of ticab_summing, three PMOS diodes in series (MS1, MS2 and the cascode-gate diode MS3) from vdd to the bias sink at ib_abp. MS3's source sat near 1.8 V, which raised its threshold to 1.8 V by body effect, so at ss, -40 C and 4.5 V the stack needed nearly the whole supply. The sink sat at 21 mV and the stack carried 0.9 uA instead of 5.3 uA (operating points of the schematic at VDD/2). MP19 of the class-AB control then carried 57 nA against 6.3 uA in MN20, the output stage idled at 56 uA instead of 87 uA, and gate_n followed gate_p by only 2 % at low frequency. Where out sinks about 50 uA, MP19 comes partly on and the two gate paths form a doublet below the unity-gain frequency, with 9 degrees of extra phase lag at 100 kHz. tt and ff at -40 C and 4.5 V showed the same dip (46.0 degrees on the schematic), and 5.5 V and 85 C did not.
+
+MS3 is now an NMOS diode from vabp to ib_abp (W = 12.8 um, L = 2 um, like MT3). It keeps the cascode gate of MP19C and MP25C a diode below vabp and needs about 0.6 V less. At ss_cold the stack now carries 5.3 uA, ib_abp sits at 0.46 V, MP19 and MN20 carry 2.7 and 3.7 uA and the output idles at 87 uA. At tt and ff_hot the operating points moved by less than 1 %. On the extracted top cell the lowest margin over 0.5 V to VDD - 0.5 V is 58.6 degrees at ss_cold, 54.5 at tt and 49.4 at ff_hot, and with the leaves extracted it is 51.0 to 59.7 degrees at tt, ss and ff at -40 and 85 C and 4.5 and 5.5 V (doc/crossings.md, commit 8b777da).
+
+The 35 levels cost about 4.5 minutes of CPU for each run of the loop bench on the extracted top cell, against 25 s for three levels. Most of it is the operating point at each level, which falls back to gmin stepping as before.
+
+The redrawn summing stage changed the mismatch that each seed draws, as every change of an extracted leaf does. In the CI run of commit 8b777da the stretch row offset_cm was met at every corner (1.79, 1.84 and 1.84 mV worst of 30 samples at tt, ss_cold and ff_hot, against 2.35, 2.29 and 1.62 mV in the CI run of 9d6a7c1). Another draw of the same circuit (`signoff sim signoff/ticab.toml trim --corner tt,ss_cold --seed 2`) gave 2.08 mV at tt and 2.01 mV at ss_cold, with 2 of 60 samples above 2 mV, so the row stays open. Neither draw shows the change making the row worse.
