@@ -86,7 +86,7 @@ All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/
 | Offset after calibration at mid-supply, DC-step search, 30 seeds | 1.0 mV or less | 0.205 mV | 0.285 mV | 0.229 mV |
 | Offset after calibration over common mode (stretch) | 2.0 mV or less | 1.79 mV | 1.84 mV | 1.84 mV |
 | Unity-gain phase margin into 20 kOhm and 300 pF, lowest over 0.5 V to VDD-0.5 V | 45 deg or more | 55.8 deg | 59.7 deg | 51.0 deg |
-| Settling of a 1 V step to 2 mV | 8 us or less | 3.07 us | 4.09 us | 2.24 us |
+| Settling of a 1 V step around mid-supply to 2 mV | 8 us or less | 3.07 us | 4.09 us | 2.24 us |
 | PSRR at 1 kHz | 45 dB or more | 64.4 dB | 62.1 dB | 66.9 dB |
 | PSRR at 10 kHz (stretch) | 30 dB or more | 44.4 dB | 42.1 dB | 46.9 dB |
 | Calibration done after VDD reaches 4.5 V | 250 us or less | 144.5 us | 144.5 us | 145.3 us |
@@ -118,7 +118,7 @@ All figures are from one CI run (`.ci/run`, which runs `signoff run` on signoff/
 | Offset after the calibration that follows a power-down, 2 seeds | 1.0 mV or less | 0.062 mV | 0.231 mV | 0.171 mV |
 | Offset after a recalibration requested on cal_req, 3 seeds | 1.0 mV or less | 0.062 mV | | |
 | Drawn block: unity-gain phase margin, lowest over 0.5 V to VDD-0.5 V, dvdd 1.62 and 1.98 V | 45 deg or more | 54.5 deg | 58.6 deg | 49.4 deg |
-| Drawn block: settling of a 1 V step to 2 mV, dvdd 1.62 and 1.98 V | 8 us or less | 3.10 us | 4.09 us | 2.25 us |
+| Drawn block: settling of a 1 V step around mid-supply to 2 mV, dvdd 1.62 and 1.98 V | 8 us or less | 3.10 us | 4.09 us | 2.25 us |
 | Drawn block: offset after the DC-step trim search, 8 seeds | 1.0 mV or less | 0.184 mV | | |
 | Drawn block: largest ratio of a net's drawn wiring to its estimated load | 1 or less | 0.83 | | |
 

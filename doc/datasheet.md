@@ -81,7 +81,7 @@ Unless a row says otherwise, the buffer runs in unity gain (out tied to inn) wit
 
 ## Electrical characteristics
 
-Each figure is the worst at its corner over every common-mode point, edge and mismatch sample of its row. The common mode runs from 0.5 V to VDD - 0.5 V, at 9 levels for the gain and at 35 for the phase margin. An empty cell is a corner at which the row is not run. In the Netlists column, "extracted" means that every cell of the bench was simulated from its extracted layout (capacitance only), and "drawn leaves extracted" that ticab_bias, ticab_dvdd_ok, ticab_input, ticab_insw, ticab_ls, ticab_output, ticab_sense, ticab_summing were simulated from their extracted layout (capacitance only), with the estimated wire loads between leaves, and the other leaves from their schematics. signoff ended this run with the verdict PASS.
+Each figure is the worst at its corner over every common-mode point, edge and mismatch sample of its row. The common mode runs from 0.5 V to VDD - 0.5 V, at 9 levels for the gain and at 35 for the phase margin. An empty cell is a corner at which the row is not run. The settling rows step inp by 1 V around mid-supply, from VDD/2 - 0.5 V to VDD/2 + 0.5 V and back. In the Netlists column, "extracted" means that every cell of the bench was simulated from its extracted layout (capacitance only), and "drawn leaves extracted" that ticab_bias, ticab_dvdd_ok, ticab_input, ticab_insw, ticab_ls, ticab_output, ticab_sense, ticab_summing were simulated from their extracted layout (capacitance only), with the estimated wire loads between leaves, and the other leaves from their schematics. signoff ended this run with the verdict PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlists | Status |
 |---|---|---|---|---|---|---|
@@ -284,7 +284,7 @@ The offset after calibration over many mismatch seeds of the model, from doc/yie
 
 ## Layout
 
-ticab_analog is the block that a chip places: 1296.7 by 485.0 um (0.63 mm2), from its LEF view (CLASS BLOCK, pins on their metal, obstructions over the rest). Its own configuration (signoff/ticab_analog.toml) ran DRC, LVS, extraction and the LEF check on it and simulated the whole extracted block, with the wiring between leaves drawn, and ended with the verdict PASS:
+ticab_analog is the block that a chip places: 1296.7 by 485.0 um (0.63 mm2), from its LEF view (CLASS BLOCK, pins on their metal, obstructions over the rest). Its own configuration (signoff/ticab_analog.toml) ran DRC, LVS, extraction and the LEF check on it and simulated the whole extracted block, with the wiring between leaves drawn, and ended with the verdict PASS. The settling rows step inp by 1 V around mid-supply, from VDD/2 - 0.5 V to VDD/2 + 0.5 V and back.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlists | Status |
 |---|---|---|---|---|---|---|
