@@ -19,6 +19,8 @@ TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 YIELD_COLUMNS = ["Corner", "Seeds", "At 1.0 mV or less", "Worst residual (mV)"]
 PARAMETER = re.compile(r"param_(\w+)\s*=\s*(\S+)\s*$")
 FIGURE_BYTES = 100_000
+# Where benches/step.sp puts its 1 V step; said above each table that holds a settling row.
+SETTLING_STEP = "The settling rows step inp by 1 V around mid-supply, from VDD/2 - 0.5 V to VDD/2 + 0.5 V and back."
 
 
 class Missing(ValueError):
@@ -955,7 +957,7 @@ Unless a row says otherwise, the buffer runs in unity gain (out tied to inn) wit
 
 ## Electrical characteristics
 
-Each figure is the worst at its corner over every common-mode point, edge and mismatch sample of its row. The common mode runs from 0.5 V to VDD - 0.5 V, at {benches.GAIN_POINTS} levels for the gain and at {benches.LOOP_POINTS} for the phase margin. An empty cell is a corner at which the row is not run. The settling rows step inp by 1 V around mid-supply, from VDD/2 - 0.5 V to VDD/2 + 0.5 V and back.{netlist_text} signoff ended this run with the verdict {report['verdict']}.
+Each figure is the worst at its corner over every common-mode point, edge and mismatch sample of its row. The common mode runs from 0.5 V to VDD - 0.5 V, at {benches.GAIN_POINTS} levels for the gain and at {benches.LOOP_POINTS} for the phase margin. An empty cell is a corner at which the row is not run. {SETTLING_STEP}{netlist_text} signoff ended this run with the verdict {report['verdict']}.
 
 {rows_text(rows, corner_names, specs)}
 
@@ -995,7 +997,7 @@ The offset after calibration over many mismatch seeds of the model, from {yield_
 
 ## Layout
 
-ticab_analog is the block that a chip places: {width:.1f} by {height:.1f} um ({area / 1e6:.2f} mm2), from its LEF view (CLASS BLOCK, pins on their metal, obstructions over the rest). Its own configuration (signoff/ticab_analog.toml) ran DRC, LVS, extraction and the LEF check on it and simulated the whole extracted block, with the wiring between leaves drawn, and ended with the verdict {analog_report['verdict']}. The settling rows step inp by 1 V around mid-supply, from VDD/2 - 0.5 V to VDD/2 + 0.5 V and back.
+ticab_analog is the block that a chip places: {width:.1f} by {height:.1f} um ({area / 1e6:.2f} mm2), from its LEF view (CLASS BLOCK, pins on their metal, obstructions over the rest). Its own configuration (signoff/ticab_analog.toml) ran DRC, LVS, extraction and the LEF check on it and simulated the whole extracted block, with the wiring between leaves drawn, and ended with the verdict {analog_report['verdict']}. {SETTLING_STEP}
 
 {rows_text(analog_rows, corner_names, analog_specs)}
 
